@@ -1,0 +1,42 @@
+# Huitra build: netlists from xschem, the sequencer's gate netlist, benches and sign-off.
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+BLOCKS := huitra_ncell huitra_pcell huitra_boot huitra_dcell huitra_bias huitra_ls huitra_phases huitra_pdn
+NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+
+.PHONY: all netlists seq test measure-tests signoff func clean
+all: netlists seq
+
+-include rtl/Makefile.seq
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt lines; we restore them so that
+# every netlist can be included by a plain deck.
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+	@mkdir -p build/xschem/$* $(HOME)/.xschem
+	cd xschem && PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(CURDIR)/build/xschem/$* $*.sch
+	test -s build/xschem/$*/$*.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' -e '/^\.end$$/d' \
+	  build/xschem/$*/$*.spice > $@
+
+# Tests of the benches' own measurements, then the whole sign-off run
+test: all measure-tests signoff
+
+measure-tests:
+	tclsh tests/test_measure.tcl
+
+signoff: all
+	signoff run signoff/huitra.toml
+
+# The main job: the macro stores and returns its pattern at typical
+func: all
+	signoff sim signoff/huitra.toml func --corner tt
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,18 @@
+* Huitra pdown: pd held high with the clock running and 50 uA into in
+.param tclk=8.3333n trelease=1 iref=20u iin=50u
+.include fixture.spice
+iin 0 src dc {iin}
+.option reltol=1e-4 method=gear
+.control
+save vdd33#branch vdd12#branch in
+tran 50p 320n 0 100p
+meas tran i33 avg vdd33#branch from=100n to=300n
+meas tran i12 avg vdd12#branch from=100n to=300n
+meas tran vinmax max v(in) from=0 to=320n
+let ipd = (abs(i33) + abs(i12)) * 1e6
+let headroom = {vdd} - vinmax
+echo "idd33_pd_ua = $&i33"
+echo "ipd_ua = $&ipd"
+echo "in_headroom_v = $&headroom"
+.endc
+.end

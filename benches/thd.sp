@@ -1,0 +1,13 @@
+* Huitra thd: 0.9375 MHz, 20 uA on 50 uA at 40 MS/s, 128 delivered samples
+.param tclk=8.3333n trelease=12.5n iref=20u
+.include fixture.spice
+iin 0 src sin(50u 20u 0.9375meg)
+.option reltol=1e-4 method=gear
+.control
+save vimeas#branch vomeas#branch xdut.pae lpae ready
+tran 50p 3.85u 0 100p
+set wr_singlescale
+set wr_vecnames
+wrdata thd.txt vimeas#branch vomeas#branch v(xdut.pae) v(lpae) v(ready)
+.endc
+.end

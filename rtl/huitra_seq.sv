@@ -1,0 +1,68 @@
+// Wake-up sequencer of the Huitra sample memory, mapped to sg13g2 standard cells.
+// The kit's latch-based clock gate stops the clock of every flop while pd is high, and pd clears
+// every flop at once. After pd falls, bias_en rises on the first gated edge; a 5-bit LFSR then
+// counts WAIT clk periods of bias settling and starts the one-hot slot ring at slot 3 (s3, s1, s2,
+// s3, ...), and ready rises two sample periods (six clk periods) after the ring starts.
+module huitra_seq #(
+    parameter int WAIT = 30  // clk periods, bias settling at ss_cold (250 ns at 120 MHz)
+) (
+    input  logic clk,
+    input  logic pd,
+    output logic bias_en,
+    output logic s1,
+    output logic s2,
+    output logic s3,
+    output logic ready
+);
+  // maximal length, x^5 + x^3 + 1; XNOR feedback, so the reset state 0 lies on the cycle
+  function automatic logic [4:0] lfsr_step(input logic [4:0] q);
+    return {q[3:0], ~(q[4] ^ q[2])};
+  endfunction
+
+  function automatic logic [4:0] lfsr_after(input int n);
+    logic [4:0] q = '0;
+    for (int i = 0; i < n; i++) q = lfsr_step(q);
+    return q;
+  endfunction
+
+  // state just before the edge that starts the ring
+  localparam logic [4:0] START = lfsr_after(WAIT);
+
+  if (WAIT < 1 || WAIT > 30) begin : g_wait_range
+    $error("WAIT must lie within the LFSR's 31 states");
+  end
+
+  logic       rst_n;
+  logic       gclk;
+  logic [4:0] lfsr;
+  logic       armed;  // first slot 2 seen
+
+  assign rst_n = ~pd;
+
+  sg13g2_lgcp_1 u_cg (
+      .GCLK(gclk),
+      .CLK (clk),
+      .GATE(rst_n)
+  );
+
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) begin
+      bias_en <= 1'b0;
+      lfsr    <= '0;
+      s3      <= 1'b0;
+      s1      <= 1'b0;
+      s2      <= 1'b0;
+      armed   <= 1'b0;
+      ready   <= 1'b0;
+    end else begin
+      bias_en <= rst_n;  // high from the first gated edge; no tie cell
+      lfsr    <= lfsr_step(lfsr);
+      s3      <= (lfsr == START && !ready) | s2;  // free-running LFSR: start once
+      s1      <= s3;
+      s2      <= s1;
+      armed   <= armed | s2;
+      ready   <= ready | (armed & s2);
+    end
+  end
+
+endmodule

@@ -1,0 +1,61 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=iref}
+C {ipin.sym} -300 40 0 0 {name=p2 lab=pd33}
+C {ipin.sym} -300 80 0 0 {name=p3 lab=pd33b}
+C {opin.sym} -300 120 0 0 {name=p4 lab=vbp}
+C {opin.sym} -300 160 0 0 {name=p5 lab=vbn}
+C {iopin.sym} -300 200 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -300 240 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=MN0 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 0 0 0 {name=l1 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 120 -30 2 0 {name=l2 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 120 30 2 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 0 2 0 {name=l4 sig_type=std_logic lab=vss}
+T {unit nmos, takes iref} 160 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MN1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 0 0 0 {name=l5 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 440 -30 2 0 {name=l6 sig_type=std_logic lab=nm}
+C {lab_pin.sym} 440 30 2 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 0 2 0 {name=l8 sig_type=std_logic lab=vss}
+T {unit nmos, 20 uA} 480 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 0 0 0 {name=MS1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 0 0 0 {name=l9 sig_type=std_logic lab=pd33b}
+C {lab_pin.sym} 760 -30 2 0 {name=l10 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 760 30 2 0 {name=l11 sig_type=std_logic lab=nm}
+C {lab_pin.sym} 760 0 2 0 {name=l12 sig_type=std_logic lab=vss}
+T {off in power-down} 800 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 0 0 0 {name=MP1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 0 0 0 {name=l13 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1080 -30 2 0 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 30 2 0 {name=l15 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1080 0 2 0 {name=l16 sig_type=std_logic lab=vdd}
+T {unit pmos diode sets vbp} 1120 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 220 0 0 {name=MP2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 220 0 0 {name=l17 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 120 190 2 0 {name=l18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 250 2 0 {name=l19 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 120 220 2 0 {name=l20 sig_type=std_logic lab=vdd}
+T {unit pmos, 20 uA} 160 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 220 0 0 {name=MN2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 220 0 0 {name=l21 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 440 190 2 0 {name=l22 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 440 250 2 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 220 2 0 {name=l24 sig_type=std_logic lab=vss}
+T {unit nmos diode sets vbn} 480 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 220 0 0 {name=MPU l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 220 0 0 {name=l25 sig_type=std_logic lab=pd33b}
+C {lab_pin.sym} 760 190 2 0 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 760 250 2 0 {name=l27 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 760 220 2 0 {name=l28 sig_type=std_logic lab=vdd}
+T {vbp to vdd in power-down} 800 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 220 0 0 {name=MND l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 220 0 0 {name=l29 sig_type=std_logic lab=pd33}
+C {lab_pin.sym} 1080 190 2 0 {name=l30 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1080 250 2 0 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1080 220 2 0 {name=l32 sig_type=std_logic lab=vss}
+T {vbn to vss in power-down} 1120 210 0 0 0.2 0.2 {}

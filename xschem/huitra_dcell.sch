@@ -1,0 +1,115 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=in}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=out}
+C {iopin.sym} -400 80 0 0 {name=p3 lab=pa}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=pab}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=pae}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=pb}
+C {iopin.sym} -400 240 0 0 {name=p7 lab=pbb}
+C {iopin.sym} -400 280 0 0 {name=p8 lab=pbe}
+C {iopin.sym} -400 320 0 0 {name=p9 lab=pd33}
+C {iopin.sym} -400 360 0 0 {name=p10 lab=vbp}
+C {iopin.sym} -400 400 0 0 {name=p11 lab=vbn}
+C {iopin.sym} -400 440 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -400 480 0 0 {name=p13 lab=vss}
+C {huitra_ncell.sym} 220 0 0 0 {name=xn}
+C {lab_pin.sym} 100 -40 0 0 {name=l1 sig_type=std_logic lab=nio}
+C {lab_pin.sym} 100 -20 0 0 {name=l2 sig_type=std_logic lab=nsg}
+C {lab_pin.sym} 100 0 0 0 {name=l3 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 100 20 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 40 0 0 {name=l5 sig_type=std_logic lab=vss}
+T {NMOS cell, samples in} 120 60 0 0 0.15 0.15 {}
+C {huitra_pcell.sym} 540 0 0 0 {name=xp}
+C {lab_pin.sym} 420 -40 0 0 {name=l6 sig_type=std_logic lab=pio}
+C {lab_pin.sym} 420 -20 0 0 {name=l7 sig_type=std_logic lab=psg}
+C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 420 20 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 40 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {PMOS cell, drives out} 440 60 0 0 0.15 0.15 {}
+C {huitra_boot.sym} 860 0 0 0 {name=xbn}
+C {lab_pin.sym} 740 -40 0 0 {name=l11 sig_type=std_logic lab=pae}
+C {lab_pin.sym} 740 -20 0 0 {name=l12 sig_type=std_logic lab=nio}
+C {lab_pin.sym} 740 0 0 0 {name=l13 sig_type=std_logic lab=nsg}
+C {lab_pin.sym} 740 20 0 0 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 40 0 0 {name=l15 sig_type=std_logic lab=vss}
+T {NMOS cell switch drive} 760 60 0 0 0.15 0.15 {}
+C {huitra_boot.sym} 1180 0 0 0 {name=xbp}
+C {lab_pin.sym} 1060 -40 0 0 {name=l16 sig_type=std_logic lab=pbe}
+C {lab_pin.sym} 1060 -20 0 0 {name=l17 sig_type=std_logic lab=pio}
+C {lab_pin.sym} 1060 0 0 0 {name=l18 sig_type=std_logic lab=psg}
+C {lab_pin.sym} 1060 20 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 40 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {PMOS cell switch drive, same as xbn} 1080 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 0 0 0 {name=MIN l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1400 -30 2 0 {name=l21 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1360 0 0 0 {name=l22 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 1400 30 2 0 {name=l23 sig_type=std_logic lab=nio}
+C {lab_pin.sym} 1400 0 2 0 {name=l24 sig_type=std_logic lab=vss}
+T {input switch} 1420 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 300 0 0 {name=MIP l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 330 2 0 {name=l25 sig_type=std_logic lab=nio}
+C {lab_pin.sym} 80 300 0 0 {name=l26 sig_type=std_logic lab=pab}
+C {lab_pin.sym} 120 270 2 0 {name=l27 sig_type=std_logic lab=in}
+C {lab_pin.sym} 120 300 2 0 {name=l28 sig_type=std_logic lab=vdd}
+T {input switch} 140 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 300 0 0 {name=MTN l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 270 2 0 {name=l29 sig_type=std_logic lab=nio}
+C {lab_pin.sym} 400 300 0 0 {name=l30 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 440 330 2 0 {name=l31 sig_type=std_logic lab=pio}
+C {lab_pin.sym} 440 300 2 0 {name=l32 sig_type=std_logic lab=vss}
+T {isolation switch} 460 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 300 0 0 {name=MTP l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 330 2 0 {name=l33 sig_type=std_logic lab=pio}
+C {lab_pin.sym} 720 300 0 0 {name=l34 sig_type=std_logic lab=pbb}
+C {lab_pin.sym} 760 270 2 0 {name=l35 sig_type=std_logic lab=nio}
+C {lab_pin.sym} 760 300 2 0 {name=l36 sig_type=std_logic lab=vdd}
+T {isolation switch, carries it near 2.2 V} 780 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 300 0 0 {name=MON l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 270 2 0 {name=l37 sig_type=std_logic lab=pio}
+C {lab_pin.sym} 1040 300 0 0 {name=l38 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 1080 330 2 0 {name=l39 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1080 300 2 0 {name=l40 sig_type=std_logic lab=vss}
+T {output switch} 1100 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 300 0 0 {name=MOP l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1400 330 2 0 {name=l41 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1360 300 0 0 {name=l42 sig_type=std_logic lab=pab}
+C {lab_pin.sym} 1400 270 2 0 {name=l43 sig_type=std_logic lab=pio}
+C {lab_pin.sym} 1400 300 2 0 {name=l44 sig_type=std_logic lab=vdd}
+T {output switch} 1420 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 600 0 0 {name=MCS l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 570 2 0 {name=l45 sig_type=std_logic lab=in}
+C {lab_pin.sym} 80 600 0 0 {name=l46 sig_type=std_logic lab=pab}
+C {lab_pin.sym} 120 630 2 0 {name=l47 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 120 600 2 0 {name=l48 sig_type=std_logic lab=vss}
+T {clamp switch} 140 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=MCR l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 570 2 0 {name=l49 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 400 600 0 0 {name=l50 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 440 630 2 0 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 600 2 0 {name=l52 sig_type=std_logic lab=vss}
+T {clamp, replica of the NMOS memory device} 460 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 740 600 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 740 570 2 0 {name=l53 sig_type=std_logic lab=nio}
+C {lab_pin.sym} 740 630 2 0 {name=l54 sig_type=std_logic lab=vss}
+T {io wire} 780 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1060 600 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1060 570 2 0 {name=l55 sig_type=std_logic lab=pio}
+C {lab_pin.sym} 1060 630 2 0 {name=l56 sig_type=std_logic lab=vss}
+T {io wire} 1100 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1380 600 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1380 570 2 0 {name=l57 sig_type=std_logic lab=nsg}
+C {lab_pin.sym} 1380 630 2 0 {name=l58 sig_type=std_logic lab=vss}
+T {switch gate wire} 1420 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 900 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 100 870 2 0 {name=l59 sig_type=std_logic lab=psg}
+C {lab_pin.sym} 100 930 2 0 {name=l60 sig_type=std_logic lab=vss}
+T {switch gate wire} 140 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 420 900 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 420 870 2 0 {name=l61 sig_type=std_logic lab=in}
+C {lab_pin.sym} 420 930 2 0 {name=l62 sig_type=std_logic lab=vss}
+T {input wire} 460 940 0 0 0.15 0.15 {}

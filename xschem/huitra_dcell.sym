@@ -1,0 +1,54 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -140 100 -140 {}
+L 4 -100 140 100 140 {}
+L 4 -100 -140 -100 140 {}
+L 4 100 -140 100 140 {}
+L 4 -120 -120 -100 -120 {}
+B 5 -122.5 -122.5 -117.5 -117.5 {name=in dir=inout}
+T {in} -95 -126 0 0 0.2 0.2 {}
+L 4 -120 -100 -100 -100 {}
+B 5 -122.5 -102.5 -117.5 -97.5 {name=out dir=inout}
+T {out} -95 -106 0 0 0.2 0.2 {}
+L 4 -120 -80 -100 -80 {}
+B 5 -122.5 -82.5 -117.5 -77.5 {name=pa dir=inout}
+T {pa} -95 -86 0 0 0.2 0.2 {}
+L 4 -120 -60 -100 -60 {}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=pab dir=inout}
+T {pab} -95 -66 0 0 0.2 0.2 {}
+L 4 -120 -40 -100 -40 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=pae dir=inout}
+T {pae} -95 -46 0 0 0.2 0.2 {}
+L 4 -120 -20 -100 -20 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=pb dir=inout}
+T {pb} -95 -26 0 0 0.2 0.2 {}
+L 4 -120 0 -100 0 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=pbb dir=inout}
+T {pbb} -95 -6 0 0 0.2 0.2 {}
+L 4 -120 20 -100 20 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=pbe dir=inout}
+T {pbe} -95 14 0 0 0.2 0.2 {}
+L 4 -120 40 -100 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=pd33 dir=inout}
+T {pd33} -95 34 0 0 0.2 0.2 {}
+L 4 -120 60 -100 60 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=vbp dir=inout}
+T {vbp} -95 54 0 0 0.2 0.2 {}
+L 4 -120 80 -100 80 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=vbn dir=inout}
+T {vbn} -95 74 0 0 0.2 0.2 {}
+L 4 -120 100 -100 100 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=vdd dir=inout}
+T {vdd} -95 94 0 0 0.2 0.2 {}
+L 4 -120 120 -100 120 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=vss dir=inout}
+T {vss} -95 114 0 0 0.2 0.2 {}
+T {@symname} -60 145 0 0 0.25 0.25 {}
+T {@name} -60 -165 0 0 0.2 0.2 {}
