@@ -12,7 +12,7 @@ iin 0 src pwl(0 50u 0.1n 50u 25n 50u 25.1n 25u 50n 25u 50.1n 75u 75n 75u 75.1n 2
 .option reltol=1e-4 method=gear
 .control
 save vimeas#branch vomeas#branch xdut.pae lpae ready
-tran 20p 790n 0 50p
+tran 0.1n 790n uic
 set wr_singlescale
 set wr_vecnames
 wrdata func.txt vimeas#branch vomeas#branch v(xdut.pae) v(lpae) v(ready)

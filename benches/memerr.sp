@@ -5,7 +5,7 @@ iin 0 src dc {iin}
 .option reltol=1e-4 method=gear
 .control
 save vimeas#branch vomeas#branch vdd33#branch xdut.pae lpae ready
-tran 20p 720n 0 50p
+tran 0.1n 720n uic
 set wr_singlescale
 set wr_vecnames
 wrdata memerr.txt vimeas#branch vomeas#branch vdd33#branch v(xdut.pae) v(lpae) v(ready)

@@ -5,7 +5,7 @@ iin 0 src dc {iin}
 .option reltol=1e-4 method=gear
 .control
 save vdd33#branch vdd12#branch in
-tran 50p 320n 0 100p
+tran 0.1n 320n uic
 meas tran i33 avg vdd33#branch from=100n to=300n
 meas tran i12 avg vdd12#branch from=100n to=300n
 meas tran vinmax max v(in) from=0 to=320n

@@ -5,7 +5,7 @@ iin 0 src sin(50u 20u 0.9375meg)
 .option reltol=1e-4 method=gear
 .control
 save vimeas#branch vomeas#branch xdut.pae lpae ready
-tran 50p 3.85u 0 100p
+tran 0.1n 3.85u uic
 set wr_singlescale
 set wr_vecnames
 wrdata thd.txt vimeas#branch vomeas#branch v(xdut.pae) v(lpae) v(ready)

@@ -14,8 +14,8 @@ C {lab_pin.sym} 120 -30 2 0 {name=l1 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 120 30 2 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 0 2 0 {name=l4 sig_type=std_logic lab=vss}
-T {memory device, gm for 9 tau in 15 ns} 140 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M2 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {memory device, W/L sets gm and input level} 140 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 2 0 {name=l5 sig_type=std_logic lab=io}
 C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=cg}
 C {lab_pin.sym} 440 30 2 0 {name=l7 sig_type=std_logic lab=xs}
@@ -26,8 +26,8 @@ C {lab_pin.sym} 760 -30 2 0 {name=l9 sig_type=std_logic lab=io}
 C {lab_pin.sym} 720 0 0 0 {name=l10 sig_type=std_logic lab=sg}
 C {lab_pin.sym} 760 30 2 0 {name=l11 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 760 0 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {sampling switch, minimum charge; L for full Vgs} 780 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1060 0 0 0 {name=C1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+T {sampling switch, L for full Vgs, W trades RC for charge} 780 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1060 0 0 0 {name=C1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -30 2 0 {name=l13 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1060 30 2 0 {name=l14 sig_type=std_logic lab=vss}
 T {memory cap, sets gm/C and kT/C} 1100 40 0 0 0.15 0.15 {}

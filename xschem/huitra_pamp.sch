@@ -15,7 +15,7 @@ C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 120 -30 2 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 0 2 0 {name=l4 sig_type=std_logic lab=vdd}
 T {wide, weak inversion: low Vsg keeps M2 headroom} 140 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=ML l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=ML l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 2 0 {name=l5 sig_type=std_logic lab=cg}
 C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 440 30 2 0 {name=l7 sig_type=std_logic lab=vss}

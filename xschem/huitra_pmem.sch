@@ -15,8 +15,8 @@ C {lab_pin.sym} 120 30 2 0 {name=l1 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 120 -30 2 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 0 2 0 {name=l4 sig_type=std_logic lab=vdd}
-T {memory device, gm for 9 tau in 7 ns} 140 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=M2 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {memory device, W/L sets gm and input level} 140 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=M2 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 30 2 0 {name=l5 sig_type=std_logic lab=io}
 C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=cg}
 C {lab_pin.sym} 440 -30 2 0 {name=l7 sig_type=std_logic lab=xs}
@@ -28,11 +28,15 @@ C {lab_pin.sym} 720 0 0 0 {name=l10 sig_type=std_logic lab=sg}
 C {lab_pin.sym} 760 30 2 0 {name=l11 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 760 0 2 0 {name=l12 sig_type=std_logic lab=vss}
 T {same switch as the NMOS cell} 780 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1060 0 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1060 -30 2 0 {name=l13 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1060 30 2 0 {name=l14 sig_type=std_logic lab=vss}
-T {gate wire} 1100 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1380 0 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1380 -30 2 0 {name=l15 sig_type=std_logic lab=xs}
+C {sg13g2_pr/cap_cmim.sym} 1060 0 0 0 {name=C1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 1060 -30 2 0 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 30 2 0 {name=l14 sig_type=std_logic lab=gate}
+T {memory cap, sized so both feedthroughs cancel at tt} 1100 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1380 0 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1380 -30 2 0 {name=l15 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1380 30 2 0 {name=l16 sig_type=std_logic lab=vss}
-T {cascode source wire} 1420 40 0 0 0.15 0.15 {}
+T {gate wire} 1420 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 300 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 100 270 2 0 {name=l17 sig_type=std_logic lab=xs}
+C {lab_pin.sym} 100 330 2 0 {name=l18 sig_type=std_logic lab=vss}
+T {cascode source wire} 140 340 0 0 0.15 0.15 {}

@@ -54,9 +54,27 @@ while k < 8
   let k = k + 1
 end
 echo "worst_error_pct = $&worst"
+
+* each cell alone, period 2 (50 uA): held current after its switch opens against before
+let idn = abs(@n.xd1.xn.xmem.xm1.nsg13_hv_nmos[ids])
+let idp = abs(@n.xd1.xp.xmem.xm1.nsg13_hv_pmos[ids])
+let nb = -1
+let na = -1
+let pb = -1
+let pa = -1
+meas tran nb find idn at=65.6n
+meas tran na avg idn from=70n to=74n
+meas tran pb find idp at=73.55n
+meas tran pa avg idp from=76n to=90n
+if nb < 0 | na < 0 | pb < 0 | pa < 0
+  echo "Error: cell currents not measured"
+end
+let ftn = 100*(na - nb)/nb
+let ftp = 100*(pa - pb)/pb
+echo "feedthrough_ncell_pct = $&ftn"
+echo "feedthrough_pcell_pct = $&ftp"
 meas tran idd avg i(vdd) from=100n to=200n
 let idd_ua = -idd*1e6
 echo "idd33_ua = $&idd_ua"
-write dcell_mem.raw
 .endc
 .end

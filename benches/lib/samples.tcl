@@ -1,6 +1,9 @@
 # Stored and delivered samples of the macro, read from a bench waveform.
 # The macro takes its sample when its pae falls; the load takes the
-# delivered one when its own pae falls, one sample period later.
+# delivered one when its own pae falls, one sample period later. Each
+# current is read 1 ns before pae starts to fall (90% of vdd), because
+# the phase generator and the opening switch kick both nodes from about
+# 0.5 ns before that edge on.
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -30,9 +33,15 @@ proc samples::ready_time {table vdd12} {
 # of `out`.
 proc samples::pairs {table vdd from} {
     set t [measure::column $table time]
-    set half [expr {$vdd / 2.0}]
-    set taken [measure::crossings $t [measure::column $table v(xdut.pae)] $half fall]
-    set given [measure::crossings $t [measure::column $table v(lpae)] $half fall]
+    set start [expr {0.9 * $vdd}]
+    set taken {}
+    foreach edge [measure::crossings $t [measure::column $table v(xdut.pae)] $start fall] {
+        lappend taken [expr {$edge - 1e-9}]
+    }
+    set given {}
+    foreach edge [measure::crossings $t [measure::column $table v(lpae)] $start fall] {
+        lappend given [expr {$edge - 1e-9}]
+    }
     if {[llength $taken] < 3} {
         error "samples: the macro took [llength $taken] samples"
     }
