@@ -4,14 +4,18 @@
 iin 0 src dc {iin}
 .option reltol=1e-4 method=gear
 .control
-save vdd33#branch vdd12#branch in
+save vdd33#branch vdd12#branch in vdd33
 tran 0.1n 320n uic
 meas tran i33 avg vdd33#branch from=100n to=300n
 meas tran i12 avg vdd12#branch from=100n to=300n
 meas tran vinmax max v(in) from=0 to=320n
 let ipd = (abs(i33) + abs(i12)) * 1e6
-let headroom = {vdd} - vinmax
-echo "idd33_pd_ua = $&i33"
+meas tran vsupply avg v(vdd33) from=0 to=320n
+let headroom = vsupply - vinmax
+let i33u = abs(i33) * 1e6
+let i12u = abs(i12) * 1e6
+echo "idd33_pd_ua = $&i33u"
+echo "idd12_pd_ua = $&i12u"
 echo "ipd_ua = $&ipd"
 echo "in_headroom_v = $&headroom"
 .endc

@@ -1,0 +1,39 @@
+# Design failures
+
+Each entry is a circuit, bench or measurement that did not work on the way to the first cut, with its cause and the fix.
+
+## Double cell
+
+**Bottom plate discharged while still on io.** In `huitra_boot` the bottom-plate discharge device and the bottom-plate-to-io switch were both on while `ph` fell. That pulled io, and the memory gate still tracking it, down by about 20 mV, an error near 10%. The discharge device is now driven by a NOR of `ph` and a delayed `ph`, so it turns on late and off at once.
+
+**Delay inverter of the wrong polarity.** Two inverters in the boot drive gave a delayed `phb` where a delayed `ph` was needed, so the bottom plate stayed grounded and `sg` only reached about 2.8 V. One delay inverter fixed it.
+
+**Charge pulled from io as the switch opened.** The `sg` pull-down fought the top-plate PMOS and drew charge out of io through the boot capacitor while the switch was still on. A 37.5 fF kick capacitor from `phb` to that PMOS's gate and a stronger pull-down fixed it.
+
+**Sampling switch too resistive.** At 0.3 um wide the switch had about 20 kOhm, the memory gate lagged by 2 to 3 ns, the PMOS cell never settled in slot 2 and the error was about -30%. The switch is 1 um wide now, which costs feedthrough (3.7% for one cell alone, above its 1 to 3% budget).
+
+**Low phase margin, then a slow loop.** Long (1 um) amplifier inputs loaded the cascode source and left 30 to 40 degrees of margin; large compensation capacitors then made the loop slow. The amplifier inputs are 0.6 um long with 96 fF of compensation.
+
+**PMOS cascode in triode while sampling.** The PMOS amplifier's source-gate voltage (1.0 V) was about that of the memory device (1.06 V). A wider, shorter amplifier input and a lower W/L memory device restored the headroom.
+
+## Phase generator and level shifter
+
+**Slow shifter edge.** The first latch (PMOS 0.3u/2u against NMOS 4u) pulled up slowly, so the falling output took 2.4 ns at tt and 3.1 ns at fs with 85 C, 1.32 V and 2.97 V. Slot 2 shrank to 6.2 ns. The latch PMOS is now 0.5 um long, the pull-downs 8 um wide, and the output inverters have a low threshold, so the worst delay is 1.21 ns (ss_cold).
+
+**pa requested on the slow edge.** `pa` was requested by NOR(y1, y3), so its end followed the shifters' slow edge and took two stages more than `pb`'s, costing about 0.6 ns of slot 2. A single AOI21 on the fast `yb` outputs, which also holds the `pb` interlock, replaced it.
+
+**Interlock through an extra inverter.** Taking the non-overlap interlock from `pab`/`pbb` through an inverter gave gaps of 0.64 to 1.03 ns, all taken out of slot 2. The interlock now comes straight from the loaded `pa` and `pb` (gaps 0.43 to 0.72 ns).
+
+## Sequencer
+
+**Too many cells.** A saturating binary counter mapped to 33 cells, with eleven copies of the pd inverter from dfflibmap. `opt` after dfflibmap and a 5-bit LFSR for the wait brought it to 19 cells.
+
+## Benches and measurements
+
+**Whole-macro operating point.** With the core in power-down, the memory gates, the boot capacitors and the cascode nodes float, and ngspice found no operating point for the whole macro (gmin and source stepping and the transient fallback all failed, with NaN on every node). The core alone and the macro without the core both converged. The benches now power up from zero (`uic`): the pd flop is reset for the first nanosecond, pd clears the sequencer, and every window starts at `ready` hundreds of nanoseconds later. Parking the floating nodes with `pd33` inside `huitra_dcell` is the fix in the circuit, and is open.
+
+**Samples read on the switch edge.** The first cut read each current where `pae` crossed half the supply. The switch that is opening, and the phase generator about 0.5 ns earlier, kick `in` and `out` there, and the 50 uA memory error read 10.8% at tt. The samples are now read 1 ns before `pae` starts to fall (90% of the supply), which gave 0.068% for the same run.
+
+**Held gate drifted in the loop bench.** With 1 TOhm holding the memory gate, picoamperes of leakage moved the held current by 2.4% and tripped the 2% check. 1 GOhm still leaves the gate open above a few kHz.
+
+**Slow transient step.** A 10 ps step cap made the sequencer's bench take 560 s; 0.1 ns gave 79 s with the same figures within 0.1 ps and 1%. The macro benches use a 0.1 ns cap.
