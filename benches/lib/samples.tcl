@@ -1,7 +1,7 @@
 # Stored and delivered samples of the macro, read from a bench waveform.
 # The macro takes its sample when its pae falls; the load takes the
 # delivered one when its own pae falls, one sample period later. Each
-# current is read 1 ns before pae starts to fall (90% of vdd), because
+# current is read 1 ns before pae falls through half the supply, because
 # the phase generator and the opening switch kick both nodes from about
 # 0.5 ns before that edge on.
 
@@ -33,7 +33,7 @@ proc samples::ready_time {table vdd12} {
 # of `out`.
 proc samples::pairs {table vdd from} {
     set t [measure::column $table time]
-    set start [expr {0.9 * $vdd}]
+    set start [expr {0.5 * $vdd}]
     set taken {}
     foreach edge [measure::crossings $t [measure::column $table v(xdut.pae)] $start fall] {
         lappend taken [expr {$edge - 1e-9}]
