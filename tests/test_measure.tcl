@@ -180,6 +180,20 @@ test ready-edge {ready's rising edge} -body {
     near [samples::ready_time [waveform 25e-9 6 0.0 60e-9] 1.2] 60e-9 0.6e-9
 } -result 1
 
+test ready-glitch {a blip of ready as the supplies come up is passed over} -body {
+    set table [waveform 25e-9 6 0.0 60e-9]
+    set ready [dict get $table v(ready)]
+    dict set table v(ready) [lreplace $ready 1 1 1.2]
+    near [samples::ready_time $table 1.2] 60e-9 0.6e-9
+} -result 1
+
+test ready-falls {a run that ends with ready low fails} -body {
+    set table [waveform 25e-9 6 0.0 60e-9]
+    set ready [dict get $table v(ready)]
+    dict set table v(ready) [lreplace $ready end end 0.0]
+    samples::ready_time $table 1.2
+} -returnCodes error -match glob -result {*never rises*}
+
 test pairs-gain {each delivered sample is judged against the input one period earlier} -body {
     set pairs [samples::pairs [waveform 25e-9 8 0.001 30e-9] 3.3 30e-9]
     set errors [samples::errors_pct $pairs]
@@ -202,6 +216,25 @@ test pairs-edge {sampling on rising edges would pair other instants} -body {
     set pairs [samples::pairs [waveform 25e-9 8 0.001 30e-9 rise] 3.3 30e-9]
     expr {abs([lindex [samples::errors_pct $pairs] 0]) > 20}
 } -result 1
+
+test pairs-start {a spurious fall as the supplies come up is passed over} -body {
+    set table [waveform 25e-9 8 0.001 30e-9]
+    set pae [dict get $table v(xdut.pae)]
+    dict set table v(xdut.pae) [lreplace $pae 1 1 0.0]
+    set pairs [samples::pairs $table 3.3 30e-9]
+    list [expr {[llength $pairs] >= 5}] [near [lindex [samples::errors_pct $pairs] 0] 0.1 1e-6]
+} -result {1 1}
+
+test pairs-missing {a sample missing in the middle of the record fails} -body {
+    set table [waveform 25e-9 8 0.001 30e-9]
+    set times [dict get $table time]
+    set pae {}
+    foreach t $times v [dict get $table v(xdut.pae)] {
+        lappend pae [expr {$t > 110e-9 && $t < 130e-9 ? 3.3 : $v}]
+    }
+    dict set table v(xdut.pae) $pae
+    samples::pairs $table 3.3 30e-9
+} -returnCodes error -match glob -result {*no input sample*}
 
 test supply-unset {a post script without the corner's supply fails} -body {
     unset -nocomplain ::env(SIGNOFF_VDD12)

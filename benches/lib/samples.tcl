@@ -18,14 +18,18 @@ proc samples::supply {name} {
     return $::env($key)
 }
 
-# Rising edge of ready; a run in which it never rises has failed
+# The rising edge of ready after which it stays high to the end of the run.
+# Its last rise is taken, because the nodes jump as the supplies come up
+# and ready can cross half the supply for a moment there. A run in which it
+# never rises, or ends low, has failed.
 proc samples::ready_time {table vdd12} {
     set t [measure::column $table time]
-    set edges [measure::crossings $t [measure::column $table v(ready)] [expr {$vdd12 / 2.0}] rise]
-    if {[llength $edges] == 0} {
+    set ready [measure::column $table v(ready)]
+    set edges [measure::crossings $t $ready [expr {$vdd12 / 2.0}] rise]
+    if {[llength $edges] == 0 || [lindex $ready end] < $vdd12 / 2.0} {
         error "samples: ready never rises"
     }
-    return [lindex $edges 0]
+    return [lindex $edges end]
 }
 
 # Pairs {t_in i_in t_out i_out}: each delivered sample after `from`, with
@@ -45,13 +49,16 @@ proc samples::pairs {table vdd from} {
     if {[llength $taken] < 3} {
         error "samples: the macro took [llength $taken] samples"
     }
-    set period [expr {([lindex $taken end] - [lindex $taken 0]) / ([llength $taken] - 1)}]
+    set spacings {}
+    foreach a [lrange $taken 0 end-1] b [lrange $taken 1 end] {
+        lappend spacings [expr {$b - $a}]
+    }
+    set period [lindex [lsort -real $spacings] [expr {[llength $spacings] / 2}]]
     set iin [measure::column $table vimeas#branch]
     set iout [measure::column $table vomeas#branch]
     set found {}
     foreach tout $given {
-        # the ring's first delivered samples return nothing stored yet
-        if {$tout <= $from || $tout < [lindex $taken 0] + 0.75 * $period} {
+        if {$tout <= $from} {
             continue
         }
         set wanted [expr {$tout - $period}]
@@ -62,6 +69,10 @@ proc samples::pairs {table vdd from} {
             }
         }
         if {abs($best - $wanted) > $period / 4.0} {
+            # the ring's first delivered samples return nothing stored yet
+            if {[llength $found] == 0} {
+                continue
+            }
             error "samples: no input sample one period before the delivered one at $tout"
         }
         lappend found [list $best [measure::at $t $iin $best] $tout [measure::at $t $iout $tout]]

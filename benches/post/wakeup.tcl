@@ -10,11 +10,14 @@ set vdd [samples::supply vdd]
 set vdd12 [samples::supply vdd12]
 set t [measure::column $table time]
 
-set released [measure::crossings $t [measure::column $table v(pd)] [expr {$vdd12 / 2.0}] fall]
-if {[llength $released] == 0} {
-    error "wakeup: pd never falls"
+# pd's last fall: the nodes jump as the supplies come up, and pd can cross
+# half the supply for a moment there
+set pd [measure::column $table v(pd)]
+set released [measure::crossings $t $pd [expr {$vdd12 / 2.0}] fall]
+if {[llength $released] == 0 || [lindex $pd end] > $vdd12 / 2.0} {
+    error "wakeup: pd is never released"
 }
-set released [lindex $released 0]
+set released [lindex $released end]
 set ready [samples::ready_time $table $vdd12]
 
 # every delivered sample from the release on

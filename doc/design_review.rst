@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan of Huitra was reviewed before design work, and a second review of the plan followed. Each finding is a failing case worked through the plan. The table keeps the case, its severity, the fix and the test or run that shows it, with its state today: shown, not yet shown, or failing with its figure. Figures name their run as in the README (``signoff sim``, schematic, 2026-12-23) unless the row names a block bench, which is run with ``tclsh benches/blocks/run.tcl DECK CORNER``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - State
+   * - R1
+     - The PMOS cell's NMOS sampling switch has negative overdrive at 25 uA, ss_cold, 2.97 V, and the NMOS cell's runs short at 75 uA.
+     - certain
+     - Both sampling switches are NMOS devices with identical bootstrapped drives (``huitra_boot``), overdrive budget 0.35 V.
+     - ``benches/blocks/boot_overdrive.sp``: least overdrive 1.73 V (NMOS cell) and 1.50 V (PMOS cell) at tt over 25 to 75 uA.
+     - shown at tt; the other corners not yet run
+   * - R2
+     - The NMOS cell collapses in its idle slot, and settling was budgeted from too small a step.
+     - likely
+     - Timing with no idle cell (tracking in slots 3 and 1, transfer in slot 2, clamp on ``in`` whenever ``pa`` is low); settling from the real step.
+     - ``func``, with full-scale steps both ways.
+     - failing: 2.28% at tt. The error of a sample depends on the one before by up to 1.6%, because the PMOS cell has not settled from the charge shared at the start of slot 2 (``benches/blocks/dcell_func.sp`` at half the clock rate shows no such dependence)
+   * - R3
+     - Both cells' output-conductance errors add over a 1.3 to 1.9 V swing.
+     - certain
+     - R_out at least 250 MOhm per cell over 25 to 75 uA.
+     - ``benches/blocks/ncell_rout.sp`` and ``pcell_rout.sp``.
+     - failing: NMOS cell 260 MOhm at 75 uA tt and 281 at ff_hot, 212 at ss_cold; PMOS cell 1010 MOhm at tt and 2.6 to 19 MOhm at ss_cold
+   * - R4
+     - Measurement windows fell inside the wake-up.
+     - certain
+     - Every window starts at the rising edge of ``ready``; a deck in which ``ready`` never rises fails.
+     - Every post script takes ``ready`` first and fails without it (tests ``ready-never``, ``ready-falls``).
+     - shown
+   * - R5
+     - The ``loop`` bench had no defined operating point.
+     - likely
+     - Each state set at block level; the deck fails unless each memory device carries its set current within 2%.
+     - ``loop``: every memory device within 0.002% of its set current at tt.
+     - shown
+   * - R6
+     - The PMOS cell's feedthrough drifts with the supply.
+     - likely
+     - Identical bootstrapped drives in both cells.
+     - ``memerr`` at tt with 2.97 V and 3.63 V, outside CI.
+     - not yet shown (listed in signoff/pending as crossing_runs)
+   * - R7
+     - A running clock took most of the power-down current.
+     - likely
+     - The kit's latch clock gate ahead of every flop, ``pd`` resets every flop.
+     - ``pdown`` with the clock running: 2.01 uA at ff_hot, 1.46 uA at tt.
+     - shown
+   * - R8
+     - The level shifters' worst crossing is in no corner.
+     - certain
+     - The crossings sf at -20 C (1.08 V, 3.63 V) and fs at 85 C (1.32 V, 2.97 V) are run outside CI.
+     - ``benches/blocks/ls_delay.sp`` and ``phases_timing.sp`` at both crossings: shifter delay at most 1.07 ns, gaps at least 0.43 ns, early falls at least 0.49 ns.
+     - shown on the shifter and phase benches; ``func`` at the crossings not yet run
+   * - R9
+     - Chained macros on an asynchronous ``pd`` could start one slot apart.
+     - likely
+     - ``pd`` is synchronous, launched by a flop on ``clk``; no synchroniser inside.
+     - ``wakeup``: two macros on clocks 100 ps apart start their rings 0.076 to 0.091 ns apart at all five corners (row wakeup_same_edge).
+     - shown
+   * - R10
+     - The benches cost about twice the 30-minute CI.
+     - certain
+     - The load is a second ``huitra_dcell`` with its own phases and bias; only the measured nodes are saved; CPU times recorded.
+     - The CPU times in the README.
+     - failing: about 620 core-minutes, about 80 minutes on 8 cores
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - State
+   * - S1
+     - During the bias wait all slots are low, so with the clamp on ``pb`` neither the NMOS cell nor the clamp takes ``in``, and a 50 uA source lifts ``in`` above the supply.
+     - likely
+     - The clamp switch is driven by ``pab``, so it holds ``in`` whenever ``pa`` is low: in power-down, through the wait and in slot 2.
+     - Rows input_headroom_wakeup and input_headroom_powerdown: ``in`` stays at least 1.65 V below the supply.
+     - shown
+   * - S2
+     - Phase margin was measured only at 50 uA, although the second pole falls with the signal current.
+     - likely
+     - ``loop`` runs 25, 50 and 75 uA in both states and reports the lowest margin of each cell.
+     - ``loop``: lowest margins 62.2 and 56.4 degrees (ff_hot).
+     - shown
+   * - S3
+     - No bench checked that the output is valid when ``ready`` rises.
+     - likely
+     - ``wakeup`` reports the later of ``ready`` and the first valid sample, and every sample after ``ready`` must lie within 0.25% of the final one.
+     - Row wakeup_every_sample: at most 0.121% (ff_hot).
+     - shown
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - State
+   * - B1
+     - At ss_cold ``pae`` dips to 0.79 of the supply at the hand-over from slot 3 to slot 1, although ``pa`` must stay high through both slots.
+     - certain
+     - The ``pa`` request in ``huitra_phases`` must hold across the hand-over (for example a set-reset latch set by ``s3`` and cleared by ``s2``, reset in power-down).
+     - ``memerr`` waveform at ss_cold.
+     - open
+   * - B2
+     - In power-down the memory gates, boot capacitors and cascode nodes of ``huitra_dcell`` float, and no operating point of the whole macro is found.
+     - certain
+     - Park those nodes with ``pd33``; until then every deck powers up from zero.
+     - Every macro deck.
+     - open

@@ -1,0 +1,49 @@
+# Huitra datasheet (first cut)
+
+Huitra takes a current of 25 to 75 uA into `in`, stores it at the end of each sample period and delivers it from `out` through the next period, into the input of the next stage. At 40 MS/s the bench clock `clk` runs at 120 MHz, three slots a sample. Everything below is simulated on the schematic with the kit's typical or corner models, as the README's results table states; no layout is drawn yet.
+
+## Pins
+
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| `in` | input | 3.3 V | current into the macro, 25 to 75 uA; held near 1.1 to 1.3 V |
+| `out` | output | 3.3 V | stored current, pushed into the next stage's `in` in slots 3 and 1 |
+| `iref` | input | 3.3 V | 20 uA reference current into the macro |
+| `clk` | input | 1.2 V | three times the sample rate |
+| `pd` | input | 1.2 V | power-down, high active, launched by a flop on the rising edge of `clk` |
+| `ready` | output | 1.2 V | high once `out` is valid |
+| `vdd33`, `vdd12`, `vss` | supply | | 2.97 to 3.63 V, 1.08 to 1.32 V, one ground |
+
+## Timing
+
+| Slot | NMOS cell | PMOS cell | `in` | `out` |
+|---|---|---|---|---|
+| 3 | tracks `in` | drives `out` | into the NMOS cell | into the next cell |
+| 1 | tracks, samples as `pae` falls | drives `out` | into the NMOS cell | next cell samples |
+| 2 | drives the PMOS cell | samples as `pbe` falls | into the input clamp | held by the next input clamp |
+
+A sample taken at the end of slot 1 of period n is delivered in slots 3 and 1 of period n+1. Macros on one `clk` and `pd` start their rings on the same edge. After `pd` falls, `bias_en` rises on the first gated clock edge, the slot ring starts on the 31st and `ready` rises on the 37th (308.6 ns at 120 MHz in `wakeup` at tt). On the edge that launches `pd` high, the flops clock once before `pd` clears them, so the slot due on that edge can rise for up to 0.23 ns; the outputs are not valid from that edge on.
+
+`pd` reaches the clock gate about 0.3 ns after the `clk` edge that launched it. The kit's typical Liberty gives the gate's hold as at most 0.17 ns, so `pd` must be launched by a flop on the same `clk` with less than about 0.1 ns of skew in the late direction. This margin was not simulated.
+
+## Electrical figures
+
+| Quantity | Value | Run |
+|---|---|---|
+| Memory error, 50 uA dc, 40 MS/s | 0.060% at tt, 2.0 to 5.1% at the other corners | `memerr` |
+| Worst error, 16 samples 25 to 75 uA with full-scale steps | 2.28% at tt, up to 6.18% (sf_hot) | `func` |
+| Error of one NMOS cell alone, 50 uA | 3.74% at tt | `single` |
+| Phase margin of the regulating loops, 25 to 75 uA, sampling and holding | at least 56.4 degrees | `loop` |
+| 3.3 V current at 40 MS/s, without the source and load | 264 uA at tt | `memerr` |
+| Power-down current, both supplies | 2.01 uA at ff_hot | `pdown` |
+| Wake-up, `pd` released to the output within 0.25% | 309 ns at tt, at most 326 ns | `wakeup` |
+
+The noise has not been estimated yet; it will be an estimate from `.noise`, since ngspice has no periodic noise analysis.
+
+## Known limits of this cut
+
+The error depends on the current (about +3% at 25 uA to -0.3% at 75 uA at half the clock rate) and on the previous sample (up to 1.6% at 40 MS/s, from the PMOS cell's settling after the charge shared at the start of slot 2). The output resistance of the PMOS cell falls to a few MOhm at ss_cold. The sampling switches' gates rise to about 5.3 V against the substrate in the PMOS cell's boot drive, while no oxide sees more than the supply. `pd33` is not yet used inside `huitra_dcell`, whose memory gates float in power-down. The design review lists each of these with its state.
+
+## Simulation cost
+
+One run of each bench at tt on one core took: `memerr` 7.0 min, `memerr80` 11.3 min (with its first 560 ns window), `func` 8.5 min, `wakeup` 17.1 min (with its first 700 ns window and two whole macros), `thd` more than 40 min, `pdown` 1.5 min, `loop` 2.4 s and `single` 3.1 s. About 20 ms of CPU go into each of the 19,000 time points of a 600 ns run, and half of the transistors are the sequencer's standard cells. Sign-off runs every bench at five corners and `memerr` 24 more times for mismatch: about 620 core-minutes, roughly 80 minutes on 8 cores against the plan's 30. The biggest shares are `thd` (five runs of 3.85 us) and the mismatch draws. What would cut it without losing coverage: a shorter bias wait in the sequencer (the bias settles in 62 ns at its slowest corner, against the 250 ns the wait allows), which shortens every window; and a load phase generator fed from the macro's own phases. A looser time-step tolerance (trtol 20) was tried and moved the 50 uA error by 0.1%, so it was not taken.
