@@ -37,8 +37,8 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | State |
 |---|---|---|---|---|---|---|---|
 | memory_error (memerr), % | at most 0.25 | 0.060 | 2.03 | 3.85 | 5.07 | 2.17 | missed |
-| thd (thd), dBc | at most -50 | see below | | | | | see below |
-| mismatch_sigma (memerr, 24 draws at tt), % | at most 0.2 | see below | | | | | see below |
+| thd, dBc (double cell with its real phases, `benches/blocks/dcell_thd.sp`) | at most -50 | -29.5 | -38.1 | -23.7 | -25.1 | -36.5 | missed |
+| mismatch_sigma (memerr at tt, first 15 of 24 draws), % | at most 0.2 | 0.44 | | | | | missed |
 | pm_ncell (loop), deg | at least 55 | 63.9 | 65.9 | 62.2 | 65.1 | 62.7 | met |
 | pm_pcell (loop), deg | at least 55 | 61.2 | 63.2 | 56.4 | 61.9 | 60.9 | met |
 | supply_current (memerr), uA | at most 800 at tt | 264 | | | | | met |
@@ -49,7 +49,7 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | model_agreement | at most 0.05 % | | | | | | not built |
 | logic_bench, logic_reset | 0 | | | | | | not built |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | | | | | | not built |
-| thd_stretch (stretch), dBc | at most -58 | see below | | | | | stretch |
+| thd_stretch (stretch), dBc | at most -58 | as thd | | | | | stretch, missed |
 | memory_error_80 (stretch), % | at most 0.25 | 4.99 | | | | | stretch, missed |
 | single_cell_error (reported), % | | 3.74 | | | | | reported |
 
@@ -62,7 +62,7 @@ The project's own rows, from the review of the plan:
 | input_headroom_wakeup (wakeup), V | at least 0 | 2.09 | 1.66 | 2.46 | 1.65 | 2.46 |
 | input_headroom_powerdown (pdown), V | at least 0 | 2.13 | 1.73 | 2.52 | 1.70 | 2.51 |
 
-The figures at corners other than tt were read from the same runs' waveforms by the current post scripts (the first post scripts took a sample on a phase glitch, see doc/failures.md). The whole sign-off run that CI makes (`signoff run signoff/huitra.toml`) is the reference; its report is build/signoff/huitra/report.json.
+The THD figures come from a block bench, not from the sign-off bench `thd`: its first run at tt did not finish within the 40 minutes it was then allowed, so the double cell with its real phase generator and bias, fed from ideal slot pulses, was run for the same 136 samples (`tclsh benches/blocks/run.tcl benches/blocks/dcell_thd.sp CORNER`) and its delivered samples were put through the same DFT. The mismatch figure covers the first 15 of the 24 draws; the run was stopped to free the machine for CI. The figures at corners other than tt were read from the same runs' waveforms by the current post scripts (the first post scripts took a sample on a phase glitch, see doc/failures.md). The whole sign-off run that CI makes (`signoff run signoff/huitra.toml`) is the reference; its report is build/signoff/huitra/report.json.
 
 CPU time of one run at tt on one core, from the same runs: memerr 7.0 min, memerr80 11.3 min (before its window was cut from 560 to 340 ns), func 8.5 min, wakeup 17.1 min (two whole macros, before its window was cut from 700 to 600 ns), thd more than 40 min (the first run was stopped by the 40-minute limit, which is now 100 minutes), pdown 1.5 min, loop 2.4 s, single 3.1 s. A whole run with five corners and 24 mismatch draws is about 620 core-minutes, about 80 minutes on 8 cores, which is 50 minutes over the 30 the plan aims at (see doc/datasheet.md, Simulation cost).
 

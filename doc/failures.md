@@ -32,7 +32,11 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 **Whole-macro operating point.** With the core in power-down, the memory gates, the boot capacitors and the cascode nodes float, and ngspice found no operating point for the whole macro (gmin and source stepping and the transient fallback all failed, with NaN on every node). The core alone and the macro without the core both converged. The benches now power up from zero (`uic`): the pd flop is reset for the first nanosecond, pd clears the sequencer, and every window starts at `ready` hundreds of nanoseconds later. Parking the floating nodes with `pd33` inside `huitra_dcell` is the fix in the circuit, and is open.
 
-**Samples read on the switch edge.** The first cut read each current where `pae` crossed half the supply. The switch that is opening, and the phase generator about 0.5 ns earlier, kick `in` and `out` there, and the 50 uA memory error read 10.8% at tt. The samples are now read 1 ns before `pae` starts to fall (90% of the supply), which gave 0.068% for the same run.
+**Samples read on the switch edge.** The first cut read each current where `pae` crossed half the supply. The switch that is opening, and the phase generator about 0.5 ns earlier, kick `in` and `out` there, and the 50 uA memory error read 10.8% at tt. The samples are now read 1 ns before `pae` falls through half the supply, which gave 0.068% for the same run.
+
+**Sample edge taken on a phase glitch.** For a while the samples were timed from `pae` crossing 90% of the supply. At ss_cold `pae` dips to 79% of the supply at the hand-over from slot 3 to slot 1, so every period showed two falls and the pairing of input and output samples failed. The samples are timed from half the supply again. The glitch itself is a fault of `huitra_phases` and is open (design review, B1).
+
+**Power-up edges taken for events.** Powering up from zero makes `ready`, `pd` and `pae` cross half their supply for a moment near t = 0 at some corners. At fs_cold the post scripts took that blip for the rise of `ready` and opened every window at 0 ns. They now take the last rise of `ready` and the last fall of `pd` (each must hold to the end of the run), and estimate the sample period from the median spacing of the falls of `pae`.
 
 **Held gate drifted in the loop bench.** With 1 TOhm holding the memory gate, picoamperes of leakage moved the held current by 2.4% and tripped the 2% check. 1 GOhm still leaves the gate open above a few kHz.
 
