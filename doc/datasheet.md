@@ -14,6 +14,22 @@ Huitra takes a current of 25 to 75 uA into `in`, stores it at the end of each sa
 | `ready` | output | 1.2 V | high once `out` is valid |
 | `vdd33`, `vdd12`, `vss` | supply | | 2.97 to 3.63 V, 1.08 to 1.32 V, one ground |
 
+## Blocks
+
+| Block | Ports | Contents |
+|---|---|---|
+| `huitra_ncell` | `io sg vbp vdd vss` | `huitra_nmem` (memory device, cascode, sampling switch, memory capacitor) and `huitra_namp` (common-source regulating amplifier) |
+| `huitra_pcell` | `io sg vbn vdd vss` | `huitra_pmem` and `huitra_pamp`, the PMOS mirror image, still with an NMOS sampling switch |
+| `huitra_boot` | `ph io sg vdd vss` | bootstrapped gate drive of one sampling switch |
+| `huitra_dcell` | `in out pa pab pae pb pbb pbe pd33 vbp vbn vdd vss` | both cells, two boot drives, transmission-gate input, isolation and output switches, input clamp on `pab` |
+| `huitra_bias` | `iref pd33 pd33b vbp vbn vdd vss` | mirror tree from `iref`, off in power-down |
+| `huitra_ls` | `a y yb vdd12 vdd vss` | 1.2 V to 3.3 V level shifter |
+| `huitra_phases` | `s1 s2 s3 pa pab pae pb pbb pbe vdd12 vdd vss` | three shifters, non-overlap logic, switch drivers |
+| `huitra_pdn` | `bias_en pd33 pd33b vdd12 vdd vss` | shifter and buffers for the analog power-down |
+| `huitra_seq` | `clk pd bias_en s1 s2 s3 ready vdd12 vss` | 19 kit cells from `rtl/huitra_seq.sv` |
+
+Each regulated-cascode cell is split into its memory half and its amplifier half (ports `io sg xs cg vss` or `vdd`, and `xs cg vbp` or `vbn` with the supplies), because the loop bench opens the loop between the two with a Tian probe, and ngspice can only probe between instances that the deck itself places. The cells' own port lists are those of the plan.
+
 ## Timing
 
 | Slot | NMOS cell | PMOS cell | `in` | `out` |
