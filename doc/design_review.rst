@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Huitra was reviewed before design work, and a second review of the plan followed. Each finding is a failing case worked through the plan. The table keeps the case, its severity, the fix and the test or run that shows it, with its state today: shown, not yet shown, or failing with its figure. Figures name their run as in the README (``signoff sim``, schematic, 2026-12-23) unless the row names a block bench, which is run with ``tclsh benches/blocks/run.tcl DECK CORNER``.
+The plan of Huitra was reviewed before design work, and a second review of the plan followed. Each finding is a failing case worked through the plan. The table keeps the case, its severity, the fix and the test or run that shows it, with its state today: shown, not yet shown, or failing with its figure. Figures come from the whole sign-off run named in the README (schematic, 2026-12-23) unless the row names a block bench, which is run with ``tclsh benches/blocks/run.tcl DECK CORNER``; the block benches' figures were reported by their runs at the corners named.
 
 First review
 ------------
@@ -27,7 +27,7 @@ First review
      - likely
      - Timing with no idle cell (tracking in slots 3 and 1, transfer in slot 2, clamp on ``in`` whenever ``pa`` is low); settling from the real step.
      - ``func``, with full-scale steps both ways.
-     - failing: 2.28% at tt. The error of a sample depends on the one before by up to 1.6%, because the PMOS cell has not settled from the charge shared at the start of slot 2 (``benches/blocks/dcell_func.sp`` at half the clock rate shows no such dependence)
+     - failing: 2.34% at tt. The error of a sample depends on the one before by up to 1.6%, because the PMOS cell has not settled from the charge shared at the start of slot 2 (``benches/blocks/dcell_func.sp`` at half the clock rate shows no such dependence)
    * - R3
      - Both cells' output-conductance errors add over a 1.3 to 1.9 V swing.
      - certain
@@ -44,7 +44,7 @@ First review
      - The ``loop`` bench had no defined operating point.
      - likely
      - Each state set at block level; the deck fails unless each memory device carries its set current within 2%.
-     - ``loop``: every memory device within 0.002% of its set current at tt.
+     - ``loop``: every memory device within 0.002% of its set current at tt (the run's log prints each current).
      - shown
    * - R6
      - The PMOS cell's feedthrough drifts with the supply.

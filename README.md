@@ -2,7 +2,7 @@
 
 Huitra is a switched-current sample-memory hard macro for IHP SG13G2. It stores an input current of 25 to 75 uA and returns it one clock period later (25 ns at 40 MS/s), as the unit delay of a switched-current FIR filter. The memory is a double cell: an NMOS regulated-cascode cell samples the input and hands the sample to a PMOS regulated-cascode cell, which drives the output. Both cells sample through identical bootstrapped NMOS switches, so the clock feedthrough of the first cell lowers the stored current and that of the second raises it, and the two errors cancel (A High-Performance SI Memory Cell, Sections II and III).
 
-This is the first cut: every block exists on transistors and the whole macro stores and returns a pattern at every corner, but the memory error is still well above the specification's 0.25% away from 50 uA and at every corner but typical. The results table says which rows are met.
+This is the first cut: every block exists on transistors and the whole macro stores and returns a pattern at every corner, but the memory error (0.9 to 5.1% at 50 uA, 2.3 to 6.2% over a 25 to 75 uA pattern) is still far above the specification's 0.25%. The results table says which rows are met.
 
 ## Block diagram
 
@@ -32,39 +32,37 @@ This is the first cut: every block exists on transistors and the whole macro sto
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated as transistors with the kit's models, the sequencer as kit standard cells. Each was made by `signoff sim signoff/huitra.toml BENCH --corner CORNER --samples 0` on 2026-12-23; the run folder is named after the bench and corner. Rows whose limit is met at every corner that was run are marked met; a row counts only once it holds at all five corners.
+Every figure below comes from the schematic (no layout is drawn yet), simulated as transistors with the kit's models, the sequencer as kit standard cells. All of them were made by one whole sign-off run, `signoff run signoff/huitra.toml` called by `.ci/run` on a clean clone of commit 950fd13 on 2026-12-23 (74 minutes on 8 cores, verdict SIGNOFF OPEN), and read from its report and post-script logs. A row counts as met only when it holds at all five corners.
 
-| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | State |
+| Row (bench) | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | State |
 |---|---|---|---|---|---|---|---|
-| memory_error (memerr), % | at most 0.25 | 0.060 | 2.03 | 3.85 | 5.07 | 2.17 | missed |
-| thd, dBc (double cell with its real phases, `benches/blocks/dcell_thd.sp`) | at most -50 | -29.5 | -38.1 | -23.7 | -25.1 | -36.5 | missed |
-| mismatch_sigma (memerr at tt, first 15 of 24 draws), % | at most 0.2 | 0.44 | | | | | missed |
+| memory_error (memerr), % | at most 0.25 | 0.91 | 2.03 | 3.85 | 5.07 | 2.17 | missed |
+| thd (thd), dBc | at most -50 | -29.9 | -38.3 | -23.8 | -24.9 | -36.9 | missed |
+| mismatch_sigma (memerr, 24 draws at tt), % | at most 0.2 | 0.45 (mean 1.11) | | | | | missed |
 | pm_ncell (loop), deg | at least 55 | 63.9 | 65.9 | 62.2 | 65.1 | 62.7 | met |
 | pm_pcell (loop), deg | at least 55 | 61.2 | 63.2 | 56.4 | 61.9 | 60.9 | met |
-| supply_current (memerr), uA | at most 800 at tt | 264 | | | | | met |
+| supply_current (memerr), uA | at most 800 at tt | 265 | | | | | met |
 | powerdown_current (pdown), uA | at most 10 at ff_hot | 1.46 | 1.28 | 2.01 | 1.39 | 1.61 | met |
 | wakeup_time (wakeup), ns | at most 500 | 309 | 326 | 325 | 326 | 325 | met |
-| function_typical (func), % | at most 1 at tt | 2.28 | | | | | missed |
-| function (func), % | at most 1 | 2.28 | 2.87 | 4.14 | 6.18 | 4.42 | missed |
+| function_typical (func), % | at most 1 at tt | 2.34 | | | | | missed |
+| function (func), % | at most 1 | 2.34 | 2.87 | 4.14 | 6.18 | 4.42 | missed |
 | model_agreement | at most 0.05 % | | | | | | not built |
 | logic_bench, logic_reset | 0 | | | | | | not built |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | | | | | | not built |
-| thd_stretch (stretch), dBc | at most -58 | as thd | | | | | stretch, missed |
-| memory_error_80 (stretch), % | at most 0.25 | 4.99 | | | | | stretch, missed |
-| single_cell_error (reported), % | | 3.74 | | | | | reported |
+| thd_stretch (thd), dBc | at most -58 | as thd | | | | | stretch, missed |
+| memory_error_80 (memerr80), % | at most 0.25 | 5.26 | 7.59 | 5.34 | 56.9 | 12.3 | stretch, missed |
+| single_cell_error (single), % | reported | 3.74 | 1.63 | 7.38 | 2.53 | 5.21 | reported |
 
-The project's own rows, from the review of the plan:
+The project's own rows, from the review of the plan, in the same run:
 
-| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+| Row (bench) | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
-| wakeup_every_sample (wakeup), % | at most 0.25 | 0.065 | 0.083 | 0.121 | 0.079 | 0.085 |
+| wakeup_every_sample (wakeup), % | at most 0.25 | 0.055 | 0.106 | 0.137 | 0.128 | 0.075 |
 | wakeup_same_edge (wakeup), ns | at most 1 | 0.085 | 0.076 | 0.091 | 0.084 | 0.088 |
 | input_headroom_wakeup (wakeup), V | at least 0 | 2.09 | 1.66 | 2.46 | 1.65 | 2.46 |
 | input_headroom_powerdown (pdown), V | at least 0 | 2.13 | 1.73 | 2.52 | 1.70 | 2.51 |
 
-The THD figures come from a block bench, not from the sign-off bench `thd`: its first run at tt did not finish within the 40 minutes it was then allowed, so the double cell with its real phase generator and bias, fed from ideal slot pulses, was run for the same 136 samples (`tclsh benches/blocks/run.tcl benches/blocks/dcell_thd.sp CORNER`) and its delivered samples were put through the same DFT. The mismatch figure covers the first 15 of the 24 draws; the run was stopped to free the machine for CI. The figures at corners other than tt were read from the same runs' waveforms by the current post scripts (the first post scripts took a sample on a phase glitch, see doc/failures.md). The whole sign-off run that CI makes (`signoff run signoff/huitra.toml`) is the reference; its report is build/signoff/huitra/report.json.
-
-CPU time of one run at tt on one core, from the same runs: memerr 7.0 min, memerr80 11.3 min (before its window was cut from 560 to 340 ns), func 8.5 min, wakeup 17.1 min (two whole macros, before its window was cut from 700 to 600 ns), thd more than 40 min (the first run was stopped by the 40-minute limit, which is now 100 minutes), pdown 1.5 min, loop 2.4 s, single 3.1 s. A whole run with five corners and 24 mismatch draws is about 620 core-minutes, about 80 minutes on 8 cores, which is 50 minutes over the 30 the plan aims at (see doc/datasheet.md, Simulation cost).
+CPU time of one run at tt on one core, from single-bench runs (`signoff sim signoff/huitra.toml BENCH --corner tt --samples 0`) made before the whole run: memerr 7.0 min (with a 720 ns window, now 600 ns), memerr80 11.3 min (560 ns window, now 340 ns), func 8.5 min, wakeup 17.1 min (two whole macros, 700 ns window, now 600 ns), thd more than 40 min (that run was stopped by the limit of 40 minutes, which is now 100), pdown 1.5 min, loop 2.4 s, single 3.1 s. The whole run with five corners and 24 mismatch draws took 74 minutes on 8 cores, 44 minutes over the 30 that the plan aims at (see doc/datasheet.md, Simulation cost).
 
 ## Getting started
 

@@ -1,6 +1,6 @@
 # Huitra datasheet (first cut)
 
-Huitra takes a current of 25 to 75 uA into `in`, stores it at the end of each sample period and delivers it from `out` through the next period, into the input of the next stage. At 40 MS/s the bench clock `clk` runs at 120 MHz, three slots a sample. Everything below is simulated on the schematic with the kit's typical or corner models, as the README's results table states; no layout is drawn yet.
+Huitra takes a current of 25 to 75 uA into `in`, stores it at the end of each sample period and delivers it from `out` through the next period, into the input of the next stage. At 40 MS/s the bench clock `clk` runs at 120 MHz, three slots a sample. Everything below is simulated on the schematic with the kit's typical or corner models, in the whole sign-off run named in the README's results table; no layout is drawn yet.
 
 ## Pins
 
@@ -46,11 +46,13 @@ A sample taken at the end of slot 1 of period n is delivered in slots 3 and 1 of
 
 | Quantity | Value | Run |
 |---|---|---|
-| Memory error, 50 uA dc, 40 MS/s | 0.060% at tt, 2.0 to 5.1% at the other corners | `memerr` |
-| Worst error, 16 samples 25 to 75 uA with full-scale steps | 2.28% at tt, up to 6.18% (sf_hot) | `func` |
+| Memory error, 50 uA dc, 40 MS/s | 0.91% at tt, 2.0 to 5.1% at the other corners | `memerr` |
+| Worst error, 16 samples 25 to 75 uA with full-scale steps | 2.34% at tt, up to 6.18% (sf_hot) | `func` |
+| THD, 0.9375 MHz, 20 uA on 50 uA, 128 samples | -29.9 dBc at tt, -23.8 dBc at ff_hot | `thd` |
+| Sigma of the memory error, 24 mismatch draws at tt | 0.45% | `memerr` |
 | Error of one NMOS cell alone, 50 uA | 3.74% at tt | `single` |
 | Phase margin of the regulating loops, 25 to 75 uA, sampling and holding | at least 56.4 degrees | `loop` |
-| 3.3 V current at 40 MS/s, without the source and load | 264 uA at tt | `memerr` |
+| 3.3 V current at 40 MS/s, without the source and load | 265 uA at tt | `memerr` |
 | Power-down current, both supplies | 2.01 uA at ff_hot | `pdown` |
 | Wake-up, `pd` released to the output within 0.25% | 309 ns at tt, at most 326 ns | `wakeup` |
 
@@ -58,8 +60,8 @@ The noise has not been estimated yet; it will be an estimate from `.noise`, sinc
 
 ## Known limits of this cut
 
-The error depends on the current (about +3% at 25 uA to -0.3% at 75 uA at half the clock rate) and on the previous sample (up to 1.6% at 40 MS/s, from the PMOS cell's settling after the charge shared at the start of slot 2). The output resistance of the PMOS cell falls to a few MOhm at ss_cold. The sampling switches' gates rise to about 5.3 V against the substrate in the PMOS cell's boot drive, while no oxide sees more than the supply. `pd33` is not yet used inside `huitra_dcell`, whose memory gates float in power-down. The design review lists each of these with its state.
+The error depends on the current (about +3% at 25 uA to -0.3% at 75 uA at half the clock rate, in `benches/blocks/dcell_func.sp`) and on the previous sample (up to 1.6% at 40 MS/s, from the PMOS cell's settling after the charge shared at the start of slot 2). The output resistance of the PMOS cell falls to a few MOhm at ss_cold. The sampling switches' gates rise to about 5.3 V against the substrate in the PMOS cell's boot drive, while no oxide sees more than the supply. `pd33` is not yet used inside `huitra_dcell`, whose memory gates float in power-down. The design review lists each of these with its state.
 
 ## Simulation cost
 
-One run of each bench at tt on one core took: `memerr` 7.0 min, `memerr80` 11.3 min (with its first 560 ns window), `func` 8.5 min, `wakeup` 17.1 min (with its first 700 ns window and two whole macros), `thd` more than 40 min, `pdown` 1.5 min, `loop` 2.4 s and `single` 3.1 s. About 20 ms of CPU go into each of the 19,000 time points of a 600 ns run, and half of the transistors are the sequencer's standard cells. Sign-off runs every bench at five corners and `memerr` 24 more times for mismatch: about 620 core-minutes, roughly 80 minutes on 8 cores against the plan's 30. The biggest shares are `thd` (five runs of 3.85 us) and the mismatch draws. What would cut it without losing coverage: a shorter bias wait in the sequencer (the bias settles in 62 ns at its slowest corner, against the 250 ns the wait allows), which shortens every window; and a load phase generator fed from the macro's own phases. A looser time-step tolerance (trtol 20) was tried and moved the 50 uA error by 0.1%, so it was not taken.
+One run of each bench at tt on one core took: `memerr` 7.0 min, `memerr80` 11.3 min (with its first 560 ns window), `func` 8.5 min, `wakeup` 17.1 min (with its first 700 ns window and two whole macros), `thd` more than 40 min, `pdown` 1.5 min, `loop` 2.4 s and `single` 3.1 s. About 20 ms of CPU go into each of the 19,000 time points of a 720 ns `memerr` run, and half of the transistors are the sequencer's standard cells. Sign-off runs every bench at five corners and `memerr` 24 more times for mismatch: about 600 core-minutes; the whole run took 74 minutes on 8 cores against the plan's 30. The biggest shares are `thd` (five runs of 3.85 us) and the mismatch draws. What would cut it without losing coverage: a shorter bias wait in the sequencer (the bias settles in 62 ns at its slowest corner, against the 250 ns the wait allows), which shortens every window; and a load phase generator fed from the macro's own phases. A looser time-step tolerance (trtol 20 against the default 7) was tried on a variant with a 6 um PMOS memory capacitor and moved its 50 uA error from 0.060% to 0.156%, so it was not taken.
