@@ -44,7 +44,7 @@ First review
      - The ``loop`` bench had no defined operating point.
      - likely
      - Each state set at block level; the deck fails unless each memory device carries its set current within 2%.
-     - ``loop``: every memory device within 0.002% of its set current at tt (the run's log prints each current).
+     - ``loop``: every memory device within 0.002% of its set current at tt (the run's log prints each current). In the sampling state the bench drives each switch gate from an ideal source at io plus the supply, in place of ``huitra_boot``, whose bootstrapped node has no operating point; the loop itself is the cells' and the real ``huitra_bias``.
      - shown
    * - R6
      - The PMOS cell's feedthrough drifts with the supply.

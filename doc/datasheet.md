@@ -60,8 +60,8 @@ The noise has not been estimated yet; it will be an estimate from `.noise`, sinc
 
 ## Known limits of this cut
 
-The error depends on the current (about +3% at 25 uA to -0.3% at 75 uA at half the clock rate, in `benches/blocks/dcell_func.sp`) and on the previous sample (up to 1.6% at 40 MS/s, from the PMOS cell's settling after the charge shared at the start of slot 2). The output resistance of the PMOS cell falls to a few MOhm at ss_cold. The sampling switches' gates rise to about 5.3 V against the substrate in the PMOS cell's boot drive, while no oxide sees more than the supply. `pd33` is not yet used inside `huitra_dcell`, whose memory gates float in power-down. The design review lists each of these with its state.
+The error depends on the current (about +3% at 25 uA to -0.3% at 75 uA at half the clock rate, in `benches/blocks/dcell_func.sp`) and on the previous sample (up to 1.6% at 40 MS/s, from the PMOS cell's settling after the charge shared at the start of slot 2). The output resistance of the PMOS cell falls to a few MOhm at ss_cold (`benches/blocks/pcell_rout.sp`). The sampling switches' gates rise to about 5.3 V against the substrate in the PMOS cell's boot drive at tt (`benches/blocks/dcell_mem.sp`), while no oxide sees more than the supply. `pd33` is not yet used inside `huitra_dcell`, whose memory gates float in power-down. The design review lists each of these with its state.
 
 ## Simulation cost
 
-One run of each bench at tt on one core took: `memerr` 7.0 min, `memerr80` 11.3 min (with its first 560 ns window), `func` 8.5 min, `wakeup` 17.1 min (with its first 700 ns window and two whole macros), `thd` more than 40 min, `pdown` 1.5 min, `loop` 2.4 s and `single` 3.1 s. About 20 ms of CPU go into each of the 19,000 time points of a 720 ns `memerr` run, and half of the transistors are the sequencer's standard cells. Sign-off runs every bench at five corners and `memerr` 24 more times for mismatch: about 600 core-minutes; the whole run took 74 minutes on 8 cores against the plan's 30. The biggest shares are `thd` (five runs of 3.85 us) and the mismatch draws. What would cut it without losing coverage: a shorter bias wait in the sequencer (the bias settles in 62 ns at its slowest corner, against the 250 ns the wait allows), which shortens every window; and a load phase generator fed from the macro's own phases. A looser time-step tolerance (trtol 20 against the default 7) was tried on a variant with a 6 um PMOS memory capacitor and moved its 50 uA error from 0.060% to 0.156%, so it was not taken.
+One run of each bench at tt on one core took: `memerr` 7.0 min, `memerr80` 11.3 min (with its first 560 ns window), `func` 8.5 min, `wakeup` 17.1 min (with its first 700 ns window and two whole macros), `thd` more than 40 min, `pdown` 1.5 min, `loop` 2.4 s and `single` 3.1 s. About 20 ms of CPU go into each of the 19,000 time points of a 720 ns `memerr` run, and half of the transistors are the sequencer's standard cells. Sign-off runs every bench at five corners and `memerr` 24 more times for mismatch: about 600 core-minutes; the whole run took 74 minutes on 8 cores against the plan's 30. The biggest shares are `thd` (five runs of 3.85 us) and the mismatch draws. What would cut it without losing coverage: a shorter bias wait in the sequencer (the bias settles within 0.1% in 62 ns at its slowest corner in `benches/blocks/bias_settle.sp`, against the 250 ns the wait allows), which shortens every window; and a load phase generator fed from the macro's own phases. A looser time-step tolerance (trtol 20 against the default 7) was tried on a variant with a 6 um PMOS memory capacitor and moved its 50 uA error from 0.060% to 0.156%, so it was not taken.

@@ -16,6 +16,8 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 **PMOS cascode in triode while sampling.** The PMOS amplifier's source-gate voltage (1.0 V) was about that of the memory device (1.06 V). A wider, shorter amplifier input and a lower W/L memory device restored the headroom.
 
+**Settling error of the first cut, first recorded attempt.** `func` misses its 1% at tt (2.34%) because the error of a sample depends on the one before: at the start of slot 2 the PMOS cell's io jumps from the next cell's input level (about 1.26 V) to its own diode level (about 2.35 V), the memory gate dips by about 0.6 V and the PMOS amplifier is still recovering when `pbe` falls. At half the clock rate the dependence disappears (`benches/blocks/dcell_func.sp` with 16.7 ns slots). A sweep on that block bench at tt, worst error over its 10-sample pattern: PMOS memory capacitor 4, 5 and 6 um square gave 2.35, 3.98 and 5.05%; amplifier bias doubled to 80 uA made the 25 uA sample 12.9% (the PMOS cascode leaves saturation); no compensation capacitor gave 2.89%; a 0.7 um sampling switch gave 7.9%; a 9 to 11 um NMOS memory capacitor gave 2.2 to 3.0%. None met 1%, so the 4 um design stays, and the fix is open (smaller io capacitance, or matched io levels of the two cells).
+
 ## Phase generator and level shifter
 
 **Slow shifter edge.** The first latch (PMOS 0.3u/2u against NMOS 4u) pulled up slowly, so the falling output took 2.4 ns at tt and 3.1 ns at fs with 85 C, 1.32 V and 2.97 V. Slot 2 shrank to 6.2 ns. The latch PMOS is now 0.5 um long, the pull-downs 8 um wide, and the output inverters have a low threshold, so the worst delay is 1.21 ns (ss_cold).
@@ -39,5 +41,7 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 **Power-up edges taken for events.** Powering up from zero makes `ready`, `pd` and `pae` cross half their supply for a moment near t = 0 at some corners. At fs_cold the post scripts took that blip for the rise of `ready` and opened every window at 0 ns. They now take the last rise of `ready` and the last fall of `pd` (each must hold to the end of the run), and estimate the sample period from the median spacing of the falls of `pae`.
 
 **Held gate drifted in the loop bench.** With 1 TOhm holding the memory gate, picoamperes of leakage moved the held current by 2.4% and tripped the 2% check. 1 GOhm still leaves the gate open above a few kHz.
+
+**Deck errors met on the first runs.** The `loop` deck set its failure count in the operating-point plot and read it after `.ac`, where a new plot hides it; it now reads it from the operating-point plot by name. The `func` deck used `td=` after a current source's PWL, which this ngspice refuses; the times are now absolute. The `pdown` deck used `{vdd}` inside `.control`, where parameters are not known; it now measures the supply node.
 
 **Slow transient step.** A 10 ps step cap made the sequencer's bench take 560 s; 0.1 ns gave 79 s with the same figures within 0.1 ps and 1%. The macro benches use a 0.1 ns cap.
