@@ -8,7 +8,7 @@ BLOCKS := huitra_nmem huitra_namp huitra_pmem huitra_pamp huitra_ncell huitra_pc
   huitra_bias huitra_ls huitra_phases huitra_pdn
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlists seq test measure-tests signoff func clean
+.PHONY: all netlists seq test measure-tests signoff func dcell clean
 all: netlists seq
 
 -include rtl/Makefile.seq
@@ -32,12 +32,18 @@ test: all measure-tests signoff
 measure-tests:
 	tclsh tests/test_measure.tcl
 
+# every configuration in signoff/, each in full
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
-	signoff run signoff/huitra.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # The main job: the macro stores and returns its pattern at typical
 func: all
 	signoff sim signoff/huitra.toml func --corner tt
+
+# The double cell alone at typical, the bench on which the core is designed
+dcell: all
+	signoff sim signoff/huitra_dcell.toml dcell --corner tt
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,167 @@
+Huitra dcell: the double cell alone, 50 uA error and memory gate dips at 25, 50 and 75 uA
+.option reltol=1e-4 method=gear
+
+.param tslot=8.3333n tstart=2n
+
+* supplies
+vdd vdd 0 {vdd}
+vphase vddph 0 {vdd}
+vdd12 vdd12 0 {vdd12}
+vbench bench12 0 {vdd12}
+vload vddl 0 {vdd}
+
+* park the core for the operating point, release it before the first slot
+vpd pd33 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+vpdb pd33b 0 0
+
+* slots s3 s1 s2 at 120 MHz through kit buffers
+vs3 r3 0 pulse(0 {vdd12} {tstart} 100p 100p {tslot-100p} {3*tslot})
+vs1 r1 0 pulse(0 {vdd12} {tstart+tslot} 100p 100p {tslot-100p} {3*tslot})
+vs2 r2 0 pulse(0 {vdd12} {tstart+2*tslot} 100p 100p {tslot-100p} {3*tslot})
+xb3 s3 r3 bench12 0 sg13g2_buf_1
+xb1 s1 r1 bench12 0 sg13g2_buf_1
+xb2 s2 r2 bench12 0 sg13g2_buf_1
+
+xphases s1 s2 s3 pa pab pae pb pbb pbe vdd12 vddph 0 huitra_phases
+
+* bias from a 20 uA reference
+iref 0 irefn 20u
+rref irefn 0 10meg
+xbias irefn 0 vdd vbp vbn vdd 0 huitra_bias
+
+* source 1 MOhm || 200 fF: 50 uA for periods 0 to 4, 25 uA for 5 to 7, 75 uA for 8 to 10
+iin 0 src pwl(0 50u 127n 50u 127.2n 25u 202n 25u 202.2n 75u)
+rsrc src 0 1meg
+csrc src 0 200f
+vmi src in 0
+
+xd in out pa pab pae pb pbb pbe pd33 vbp vbn vdd 0 huitra_dcell
+
+* load: the input of a second double cell on its own supply, with copies of
+* the phases and bias, into a diode at the next input level
+vmo out inl 0
+epa lpa 0 pa 0 1
+epab lpab 0 pab 0 1
+epae lpae 0 pae 0 1
+epb lpb 0 pb 0 1
+epbb lpbb 0 pbb 0 1
+epbe lpbe 0 pbe 0 1
+evbp lvbp 0 vbp 0 1
+evbn lvbn 0 vbn 0 1
+xload inl outl lpa lpab lpae lpb lpbb lpbe pd33 lvbp lvbn vddl 0 huitra_dcell
+xsink outl outl 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
+
+.control
+set noaskquit
+save i(vmi) i(vmo) i(vdd) v(vdd) v(pae) v(pb) v(pa) v(xd.xn.xmem.gate) v(xd.xp.xmem.gate)
+tran 20p 277n
+let vh = 0.5*v(vdd)[0]
+let fails = 0
+
+* sample k is read 1 ns before pae falls in period k, and comes back
+* 1 ns before pae falls one period later
+let tfall = vector(11)
+let k = 0
+while k < 11
+  let tf = -1
+  let kk = k + 1
+  meas tran tf when v(pae)=vh fall=$&kk
+  if tf < 0
+    echo "Error: pae fall $&kk not found"
+    let fails = fails + 1
+  end
+  let tfall[k] = tf
+  let k = k + 1
+end
+
+* error of the sample taken in period k and delivered in period k+1
+let errs = vector(3)
+let which = vector(3)
+let which[0] = 3
+let which[1] = 6
+let which[2] = 9
+let n = 0
+while n < 3
+  let k = which[n]
+  let t1 = tfall[k] - 1n
+  let t2 = tfall[k+1] - 1n
+  let iin = 0
+  let iout = 0
+  meas tran iin find i(vmi) at=$&t1
+  meas tran iout find i(vmo) at=$&t2
+  if abs(iin) < 1n | abs(iout) < 1n
+    echo "Error: currents of sample $&k not found"
+    let fails = fails + 1
+  end
+  let errs[n] = 100*(iout - iin)/iin
+  let n = n + 1
+end
+
+* memory gate dips: the NMOS gate as slot 3 starts (pa rises), the PMOS gate
+* as slot 2 starts (pb rises), against the level 0.2 ns before
+let dipn = vector(3)
+let dipp = vector(3)
+let which[0] = 7
+let which[1] = 4
+let which[2] = 10
+let n = 0
+while n < 3
+  let k = which[n]
+  let kk = k + 1
+  let tpa = -1
+  let tpb = -1
+  meas tran tpa when v(pa)=vh rise=$&kk
+  meas tran tpb when v(pb)=vh rise=$&kk
+  if tpa < 0 | tpb < 0
+    echo "Error: hand-over $&k not found"
+    let fails = fails + 1
+  end
+  let ta = tpa - 0.2n
+  let tb = tpa + 5n
+  let g0 = 0
+  let glo = 0
+  let ghi = 0
+  meas tran g0 find v(xd.xn.xmem.gate) at=$&ta
+  meas tran glo min v(xd.xn.xmem.gate) from=$&ta to=$&tb
+  meas tran ghi max v(xd.xn.xmem.gate) from=$&ta to=$&tb
+  let dipn[n] = 1000*max(g0 - glo, ghi - g0)
+  let ta = tpb - 0.2n
+  let tb = tpb + 5n
+  meas tran g0 find v(xd.xp.xmem.gate) at=$&ta
+  meas tran glo min v(xd.xp.xmem.gate) from=$&ta to=$&tb
+  meas tran ghi max v(xd.xp.xmem.gate) from=$&ta to=$&tb
+  let dipp[n] = 1000*max(g0 - glo, ghi - g0)
+  let n = n + 1
+end
+
+let a = errs[0]
+let error_pct = abs(a)
+let b = errs[1]
+let c = errs[2]
+echo "error_signed_pct = $&a"
+echo "error_pct = $&error_pct"
+echo "error_25ua_pct = $&b"
+echo "error_75ua_pct = $&c"
+let d25 = dipn[0]
+let d50 = dipn[1]
+let d75 = dipn[2]
+echo "dip_ncell_25ua_mv = $&d25"
+echo "dip_ncell_50ua_mv = $&d50"
+echo "dip_ncell_75ua_mv = $&d75"
+let d25 = dipp[0]
+let d50 = dipp[1]
+let d75 = dipp[2]
+echo "dip_pcell_25ua_mv = $&d25"
+echo "dip_pcell_50ua_mv = $&d50"
+echo "dip_pcell_75ua_mv = $&d75"
+let t1 = tfall[4]
+let t2 = tfall[3]
+meas tran idd avg i(vdd) from=$&t2 to=$&t1
+let idd_ua = -idd*1e6
+echo "idd_cell_bias_ua = $&idd_ua"
+if fails > 0
+  echo "Error: $&fails measures failed"
+  quit 1
+end
+.endc
+.end
