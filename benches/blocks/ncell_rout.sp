@@ -1,84 +1,98 @@
-Huitra NMOS cell: output resistance while holding
+Huitra NMOS cell: output resistance and sampling window
+* R_out is taken over the swing the cell really sees (R3): it samples at its
+* own input level and delivers into the PMOS cell's diode level at the same
+* current. A sampling copy of each cell gives the two levels and the held gate
+* voltage; the held copy is then set to each level.
+* Window (V1): the input level minus the cascode source must be at least the
+* cascode's Vdsat + 0.1 V while sampling, so that the cascode stays saturated
+* at the lowest level the gate can take.
 .option reltol=1e-4 method=gear
+.include $ROOT/build/xschem/huitra_pcell.spice
 .include $ROOT/build/xschem/huitra_ncell.spice
+.include $ROOT/build/xschem/huitra_bias.spice
 
 Vdd vdd 0 {vdd}
+Iref vdd iref 20u
+xb iref 0 vdd vbp vbn vdd 0 huitra_bias
 
-* reference
-Ibp vbp 0 20u
-XRP vbp vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
-Ibn vdd vbn 20u
-XRN vbn vbn 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
+* sampling copies: switch gate at io + vdd, the boot drive's level
+In 0 ion dc 25u
+Vsn sgn ion dc {vdd}
+xn ion sgn vbp vdd 0 huitra_ncell
+Is ios 0 dc 25u
+Vss sgs ios dc {vdd}
+xs ios sgs vbn vdd 0 huitra_pcell
 
-* 25 uA: sampling copy sets the held gate voltage
-Is25 0 ios25 25u
-Es25 sgs25 ios25 vdd 0 1
-xs25 ios25 sgs25 vbp vdd 0 huitra_ncell
-Vh25 ioh25 0 1.5
-Vsg25 sgh25 0 0
-Vg25 g25 0 1.0
-Rg25 g25 xh25.xmem.gate 1G
-xh25 ioh25 sgh25 vbp vdd 0 huitra_ncell
-
-* 50 uA: sampling copy sets the held gate voltage
-Is50 0 ios50 50u
-Es50 sgs50 ios50 vdd 0 1
-xs50 ios50 sgs50 vbp vdd 0 huitra_ncell
-Vh50 ioh50 0 1.5
-Vsg50 sgh50 0 0
-Vg50 g50 0 1.0
-Rg50 g50 xh50.xmem.gate 1G
-xh50 ioh50 sgh50 vbp vdd 0 huitra_ncell
-
-* 75 uA: sampling copy sets the held gate voltage
-Is75 0 ios75 75u
-Es75 sgs75 ios75 vdd 0 1
-xs75 ios75 sgs75 vbp vdd 0 huitra_ncell
-Vh75 ioh75 0 1.5
-Vsg75 sgh75 0 0
-Vg75 g75 0 1.0
-Rg75 g75 xh75.xmem.gate 1G
-xh75 ioh75 sgh75 vbp vdd 0 huitra_ncell
+* held copy: switch gate at 0 V, gate held through 1 GOhm, io from Vh
+Vh ioh 0 dc 1.5
+Vsh sgh 0 dc 0
+Vg g 0 dc 1.0
+Rg g xh.xmem.gate 1G
+xh ioh sgh vbp vdd 0 huitra_ncell
 
 .control
 set noaskquit
-op
-let vg = v(xs25.xmem.gate)
-alter vg25 dc = $&vg
-let vg = v(xs50.xmem.gate)
-alter vg50 dc = $&vg
-let vg = v(xs75.xmem.gate)
-alter vg75 dc = $&vg
-* swing between the two levels the cell works at: its own input and the other cell's
-dc vh25 1.1 2.3 1.2
-let ilo = abs(i(vh25)[0])
-let ihi = abs(i(vh25)[1])
-let rout = (2.3 - 1.1)/abs(ihi - ilo)/1e6
-let iu = ilo*1e6
-echo "i_ncell_25u_ua = $&iu"
-echo "rout_ncell_25u_mohm = $&rout"
-if rout < 250
-  echo "Error: R_out of the NMOS cell at 25 uA below 250 MOhm"
+set fails = 0
+foreach cur 25 50 75
+  let iset = $cur*1e-6
+  alter is dc = iset
+  alter in dc = iset
+  op
+  let vown = v(ion)
+  let vnext = v(ios)
+  let vg = v(xn.xmem.gate)
+  set vown = "$&vown"
+  set vnext = "$&vnext"
+  alter vg dc = $&vg
+  * window: input level minus cascode source, against the cascode's Vdsat + 0.1 V
+  let win = v(ion) - v(xn.xs)
+  let vds2 = @n.xn.xmem.xm2.nsg13_hv_nmos[vdss]
+  let wmarg = win - vds2 - 0.1
+  let vgsa = @n.xn.xamp.xma.nsg13_hv_nmos[vgs]
+  let m1 = @n.xn.xmem.xm1.nsg13_hv_nmos[vds] - @n.xn.xmem.xm1.nsg13_hv_nmos[vdss]
+  let ml = @n.xn.xamp.xml.nsg13_hv_pmos[vds] - @n.xn.xamp.xml.nsg13_hv_pmos[vdss]
+  echo "window_ncell_{$cur}u_v = $&win"
+  echo "vdsat_casc_ncell_{$cur}u_v = $&vds2"
+  echo "window_margin_ncell_{$cur}u_v = $&wmarg"
+  echo "vgs_amp_ncell_{$cur}u_v = $&vgsa"
+  echo "mem_sat_margin_ncell_{$cur}u_v = $&m1"
+  echo "load_sat_margin_ncell_{$cur}u_v = $&ml"
+  let iamp = @n.xn.xamp.xml.nsg13_hv_pmos[ids]*1e6
+  echo "i_amp_ncell_{$cur}u_ua = $&iamp"
+  echo "level_ncell_{$cur}u_v = $vown"
+  echo "level_pcell_{$cur}u_v = $vnext"
+  if wmarg < 0
+    echo "Error: NMOS cascode window below Vdsat + 0.1 V while sampling $cur uA"
+    set fails = "$fails + 1"
+  end
+  if ml < 0
+    echo "Error: NMOS cell amplifier load below Vdsat at $cur uA"
+    set fails = "$fails + 1"
+  end
+  * held at its own level, then at the PMOS cell's level
+  alter vh dc = $vown
+  op
+  let i1 = abs(i(vh))
+  set i1 = "$&i1"
+  alter vh dc = $vnext
+  op
+  let i2 = abs(i(vh))
+  let iu = $i1*1e6
+  let rout = abs($vown - $vnext)/abs(i2 - $i1)/1e6
+  echo "i_ncell_{$cur}u_ua = $&iu"
+  echo "rout_ncell_{$cur}u_mohm = $&rout"
+  if abs(iu - $cur) > 0.02*$cur
+    echo "Error: held NMOS cell carries $&iu uA, set $cur uA"
+    set fails = "$fails + 1"
+  end
+  if rout < 250
+    echo "Error: R_out of the NMOS cell at $cur uA below 250 MOhm"
+    set fails = "$fails + 1"
+  end
 end
-dc vh50 1.1 2.3 1.2
-let ilo = abs(i(vh50)[0])
-let ihi = abs(i(vh50)[1])
-let rout = (2.3 - 1.1)/abs(ihi - ilo)/1e6
-let iu = ilo*1e6
-echo "i_ncell_50u_ua = $&iu"
-echo "rout_ncell_50u_mohm = $&rout"
-if rout < 250
-  echo "Error: R_out of the NMOS cell at 50 uA below 250 MOhm"
-end
-dc vh75 1.1 2.3 1.2
-let ilo = abs(i(vh75)[0])
-let ihi = abs(i(vh75)[1])
-let rout = (2.3 - 1.1)/abs(ihi - ilo)/1e6
-let iu = ilo*1e6
-echo "i_ncell_75u_ua = $&iu"
-echo "rout_ncell_75u_mohm = $&rout"
-if rout < 250
-  echo "Error: R_out of the NMOS cell at 75 uA below 250 MOhm"
+let nf = $fails
+if nf > 0
+  echo "Error: $&nf checks failed"
 end
 .endc
 .end

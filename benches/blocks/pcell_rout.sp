@@ -1,84 +1,101 @@
-Huitra PMOS cell: output resistance while holding
+Huitra PMOS cell: output resistance, headroom and sampling window
+* R_out is taken over the swing the cell really sees (R3): it samples at its
+* own diode level and delivers into the next cell's input, the NMOS cell's
+* diode level at the same current. A sampling copy of each cell gives the two
+* levels and the held gate voltage; the held copy is then set to each level.
+* Headroom (V3) from the sampling copy: the amplifier's Vsg, the cascode's Vsg
+* with its body effect and the load's Vdsat must leave at least 0.1 V of the
+* supply; the cascode must stay saturated while sampling (its Vsd over Vdsat).
 .option reltol=1e-4 method=gear
 .include $ROOT/build/xschem/huitra_pcell.spice
+.include $ROOT/build/xschem/huitra_ncell.spice
+.include $ROOT/build/xschem/huitra_bias.spice
 
 Vdd vdd 0 {vdd}
+Iref vdd iref 20u
+xb iref 0 vdd vbp vbn vdd 0 huitra_bias
 
-* reference
-Ibp vbp 0 20u
-XRP vbp vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
-Ibn vdd vbn 20u
-XRN vbn vbn 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
+* sampling copies: switch gate at io + vdd, the boot drive's level
+Is ios 0 dc 25u
+Vss sgs ios dc {vdd}
+xs ios sgs vbn vdd 0 huitra_pcell
+In 0 ion dc 25u
+Vsn sgn ion dc {vdd}
+xn ion sgn vbp vdd 0 huitra_ncell
 
-* 25 uA: sampling copy sets the held gate voltage
-Is25 ios25 0 25u
-Es25 sgs25 ios25 vdd 0 1
-xs25 ios25 sgs25 vbn vdd 0 huitra_pcell
-Vh25 ioh25 0 1.5
-Vsg25 sgh25 0 0
-Vg25 g25 0 1.0
-Rg25 g25 xh25.xmem.gate 1G
-xh25 ioh25 sgh25 vbn vdd 0 huitra_pcell
-
-* 50 uA: sampling copy sets the held gate voltage
-Is50 ios50 0 50u
-Es50 sgs50 ios50 vdd 0 1
-xs50 ios50 sgs50 vbn vdd 0 huitra_pcell
-Vh50 ioh50 0 1.5
-Vsg50 sgh50 0 0
-Vg50 g50 0 1.0
-Rg50 g50 xh50.xmem.gate 1G
-xh50 ioh50 sgh50 vbn vdd 0 huitra_pcell
-
-* 75 uA: sampling copy sets the held gate voltage
-Is75 ios75 0 75u
-Es75 sgs75 ios75 vdd 0 1
-xs75 ios75 sgs75 vbn vdd 0 huitra_pcell
-Vh75 ioh75 0 1.5
-Vsg75 sgh75 0 0
-Vg75 g75 0 1.0
-Rg75 g75 xh75.xmem.gate 1G
-xh75 ioh75 sgh75 vbn vdd 0 huitra_pcell
+* held copy: switch gate at 0 V, gate held through 1 GOhm, io from Vh
+Vh ioh 0 dc 1.5
+Vsh sgh 0 dc 0
+Vg g 0 dc 2.0
+Rg g xh.xmem.gate 1G
+xh ioh sgh vbn vdd 0 huitra_pcell
 
 .control
 set noaskquit
+set fails = 0
 op
-let vg = v(xs25.xmem.gate)
-alter vg25 dc = $&vg
-let vg = v(xs50.xmem.gate)
-alter vg50 dc = $&vg
-let vg = v(xs75.xmem.gate)
-alter vg75 dc = $&vg
-* swing between the two levels the cell works at: its own input and the other cell's
-dc vh25 1.0 2.2 1.2
-let ilo = abs(i(vh25)[0])
-let ihi = abs(i(vh25)[1])
-let rout = (2.2 - 1.0)/abs(ihi - ilo)/1e6
-let iu = ilo*1e6
-echo "i_pcell_25u_ua = $&iu"
-echo "rout_pcell_25u_mohm = $&rout"
-if rout < 250
-  echo "Error: R_out of the PMOS cell at 25 uA below 250 MOhm"
+let v = v(vdd)
+set supply = "$&v"
+foreach cur 25 50 75
+  let iset = $cur*1e-6
+  alter is dc = iset
+  alter in dc = iset
+  op
+  let vown = v(ios)
+  let vnext = v(ion)
+  let vg = v(xs.xmem.gate)
+  set vown = "$&vown"
+  set vnext = "$&vnext"
+  alter vg dc = $&vg
+  * headroom and the cascode's saturation while sampling
+  let vsga = @n.xs.xamp.xma.nsg13_hv_pmos[vgs]
+  let vsg2 = @n.xs.xmem.xm2.nsg13_hv_pmos[vgs]
+  let vdsl = @n.xs.xamp.xml.nsg13_hv_nmos[vdss]
+  let spare = $supply - vsga - vsg2 - vdsl
+  let m2 = @n.xs.xmem.xm2.nsg13_hv_pmos[vds] - @n.xs.xmem.xm2.nsg13_hv_pmos[vdss]
+  let m1 = @n.xs.xmem.xm1.nsg13_hv_pmos[vds] - @n.xs.xmem.xm1.nsg13_hv_pmos[vdss]
+  echo "vsg_amp_pcell_{$cur}u_v = $&vsga"
+  echo "vsg_casc_pcell_{$cur}u_v = $&vsg2"
+  echo "vdsat_load_pcell_{$cur}u_v = $&vdsl"
+  echo "headroom_pcell_{$cur}u_v = $&spare"
+  echo "casc_sat_margin_pcell_{$cur}u_v = $&m2"
+  echo "mem_sat_margin_pcell_{$cur}u_v = $&m1"
+  let iamp = @n.xs.xamp.xml.nsg13_hv_nmos[ids]*1e6
+  echo "i_amp_pcell_{$cur}u_ua = $&iamp"
+  echo "level_pcell_{$cur}u_v = $vown"
+  echo "level_ncell_{$cur}u_v = $vnext"
+  if spare < 0.1
+    echo "Error: PMOS cell headroom $&spare V at $cur uA, below 0.1 V"
+    set fails = "$fails + 1"
+  end
+  if m2 < 0
+    echo "Error: PMOS cascode below Vdsat while sampling $cur uA"
+    set fails = "$fails + 1"
+  end
+  * held at its own level, then at the next cell's input level
+  alter vh dc = $vown
+  op
+  let i1 = abs(i(vh))
+  set i1 = "$&i1"
+  alter vh dc = $vnext
+  op
+  let i2 = abs(i(vh))
+  let iu = $i1*1e6
+  let rout = abs($vown - $vnext)/abs(i2 - $i1)/1e6
+  echo "i_pcell_{$cur}u_ua = $&iu"
+  echo "rout_pcell_{$cur}u_mohm = $&rout"
+  if abs(iu - $cur) > 0.02*$cur
+    echo "Error: held PMOS cell carries $&iu uA, set $cur uA"
+    set fails = "$fails + 1"
+  end
+  if rout < 250
+    echo "Error: R_out of the PMOS cell at $cur uA below 250 MOhm"
+    set fails = "$fails + 1"
+  end
 end
-dc vh50 1.0 2.2 1.2
-let ilo = abs(i(vh50)[0])
-let ihi = abs(i(vh50)[1])
-let rout = (2.2 - 1.0)/abs(ihi - ilo)/1e6
-let iu = ilo*1e6
-echo "i_pcell_50u_ua = $&iu"
-echo "rout_pcell_50u_mohm = $&rout"
-if rout < 250
-  echo "Error: R_out of the PMOS cell at 50 uA below 250 MOhm"
-end
-dc vh75 1.0 2.2 1.2
-let ilo = abs(i(vh75)[0])
-let ihi = abs(i(vh75)[1])
-let rout = (2.2 - 1.0)/abs(ihi - ilo)/1e6
-let iu = ilo*1e6
-echo "i_pcell_75u_ua = $&iu"
-echo "rout_pcell_75u_mohm = $&rout"
-if rout < 250
-  echo "Error: R_out of the PMOS cell at 75 uA below 250 MOhm"
+let nf = $fails
+if nf > 0
+  echo "Error: $&nf checks failed"
 end
 .endc
 .end
