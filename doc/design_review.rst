@@ -32,8 +32,8 @@ First review
      - Both cells' output-conductance errors add over a 1.3 to 1.9 V swing.
      - certain
      - R_out at least 250 MOhm per cell over 25 to 75 uA.
-     - ``benches/blocks/ncell_rout.sp`` and ``pcell_rout.sp``.
-     - failing: NMOS cell 260 MOhm at 75 uA tt and 281 at ff_hot, 212 at ss_cold; PMOS cell 1010 MOhm at tt and 2.6 to 19 MOhm at ss_cold
+     - ``benches/blocks/ncell_rout.sp`` and ``pcell_rout.sp``, over each cell's real swing (its own level to the other cell's at the same current and corner).
+     - shown at ss_cold and ff_hot: NMOS cell 373 to 450 MOhm at ff_hot and 1.8 to 3.2 GOhm at ss_cold; PMOS cell 2.2 to 7.5 GOhm at both
    * - R4
      - Measurement windows fell inside the wake-up.
      - certain
@@ -44,7 +44,7 @@ First review
      - The ``loop`` bench had no defined operating point.
      - likely
      - Each state set at block level; the deck fails unless each memory device carries its set current within 2%.
-     - ``loop``: every memory device within 0.002% of its set current at tt (the run's log prints each current). In the sampling state the bench drives each switch gate from an ideal source at io plus the supply, in place of ``huitra_boot``, whose bootstrapped node has no operating point; the loop itself is the cells' and the real ``huitra_bias``.
+     - ``loop``: every memory device within 0.011% of its set current at every corner (the run's log prints each current beside its margin); a current off by more than 2% or a measure without its crossover prints an ``Error:`` line and leaves both margins unreported. In the sampling state the bench drives each switch gate from an ideal source at io plus the supply, in place of ``huitra_boot``, whose bootstrapped node has no operating point; the loop itself is the cells' and the real ``huitra_bias``.
      - shown
    * - R6
      - The PMOS cell's feedthrough drifts with the supply.
@@ -77,6 +77,38 @@ First review
      - The CPU times in the README.
      - failing: about 620 core-minutes, about 80 minutes on 8 cores
 
+Review of the first cut (cell headroom and loop bench)
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - State
+   * - V3
+     - The PMOS cascode leaves its amplifier load no headroom at ss_cold, 2.97 V (R_out 2.6 to 19 MOhm).
+     - certain
+     - Amplifiers at 10 uA in weak inversion (Vsg 0.80 V at ss_cold), PMOS cascode 32u/0.6u with its body on vdd.
+     - ``benches/blocks/pcell_rout.sp`` at ss_cold: 0.39 V to spare at 75 uA, cascode 0.10 V above Vdsat while sampling 25 uA.
+     - shown
+   * - V1 (window)
+     - Gate levels may move only inside the window in which both cascodes stay saturated at 2.97 V, ss_cold, 25 to 75 uA.
+     - certain
+     - NMOS cell input level minus cascode source at least Vdsat + 0.1 V at 25 uA, ss_cold.
+     - ``benches/blocks/ncell_rout.sp`` at ss_cold: 0.278 V against 0.244 V. The memory devices are unchanged, so the gate levels are too (1.11 and 2.17 V at 50 uA, tt).
+     - window shown; levels not moved
+   * - V7 (loop)
+     - ``benches/loop.sp`` was written by a Python generator.
+     - certain
+     - The deck is written by hand and runs its cases from a ``.control`` loop; ``benches/gen/`` is removed.
+     - The repository.
+     - shown for the loop deck
+
 Second review
 -------------
 
@@ -100,7 +132,7 @@ Second review
      - Phase margin was measured only at 50 uA, although the second pole falls with the signal current.
      - likely
      - ``loop`` runs 25, 50 and 75 uA in both states and reports the lowest margin of each cell.
-     - ``loop``: lowest margins 62.2 and 56.4 degrees (ff_hot).
+     - ``loop``: lowest margins 64.5 (NMOS cell) and 72.2 degrees (PMOS cell), both at fs_cold, over the five corners.
      - shown
    * - S3
      - No bench checked that the output is valid when ``ready`` rises.

@@ -51,16 +51,22 @@ A sample taken at the end of slot 1 of period n is delivered in slots 3 and 1 of
 | THD, 0.9375 MHz, 20 uA on 50 uA, 128 samples | -29.9 dBc at tt, -23.8 dBc at ff_hot | `thd` |
 | Sigma of the memory error, 24 mismatch draws at tt | 0.45% | `memerr` |
 | Error of one NMOS cell alone, 50 uA | 3.74% at tt | `single` |
-| Phase margin of the regulating loops, 25 to 75 uA, sampling and holding | at least 56.4 degrees | `loop` |
+| Phase margin of the regulating loops, 25 to 75 uA, sampling and holding | at least 64.5 degrees (NMOS cell) and 72.2 degrees (PMOS cell), both at fs_cold; crossovers 133 to 209 MHz | `loop` |
+| Output resistance of one cell over its real swing (own level to the other cell's), 25 to 75 uA, ss_cold and ff_hot | at least 373 MOhm (NMOS cell, ff_hot, 25 uA), 2.2 GOhm (PMOS cell) | `benches/blocks/ncell_rout.sp`, `pcell_rout.sp` |
+| PMOS cell headroom, ss_cold, 75 uA: VDD minus amplifier Vsg, cascode Vsg and load Vdsat | 0.39 V (0.80 + 1.34 + 0.44 V of 2.97 V) | `benches/blocks/pcell_rout.sp` |
+| NMOS cell window, ss_cold, 25 uA: input level minus cascode source | 0.278 V against Vdsat + 0.1 V = 0.244 V | `benches/blocks/ncell_rout.sp` |
+| 3.3 V current of the two regulating amplifiers | 20.9 uA at tt (10.6 and 10.3 uA) | `benches/blocks/pcell_rout.sp`, `ncell_rout.sp` |
 | 3.3 V current at 40 MS/s, without the source and load | 265 uA at tt | `memerr` |
 | Power-down current, both supplies | 2.01 uA at ff_hot | `pdown` |
 | Wake-up, `pd` released to the output within 0.25% | 309 ns at tt, at most 326 ns | `wakeup` |
+
+The loop, output-resistance, headroom and amplifier-current figures come from single-bench runs on the cut with the low-Vgs amplifiers (10 uA each, down from 40 uA), not from the whole sign-off run; `loop` reports 25, 50 and 75 uA in both states with the memory devices' currents beside each margin.
 
 The noise has not been estimated yet; it will be an estimate from `.noise`, since ngspice has no periodic noise analysis.
 
 ## Known limits of this cut
 
-The error depends on the current (about +3% at 25 uA to -0.3% at 75 uA at half the clock rate, in `benches/blocks/dcell_func.sp`) and on the previous sample (up to 1.6% at 40 MS/s, from the PMOS cell's settling after the charge shared at the start of slot 2). The output resistance of the PMOS cell falls to a few MOhm at ss_cold (`benches/blocks/pcell_rout.sp`). The sampling switches' gates rise to about 5.3 V against the substrate in the PMOS cell's boot drive at tt (`benches/blocks/dcell_mem.sp`), while no oxide sees more than the supply. `pd33` is not yet used inside `huitra_dcell`, whose memory gates float in power-down. The design review lists each of these with its state.
+The error depends on the current (about +3% at 25 uA to -0.3% at 75 uA at half the clock rate, in `benches/blocks/dcell_func.sp`) and on the previous sample (up to 1.6% at 40 MS/s, from the PMOS cell's settling after the charge shared at the start of slot 2). The NMOS cell's output resistance at ff_hot (373 to 450 MOhm) is set by impact ionisation in its cascode, not by the loop. The sampling switches' gates rise to about 5.3 V against the substrate in the PMOS cell's boot drive at tt (`benches/blocks/dcell_mem.sp`), while no oxide sees more than the supply. `pd33` is not yet used inside `huitra_dcell`, whose memory gates float in power-down. The design review lists each of these with its state.
 
 ## Simulation cost
 

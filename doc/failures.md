@@ -18,6 +18,16 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 **Settling error of the first cut, first recorded attempt.** `func` misses its 1% at tt (2.34%) because the error of a sample depends on the one before: at the start of slot 2 the PMOS cell's io jumps from the next cell's input level (about 1.26 V) to its own diode level (about 2.35 V), the memory gate dips by about 0.6 V and the PMOS amplifier is still recovering when `pbe` falls. At half the clock rate the dependence disappears (`benches/blocks/dcell_func.sp` with 16.7 ns slots). A sweep on that block bench at tt, worst error over its 10-sample pattern: PMOS memory capacitor 4, 5 and 6 um square gave 2.35, 3.98 and 5.05%; amplifier bias doubled to 80 uA made the 25 uA sample 12.9% (the PMOS cascode leaves saturation); no compensation capacitor gave 2.89%; a 0.7 um sampling switch gave 7.9%; a 9 to 11 um NMOS memory capacitor gave 2.2 to 3.0%. None met 1%, so the 4 um design stays, and the fix is open (smaller io capacitance, or matched io levels of the two cells).
 
+**PMOS cascode out of headroom at ss_cold.** The first cut's PMOS cascode (16u/1u, body on vdd) needed 1.68 V of source-gate voltage at 75 uA at ss_cold, its amplifier (32u/0.6u at 40 uA) 0.92 V, so the amplifier's load fell below its saturation voltage and the cascode was in triode while sampling 25 uA (R_out 2.6 to 19 MOhm). The amplifiers now run at 10 uA in weak inversion (PMOS 24u/0.5u, Vsg 0.80 V at ss_cold) and the cascode is 32u/0.6u (1.34 V at 75 uA), which leaves 0.39 V of headroom and the cascode 0.10 V above its saturation voltage at 25 uA.
+
+**Cascode body on its own source cost the sampling loop its margin.** With the PMOS cascode in its own n-well tied to its source, the loop margin while sampling fell to 7 to 32 degrees at ss_cold (the same sizes with the body on vdd gave 62 to 80 degrees). Once the amplifier's Vsg had come down, the body effect fitted in the headroom, so the body stays on vdd and no well capacitance lands on the cascode source.
+
+**Wide weak-inversion amplifiers at 40 uA made the loop too fast.** 64 to 96 um wide amplifier inputs at 40 uA have about 0.7 mS of gm, and with the first cut's 96 fF the regulating loop crossed near the memory loop's own bandwidth while sampling: margins down to -27 degrees (PMOS cell) and 42 degrees (NMOS cell) at ss_cold. 10 uA per amplifier and 5 to 6 um square compensation capacitors give 64 to 82 degrees with crossovers of 130 to 210 MHz at all five corners.
+
+**Amplifier too deep in weak inversion at ff_hot.** A 48u/0.6u NMOS amplifier input at 10 uA sat at 0.53 V at ff_hot, 0.03 V above the memory device's saturation voltage at 75 uA, and the NMOS cell's R_out fell to 249 MOhm. Weak-inversion Vgs moves more over the corners than the memory device's does, so the input was narrowed to 20 um: 0.07 V over saturation at ff_hot, and still the cascode's Vdsat + 0.13 V below the input level at ss_cold, 25 uA.
+
+**Impact ionisation in the NMOS cascode.** At ff_hot the NMOS cascode holds about 2.2 V from drain to source while the cell delivers into the PMOS level, and about 4 nA of avalanche current leaves through the substrate, past the regulation: R_out 354 MOhm at 25 uA with a 1 um cascode, against about 6 GOhm from the conductances alone. 1.5 um gave 400 to 490 MOhm and 2 um 430 to 580 MOhm with the ideal-bias copy; the cascode is 48u/1.5u (373 to 450 MOhm at ff_hot with the bias tree).
+
 ## Phase generator and level shifter
 
 **Slow shifter edge.** The first latch (PMOS 0.3u/2u against NMOS 4u) pulled up slowly, so the falling output took 2.4 ns at tt and 3.1 ns at fs with 85 C, 1.32 V and 2.97 V. Slot 2 shrank to 6.2 ns. The latch PMOS is now 0.5 um long, the pull-downs 8 um wide, and the output inverters have a low threshold, so the worst delay is 1.21 ns (ss_cold).
@@ -43,5 +53,7 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 **Held gate drifted in the loop bench.** With 1 TOhm holding the memory gate, picoamperes of leakage moved the held current by 2.4% and tripped the 2% check. 1 GOhm still leaves the gate open above a few kHz.
 
 **Deck errors met on the first runs.** The `loop` deck set its failure count in the operating-point plot and read it after `.ac`, where a new plot hides it; it now reads it from the operating-point plot by name. The `func` deck used `td=` after a current source's PWL, which this ngspice refuses; the times are now absolute. The `pdown` deck used `{vdd}` inside `.control`, where parameters are not known; it now measures the supply node.
+
+**R_out bench swept past the cell's levels.** The first cut's R_out benches swung io from 1.0 (1.1) to 2.2 (2.3) V at every corner and current. The PMOS cell never sees 2.2 V at ss_cold (its own level is 1.66 to 1.91 V there), and the NMOS cell's input at 25 uA is below 1.1 V, so the figures mixed triode regions the cells never reach with swings they do. The benches now take both levels from sampling copies of the two cells at the same current and corner.
 
 **Slow transient step.** A 10 ps step cap made the sequencer's bench take 560 s; 0.1 ns gave 79 s with the same figures within 0.1 ps and 1%. The macro benches use a 0.1 ns cap.
