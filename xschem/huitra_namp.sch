@@ -39,6 +39,6 @@ T {M2 keeps Vdsat + 0.13 V while sampling 25 uA,} -320 155 0 0 0.15 0.15 {}
 T {M1 0.07 V over Vdsat at 75 uA, ff_hot; 0.6u for the full supply on its gate} -320 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 160 100 0 0 {name=CC model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 T {CC 5u x 5u: compensation,} 175 30 0 0 0.15 0.15 {}
-T {margin 64 deg or more, crossover 140-210 MHz} 175 45 0 0 0.15 0.15 {}
+T {margin 64 deg or more, crossover 135-210 MHz} 175 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 260 100 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
 T {C1: cascode gate wire} 275 105 0 0 0.15 0.15 {}
