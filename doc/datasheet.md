@@ -62,11 +62,13 @@ A sample taken at the end of slot 1 of period n is delivered in slots 3 and 1 of
 
 The loop, output-resistance, headroom and amplifier-current figures come from single-bench runs on the cut with the low-Vgs amplifiers (10 uA each, down from 40 uA), not from the whole sign-off run; `loop` reports 25, 50 and 75 uA in both states with the memory devices' currents beside each margin.
 
+Single runs of the macro benches on the same cut (`signoff sim signoff/huitra.toml BENCH --corner C --samples 0`): `memerr` 0.052% at tt and 2.21% at sf_hot, 3.3 V current 206.7 uA at tt; `func` at tt worst 2.84%. The `func` error is now a function of the current alone: +2.81 to +2.84% for the three 25 uA samples whether they follow 50 or 75 uA, -0.27 to -0.35% from 60 to 75 uA. The first cut's run of the same deck gave -0.93 to -2.34% for those 25 uA samples, depending on the one before. The rows in the table above still come from the first cut's whole run.
+
 The noise has not been estimated yet; it will be an estimate from `.noise`, since ngspice has no periodic noise analysis.
 
 ## Known limits of this cut
 
-The error depends on the current (about +3% at 25 uA to -0.3% at 75 uA at half the clock rate, in `benches/blocks/dcell_func.sp`) and on the previous sample (up to 1.6% at 40 MS/s, from the PMOS cell's settling after the charge shared at the start of slot 2). The NMOS cell's output resistance at ff_hot (373 to 450 MOhm) is set by impact ionisation in its cascode, not by the loop. The sampling switches' gates rise to about 5.3 V against the substrate in the PMOS cell's boot drive at tt (`benches/blocks/dcell_mem.sp`), while no oxide sees more than the supply. `pd33` is not yet used inside `huitra_dcell`, whose memory gates float in power-down. The design review lists each of these with its state.
+The error depends on the current (about +3% at 25 uA to -0.3% at 75 uA at half the clock rate, in `benches/blocks/dcell_func.sp`) and, in the first cut, on the previous sample (up to 1.6% at 40 MS/s, from the PMOS cell's settling after the charge shared at the start of slot 2; no longer seen in `func` at tt with the 10 uA amplifiers). The NMOS cell's output resistance at ff_hot (373 to 450 MOhm) is set by impact ionisation in its cascode, not by the loop. The sampling switches' gates rise to about 5.3 V against the substrate in the PMOS cell's boot drive at tt (`benches/blocks/dcell_mem.sp`), while no oxide sees more than the supply. `pd33` is not yet used inside `huitra_dcell`, whose memory gates float in power-down. The design review lists each of these with its state.
 
 ## Simulation cost
 
