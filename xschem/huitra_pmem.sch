@@ -4,39 +4,58 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=io}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=sg}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=xs}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=cg}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 0 0 0 {name=M1 l=1u w=14u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 30 2 0 {name=l1 sig_type=std_logic lab=xs}
-C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 120 -30 2 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 0 2 0 {name=l4 sig_type=std_logic lab=vdd}
-T {memory device, W/L sets gm and input level} 140 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=M2 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 30 2 0 {name=l5 sig_type=std_logic lab=io}
-C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=cg}
-C {lab_pin.sym} 440 -30 2 0 {name=l7 sig_type=std_logic lab=xs}
-C {lab_pin.sym} 440 0 2 0 {name=l8 sig_type=std_logic lab=vdd}
-T {cascode, wide for low Vdsat} 460 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 0 0 0 {name=MS l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 -30 2 0 {name=l9 sig_type=std_logic lab=io}
-C {lab_pin.sym} 720 0 0 0 {name=l10 sig_type=std_logic lab=sg}
-C {lab_pin.sym} 760 30 2 0 {name=l11 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 760 0 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {same switch as the NMOS cell} 780 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1060 0 0 0 {name=C1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-C {lab_pin.sym} 1060 -30 2 0 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 30 2 0 {name=l14 sig_type=std_logic lab=gate}
-T {memory cap, sized so both feedthroughs cancel at tt} 1100 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1380 0 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1380 -30 2 0 {name=l15 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1380 30 2 0 {name=l16 sig_type=std_logic lab=vss}
-T {gate wire} 1420 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 100 300 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 100 270 2 0 {name=l17 sig_type=std_logic lab=xs}
-C {lab_pin.sym} 100 330 2 0 {name=l18 sig_type=std_logic lab=vss}
-T {cascode source wire} 140 340 0 0 0.15 0.15 {}
+T {PMOS memory half: memory device M1, cascode M2, sampling switch MS, memory capacitor C1} -340 -340 0 0 0.3 0.3 {}
+T {current flows from vdd through M1 and M2 into io; MS closes the diode while sampling} -340 -310 0 0 0.2 0.2 {}
+N -340 -260 260 -260 {lab=vdd}
+N -340 260 260 260 {lab=vss}
+N -200 -260 -200 -220 {lab=vdd}
+N 20 -260 20 -190 {lab=vdd}
+N 20 -160 60 -160 {lab=vdd}
+N 60 -160 60 -260 {lab=vdd}
+N 220 40 260 40 {lab=vdd}
+N 260 40 260 -260 {lab=vdd}
+N -280 -160 -200 -160 {lab=gate}
+N -200 -160 -140 -160 {lab=gate}
+N -140 -160 -80 -160 {lab=gate}
+N -80 -160 -20 -160 {lab=gate}
+N -280 -160 -280 -130 {lab=gate}
+N -80 -160 -80 70 {lab=gate}
+N -280 -70 -280 260 {lab=vss}
+N 20 -130 20 -100 {lab=xs}
+N 20 -100 120 -100 {lab=xs}
+N 120 -100 220 -100 {lab=xs}
+N 220 -100 220 10 {lab=xs}
+N 220 -100 340 -100 {lab=xs}
+N 120 -100 120 -70 {lab=xs}
+N 120 -10 120 260 {lab=vss}
+N -340 40 180 40 {lab=cg}
+N 220 70 220 200 {lab=io}
+N -80 200 220 200 {lab=io}
+N 220 200 340 200 {lab=io}
+N -80 130 -80 200 {lab=io}
+N -340 100 -120 100 {lab=sg}
+N -80 100 -40 100 {lab=vss}
+N -40 100 -40 260 {lab=vss}
+C {iopin.sym} -340 -260 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -340 260 0 1 {name=p6 lab=vss}
+C {iopin.sym} -340 40 0 1 {name=p4 lab=cg}
+C {iopin.sym} -340 100 0 1 {name=p2 lab=sg}
+C {iopin.sym} 340 -100 0 0 {name=p3 lab=xs}
+C {iopin.sym} 340 200 0 0 {name=p1 lab=io}
+C {sg13g2_pr/cap_cmim.sym} -200 -190 0 0 {name=C1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+T {C1 4u x 4u: memory cap,} -190 -230 0 0 0.15 0.15 {}
+T {sized so both feedthroughs cancel at tt} -190 -215 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -280 -100 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
+T {C2: gate wire} -270 -95 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -160 0 0 {name=M1 l=1u w=14u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M1 14u/1u: memory device,} 70 -205 0 0 0.15 0.15 {}
+T {W/L sets gm and the gate level} 70 -190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 40 0 0 {name=M2 l=0.6u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M2 32u/0.6u: cascode, body on vdd;} 270 50 0 0 0.15 0.15 {}
+T {wide for low Vsg (1.34 V at 75 uA, ss_cold)} 270 65 0 0 0.15 0.15 {}
+T {and low Vdsat in the 25 uA sampling window} 270 80 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 120 -40 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+T {C3: cascode source wire} 130 -15 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 100 2 1 {name=MS l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MS 1u/0.6u: same switch as the NMOS cell} -70 120 0 0 0.15 0.15 {}
+C {lab_wire.sym} -140 -160 0 0 {name=l1 sig_type=std_logic lab=gate}
