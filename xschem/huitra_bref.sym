@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -100 100 -100 {}
+L 4 -100 100 100 100 {}
+L 4 -100 -100 -100 100 {}
+L 4 100 -100 100 100 {}
+L 4 -120 -60 -100 -60 {}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=pd33 dir=inout}
+T {pd33} -95 -66 0 0 0.2 0.2 {}
+L 4 -120 -40 -100 -40 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=vbp dir=inout}
+T {vbp} -95 -46 0 0 0.2 0.2 {}
+L 4 -120 -20 -100 -20 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=vbn dir=inout}
+T {vbn} -95 -26 0 0 0.2 0.2 {}
+L 4 -120 0 -100 0 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=vr dir=inout}
+T {vr} -95 -6 0 0 0.2 0.2 {}
+L 4 -120 20 -100 20 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=vl dir=inout}
+T {vl} -95 14 0 0 0.2 0.2 {}
+L 4 -120 40 -100 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=vdd dir=inout}
+T {vdd} -95 34 0 0 0.2 0.2 {}
+L 4 -120 60 -100 60 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=vss dir=inout}
+T {vss} -95 54 0 0 0.2 0.2 {}
+T {@symname} -60 105 0 0 0.25 0.25 {}
+T {@name} -60 -125 0 0 0.2 0.2 {}
