@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {huitra_nmem: NMOS memory device, cascode, sampling switch, its dummy and the memory capacitor.
-The switch is small (its channel charge sets most of the cell's error) and the dummy, driven by
-sd from huitra_boot once the switch is open, takes back most of that charge.} -100 -320 0 0 0.22 0.22 {}
+The switch's channel charge sets most of the cell's error; the dummy, driven by sd from
+huitra_boot once the switch is open, takes back most of that charge.} -100 -320 0 0 0.22 0.22 {}
 C {iopin.sym} -100 -200 0 1 {name=p1 lab=io}
 C {iopin.sym} -100 -100 0 1 {name=p2 lab=sg}
 C {iopin.sym} -100 60 0 1 {name=p3 lab=sd}
@@ -18,11 +18,11 @@ N 120 -200 520 -200 {lab=io}
 N 120 -200 120 -130 {lab=io}
 N 520 -200 520 -130 {lab=io}
 N -100 -100 80 -100 {lab=sg}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -100 0 0 {name=MS l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -100 0 0 {name=MS l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -100 0 1 {name=l1 sig_type=std_logic lab=vss}
-T {sampling switch: 0.5u, the least
-that settles the PMOS cell at ff_hot;
-L 0.6u for vdd across the gate} 140 -170 0 0 0.15 0.15 {}
+T {sampling switch 1u: 0.5u leaves the
+hand-over step unsettled in the double
+cell; L 0.6u for vdd across the gate} 140 -170 0 0 0.15 0.15 {}
 N 120 -70 120 0 {lab=gate}
 N 120 0 270 0 {lab=gate}
 N 270 0 310 0 {lab=gate}
@@ -36,17 +36,17 @@ N -100 60 230 60 {lab=sd}
 N 270 0 270 30 {lab=gate}
 N 270 90 310 90 {lab=gate}
 N 310 90 310 0 {lab=gate}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 60 0 0 {name=MDM l=0.6u w=0.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 60 0 0 {name=MDM l=0.6u w=0.49u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 60 0 1 {name=l3 sig_type=std_logic lab=vss}
 T {dummy, shorted on the gate:
-0.25u nulls the switch's
+0.49u nulls the switch's
 charge at tt (its channel
 forms, so less than half)} 140 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 380 30 0 0 {name=C1 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 380 60 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {memory cap 49 fF:
-tau 1.7 ns with the
-source counted} 330 190 0 0 0.15 0.15 {}
+T {memory cap 49 fF (was 74):
+matches the two cells'
+gate steps at tt} 330 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 440 30 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 440 60 0 1 {name=l5 sig_type=std_logic lab=vss}
 T {gate wire} 420 80 0 0 0.15 0.15 {}

@@ -34,7 +34,7 @@ N -100 200 120 200 {lab=io}
 N 120 200 520 200 {lab=io}
 N 120 130 120 200 {lab=io}
 N -100 100 80 100 {lab=sg}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MS l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MS l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 100 0 1 {name=l5 sig_type=std_logic lab=vss}
 T {sampling switch, the same
 device as the NMOS cell's} 140 130 0 0 0.15 0.15 {}
@@ -51,15 +51,15 @@ N -100 60 230 60 {lab=sd}
 N 270 0 270 30 {lab=gate}
 N 270 90 310 90 {lab=gate}
 N 310 90 310 0 {lab=gate}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 60 0 0 {name=MDM l=0.6u w=0.48u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 60 0 0 {name=MDM l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 60 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {dummy: 0.48u nulls
+T {dummy: 1u nulls
 the switch's charge
 at tt by overlap} 180 -80 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 380 -30 0 0 {name=C1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 380 -60 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {memory cap 24 fF:
-tau 0.8 ns} 330 -140 0 0 0.15 0.15 {}
+T {memory cap 24 fF,
+as the first cut} 330 -140 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 350 30 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 350 60 0 1 {name=l9 sig_type=std_logic lab=vss}
 T {gate wire} 330 80 0 0 0.15 0.15 {}

@@ -45,3 +45,27 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 **Deck errors met on the first runs.** The `loop` deck set its failure count in the operating-point plot and read it after `.ac`, where a new plot hides it; it now reads it from the operating-point plot by name. The `func` deck used `td=` after a current source's PWL, which this ngspice refuses; the times are now absolute. The `pdown` deck used `{vdd}` inside `.control`, where parameters are not known; it now measures the supply node.
 
 **Slow transient step.** A 10 ps step cap made the sequencer's bench take 560 s; 0.1 ns gave 79 s with the same figures within 0.1 ps and 1%. The macro benches use a 0.1 ns cap.
+
+## Sampling switches and their drive
+
+**Boot reference too soft.** The first drive with its bottom plate on a reference (`vr`, a 2u/2u follower with 150 fF) let `vr` fall from 0.75 to 0.32 V at every turn-on and recover over about 5 ns; with a 96 fF boot capacitor and a 2 um pull-down on `sg` the capacitor also lost 0.7 V to the `sg` load. A 6u/2u follower, 0.94 pF on `vr`, a 340 fF boot capacitor and a 1 um pull-down fixed both.
+
+**Off level kicked by the falling switch gate.** `vl` (the PMOS cell's switch-off level) took each fall of `sg` on a 10 uA sink and 150 fF: a 0.24 V kick that took 10 ns to decay, so `sg` was still moving during the hold. A 20 uA sink and 0.94 pF hold it within about 35 mV, back in 2 ns.
+
+**PMOS switch short of overdrive at 3.63 V.** With the bottom plate on `vr` the switch's Vgs no longer follows io; at ff_hot and at tt with 3.63 V the PMOS cell's switch had 0.21 to 0.25 V of overdrive and its cell did not settle (-36% at ff_hot). A wider follower (`vr` closer to the lowest io level) and the larger boot capacitor give 0.50 V or more at every corner and current.
+
+**Channel charge floor of a plain switch.** With nothing kicking io any more, the 1 um switch alone still left -9.7% (NMOS cell) and +10.3% (PMOS cell) at tt, and 0.5 um left 3.8 to 5.8% over the corners: the charge times the on-resistance of one switch is L^2/mu, so a switch that settles the PMOS cell in its slot cannot meet 1% by itself. Dummies on the memory gates, driven by the boot block once the switch is open, brought each cell within 1.06% at every corner with 0.5 um switches, and within 2.18% (ss_cold) with the 1 um switches kept (next entry).
+
+**Switch too narrow for the hand-over.** The 0.5 um switches met the `single` bench (each cell within 1.06%) but `single` parks io at the cell's own level; in the double cell (`benches/blocks/dcell_mem.sp`, tt) the 1.1 V hand-over step was not recovered and the worst sample erred by 12.8% (first cut 1.49%). With 1 um switches and dummies it is 3.19%; a 2 um PMOS-cell switch gave 3.17%. The switch is 1 um again; the rest of the gap is open (the PMOS cell's switch has only 0.5 to 0.9 V of overdrive with the bottom plate on `vr`, against about 2 V in the first cut).
+
+**Dummy gate swing follows the supply.** The NMOS cell's dummy forms a channel, so its charge grows with vdd: the NMOS cell reads -1.22% at 2.97 V and +1.15% at 3.63 V (1 um switch), which sets the residual at ss_cold, ff_hot and fs_cold. A PMOS dummy in the NMOS cell (no channel at the end of its swing, drive low at `vl`) halved the slope at tt (+0.54% at 2.97 V, +0.27% at 3.3 V) but needs one more drive port and its run at 3.63 V found no operating point; it is not adopted, and the slope is open.
+
+**Single bench without an input clamp.** While the series switch was open the bench's source node ran to a rail (50 uA into 200 fF), so the next turn-on slewed io by volts and the dips read up to 1.3 V. The bench now has the macro's input clamp (a replica diode) on each source.
+
+**Readout level from an unsettled first track.** The PMOS cell's first track starts from the operating point and does not settle in 7 ns at ff_hot, so the readout level and the held gate were off by 0.3 V and the dip read 0.36 V. The level now comes from the PMOS cell's second track, and the third sample is measured.
+
+**Measures lost across runs.** The levels measured in the first transient were read after the second, where a new plot hides them, and printed empty; they are now kept in shell variables.
+
+**Fragile operating point.** With 26 um square reference capacitors the operating point failed (gmin and source stepping, transient op) while 25 and 27 um converged; capacitors do not enter the operating point, so this is a convergence accident. 25 um is used. The `single` run at tt and 2.97 V still finds no operating point at 75 uA; that case is open.
+
+**Symbol pins of the wrong direction.** The reference block's symbol gave `in` and `out` pins against `iopin` ports, and xschem exited with status 10 although it wrote the netlist, so make stopped. The pins are `inout` as in the other blocks.
