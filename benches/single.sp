@@ -14,7 +14,9 @@ Huitra single cells: memory error of the NMOS cell alone and of the PMOS cell al
 * (1 + e_n)(1 + e_p) - 1, about e_n + e_p. error_diff_pct = e_p - (-e_n) is
 * the PMOS cell's feedthrough less the NMOS cell's, each counted in its own
 * direction (the figure the budget of the double cell bounds).
-.option reltol=1e-4 method=gear
+* 1e15 Ohm from every node to ground (2 fA at 2 V, 0.03 aC in a period) lets the
+* operating point converge at every corner and supply
+.option reltol=1e-4 method=gear rshunt=1e15
 .include $ROOT/build/xschem/huitra_ncell.spice
 .include $ROOT/build/xschem/huitra_pcell.spice
 .include $ROOT/build/xschem/huitra_boot.spice

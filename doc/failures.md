@@ -66,6 +66,6 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 **Measures lost across runs.** The levels measured in the first transient were read after the second, where a new plot hides them, and printed empty; they are now kept in shell variables.
 
-**Fragile operating point.** With 26 um square reference capacitors the operating point failed (gmin and source stepping, transient op) while 25 and 27 um converged; capacitors do not enter the operating point, so this is a convergence accident. 25 um is used. The `single` run at tt and 2.97 V still finds no operating point at 75 uA; that case is open.
+**Fragile operating point.** With 26 um square reference capacitors the operating point failed (gmin and source stepping, transient op) while 25 and 27 um converged; capacitors do not enter the operating point, so this is a convergence accident. 25 um is used. The `single` run at tt and 2.97 V then found no operating point at 75 uA; 1e15 Ohm from every node to ground (`rshunt`, 2 fA at 2 V) fixed it and left the tt figures unchanged to the last digit.
 
 **Symbol pins of the wrong direction.** The reference block's symbol gave `in` and `out` pins against `iopin` ports, and xschem exited with status 10 although it wrote the netlist, so make stopped. The pins are `inout` as in the other blocks.
