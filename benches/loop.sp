@@ -17,7 +17,7 @@ Vdd vdd 0 {vdd}
 * NMOS cell
 Irefn vdd irefn 20u
 xbn irefn 0 vdd vbpn vbnn vdd 0 huitra_bias
-xmn ion sgn xrn cgn 0 huitra_nmem
+xmn ion sgn sdn xrn cgn 0 huitra_nmem
 xan xin cgn vbpn vdd 0 huitra_namp
 Vtn xin xrn dc 0 ac 0
 Itn 0 xin dc 0 ac 0
@@ -29,13 +29,15 @@ Iinn 0 ion dc 25u
 Vion vion 0 dc 2.2
 Rion vion ion 1e12
 Vsgn sgn ion dc {vdd}
+* dummy switch gate: low while sampling, high while holding
+Vsdn sdn 0 dc 0
 Vgn vgn 0 dc 1.0
 Rgn vgn xmn.gate 1G
 
 * PMOS cell
 Irefp vdd irefp 20u
 xbp irefp 0 vdd vbpp vbnp vdd 0 huitra_bias
-xmp iop sgp xrp cgp vdd 0 huitra_pmem
+xmp iop sgp sdp xrp cgp vdd 0 huitra_pmem
 xap xip cgp vbnp vdd 0 huitra_pamp
 Vtp xip xrp dc 0 ac 0
 Itp 0 xip dc 0 ac 0
@@ -43,6 +45,7 @@ Iinp iop 0 dc 25u
 Viop viop 0 dc 1.1
 Riop viop iop 1e12
 Vsgp sgp iop dc {vdd}
+Vsdp sdp 0 dc 0
 Vgp vgp 0 dc 2.2
 Rgp vgp xmp.gate 1G
 
@@ -68,6 +71,8 @@ foreach cur 25 50 75
       alter riop = 1e12
       alter vsgn dc = $supply
       alter vsgp dc = $supply
+      alter vsdn dc = 0
+      alter vsdp dc = 0
     else
       set stn = hold
       alter iinn dc = 0
@@ -84,6 +89,8 @@ foreach cur 25 50 75
       alter vsgn dc = $&v
       let v = -$io_n
       alter vsgp dc = $&v
+      alter vsdn dc = $supply
+      alter vsdp dc = $supply
     end
     op
     if $st = 0

@@ -4,126 +4,167 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=ph}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=io}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=sg}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 0 0 0 {name=MI1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 30 2 0 {name=l1 sig_type=std_logic lab=phb}
-C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=ph}
-C {lab_pin.sym} 120 -30 2 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 0 2 0 {name=l4 sig_type=std_logic lab=vdd}
-T {ph inverter} 140 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MI2 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 -30 2 0 {name=l5 sig_type=std_logic lab=phb}
-C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=ph}
-C {lab_pin.sym} 440 30 2 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 0 2 0 {name=l8 sig_type=std_logic lab=vss}
-T {ph inverter} 460 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 740 0 0 0 {name=CB model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 740 -30 2 0 {name=l9 sig_type=std_logic lab=top}
-C {lab_pin.sym} 740 30 2 0 {name=l10 sig_type=std_logic lab=bot}
-T {boot cap, 10x sg load} 780 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1060 0 0 0 {name=MI3 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 30 2 0 {name=l11 sig_type=std_logic lab=phd}
-C {lab_pin.sym} 1040 0 0 0 {name=l12 sig_type=std_logic lab=phb}
-C {lab_pin.sym} 1080 -30 2 0 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1080 0 2 0 {name=l14 sig_type=std_logic lab=vdd}
-T {delayed ph, long for delay} 1100 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 0 0 0 {name=MI4 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1400 -30 2 0 {name=l15 sig_type=std_logic lab=phd}
-C {lab_pin.sym} 1360 0 0 0 {name=l16 sig_type=std_logic lab=phb}
-C {lab_pin.sym} 1400 30 2 0 {name=l17 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1400 0 2 0 {name=l18 sig_type=std_logic lab=vss}
-T {delayed ph, long for delay} 1420 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 300 0 0 {name=MR1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 330 2 0 {name=l19 sig_type=std_logic lab=nx}
-C {lab_pin.sym} 80 300 0 0 {name=l20 sig_type=std_logic lab=ph}
-C {lab_pin.sym} 120 270 2 0 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 300 2 0 {name=l22 sig_type=std_logic lab=vdd}
-T {NOR of ph and delayed ph} 140 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 300 0 0 {name=MR2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 330 2 0 {name=l23 sig_type=std_logic lab=dis}
-C {lab_pin.sym} 400 300 0 0 {name=l24 sig_type=std_logic lab=phd}
-C {lab_pin.sym} 440 270 2 0 {name=l25 sig_type=std_logic lab=nx}
-C {lab_pin.sym} 440 300 2 0 {name=l26 sig_type=std_logic lab=vdd}
-T {NOR of ph and delayed ph} 460 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 300 0 0 {name=MR3 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 270 2 0 {name=l27 sig_type=std_logic lab=dis}
-C {lab_pin.sym} 720 300 0 0 {name=l28 sig_type=std_logic lab=ph}
-C {lab_pin.sym} 760 330 2 0 {name=l29 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 760 300 2 0 {name=l30 sig_type=std_logic lab=vss}
-T {NOR: off at once as ph rises} 780 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 300 0 0 {name=MR4 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 270 2 0 {name=l31 sig_type=std_logic lab=dis}
-C {lab_pin.sym} 1040 300 0 0 {name=l32 sig_type=std_logic lab=phd}
-C {lab_pin.sym} 1080 330 2 0 {name=l33 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1080 300 2 0 {name=l34 sig_type=std_logic lab=vss}
-T {NOR} 1100 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 300 0 0 {name=MB1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1400 270 2 0 {name=l35 sig_type=std_logic lab=bot}
-C {lab_pin.sym} 1360 300 0 0 {name=l36 sig_type=std_logic lab=dis}
-C {lab_pin.sym} 1400 330 2 0 {name=l37 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1400 300 2 0 {name=l38 sig_type=std_logic lab=vss}
-T {discharges bottom plate once MB2 is off} 1420 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 600 0 0 {name=MT1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 630 2 0 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 80 600 0 0 {name=l40 sig_type=std_logic lab=sg}
-C {lab_pin.sym} 120 570 2 0 {name=l41 sig_type=std_logic lab=top}
-C {lab_pin.sym} 120 600 2 0 {name=l42 sig_type=std_logic lab=top}
-T {charges top plate; well on top, the highest node} 140 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=MB2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 570 2 0 {name=l43 sig_type=std_logic lab=io}
-C {lab_pin.sym} 400 600 0 0 {name=l44 sig_type=std_logic lab=sg}
-C {lab_pin.sym} 440 630 2 0 {name=l45 sig_type=std_logic lab=bot}
-C {lab_pin.sym} 440 600 2 0 {name=l46 sig_type=std_logic lab=vss}
-T {bottom plate onto io while on} 460 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 740 600 0 0 {name=MT2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 630 2 0 {name=l47 sig_type=std_logic lab=sg}
-C {lab_pin.sym} 720 600 0 0 {name=l48 sig_type=std_logic lab=gx}
-C {lab_pin.sym} 760 570 2 0 {name=l49 sig_type=std_logic lab=top}
-C {lab_pin.sym} 760 600 2 0 {name=l50 sig_type=std_logic lab=top}
-T {top plate onto sg while on} 780 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1060 600 0 0 {name=CK model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1060 570 2 0 {name=l51 sig_type=std_logic lab=phb}
-C {lab_pin.sym} 1060 630 2 0 {name=l52 sig_type=std_logic lab=gx}
-T {kicks MT2 off before sg falls, on as ph rises} 1100 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 600 0 0 {name=MG1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1400 630 2 0 {name=l53 sig_type=std_logic lab=gx}
-C {lab_pin.sym} 1360 600 0 0 {name=l54 sig_type=std_logic lab=sg}
-C {lab_pin.sym} 1400 570 2 0 {name=l55 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1400 600 2 0 {name=l56 sig_type=std_logic lab=top}
-T {holds MT2 off while off; weak} 1420 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 900 0 0 {name=MG2 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 870 2 0 {name=l57 sig_type=std_logic lab=gx}
-C {lab_pin.sym} 80 900 0 0 {name=l58 sig_type=std_logic lab=sg}
-C {lab_pin.sym} 120 930 2 0 {name=l59 sig_type=std_logic lab=bot}
-C {lab_pin.sym} 120 900 2 0 {name=l60 sig_type=std_logic lab=vss}
-T {holds MT2 gate at bottom plate: Vsg = vdd} 140 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 900 0 0 {name=MG3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 870 2 0 {name=l61 sig_type=std_logic lab=gx}
-C {lab_pin.sym} 400 900 0 0 {name=l62 sig_type=std_logic lab=ph}
-C {lab_pin.sym} 440 930 2 0 {name=l63 sig_type=std_logic lab=bot}
-C {lab_pin.sym} 440 900 2 0 {name=l64 sig_type=std_logic lab=vss}
-T {starts MT2, beats MG1} 460 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 900 0 0 {name=MD1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 870 2 0 {name=l65 sig_type=std_logic lab=sg}
-C {lab_pin.sym} 720 900 0 0 {name=l66 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 760 930 2 0 {name=l67 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 760 900 2 0 {name=l68 sig_type=std_logic lab=vss}
-T {cascode: sg rises above vdd} 780 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 900 0 0 {name=MD2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 870 2 0 {name=l69 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 1040 900 0 0 {name=l70 sig_type=std_logic lab=phb}
-C {lab_pin.sym} 1080 930 2 0 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1080 900 2 0 {name=l72 sig_type=std_logic lab=vss}
-T {pulls sg to 0 while off} 1100 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1380 900 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1380 870 2 0 {name=l73 sig_type=std_logic lab=sg}
-C {lab_pin.sym} 1380 930 2 0 {name=l74 sig_type=std_logic lab=vss}
-T {switch gate wire} 1420 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1200 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 100 1170 2 0 {name=l75 sig_type=std_logic lab=top}
-C {lab_pin.sym} 100 1230 2 0 {name=l76 sig_type=std_logic lab=vss}
-T {top plate wire} 140 1240 0 0 0.15 0.15 {}
+T {huitra_boot: bootstrapped gate drive of one sampling switch, and the drive of its dummy.
+Ports ph vr vc vl sg sd vdd vss (the first cut had ph io sg vdd vss): the drive no longer touches io.
+While ph is low CB charges from vc to vdd and sg sits at vl. While ph is high the bottom plate
+stands on the reference vr (below every io level, from huitra_bref), so sg = vr + (vdd - vc): the
+charge that lifts the boot nodes comes from vr, never from io or the memory gate (V10), and the
+kick of CK lands on vr or vc, never on io (V14). The PMOS cell's drive gets vc = vss and vl = its
+reference (about its gate level minus the NMOS gate level), the NMOS cell's vc = that reference and
+vl = vss: both switches see about the same Vgs, and after opening both sg fall by about the NMOS
+gate level plus a threshold (V11). sd rises two gates after ph falls, once the switch is open,
+from vl to vdd, and drives the cell's dummy. Every node is driven while ph is low.} -40 -560 0 0 0.22 0.22 {}
+C {iopin.sym} -40 0 0 1 {name=p1 lab=ph}
+C {iopin.sym} -300 220 0 1 {name=p2 lab=vr}
+C {iopin.sym} -300 260 0 1 {name=p3 lab=vc}
+C {iopin.sym} -300 300 0 1 {name=p4 lab=vl}
+C {iopin.sym} 1300 -60 0 0 {name=p5 lab=sg}
+C {iopin.sym} 580 0 0 0 {name=p6 lab=sd}
+C {iopin.sym} -300 340 0 1 {name=p7 lab=vdd}
+C {iopin.sym} -300 380 0 1 {name=p8 lab=vss}
+N -40 0 60 0 {lab=ph}
+N 60 -100 60 0 {lab=ph}
+N 60 0 60 100 {lab=ph}
+N 60 -100 80 -100 {lab=ph}
+N 60 100 80 100 {lab=ph}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -100 0 0 {name=MI1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -130 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 -100 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MI2 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 130 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 100 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {ph inverter,
+small: drives
+two gates and CK} 130 150 0 0 0.15 0.15 {}
+N 120 -70 120 0 {lab=phb}
+N 120 0 120 70 {lab=phb}
+N 120 0 260 0 {lab=phb}
+N 260 -100 260 0 {lab=phb}
+N 260 0 260 100 {lab=phb}
+N 260 -100 280 -100 {lab=phb}
+N 260 100 280 100 {lab=phb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=MDL1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -130 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 -100 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MDL2 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 130 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 100 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {delay gate,
+weak: sd waits
+for the switch to open} 330 150 0 0 0.15 0.15 {}
+N 320 -70 320 0 {lab=sdb}
+N 320 0 320 70 {lab=sdb}
+N 320 0 460 0 {lab=sdb}
+N 460 -100 460 0 {lab=sdb}
+N 460 0 460 100 {lab=sdb}
+N 460 -100 480 -100 {lab=sdb}
+N 460 100 480 100 {lab=sdb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 0 {name=MDL3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -130 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 -100 0 1 {name=l10 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=MDL4 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 130 0 1 {name=l11 sig_type=std_logic lab=vl}
+C {lab_pin.sym} 520 100 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {dummy drive:
+low at vl, like sg,
+so both cells'
+dummies swing alike} 530 150 0 0 0.15 0.15 {}
+N 520 -70 520 0 {lab=sd}
+N 520 0 520 70 {lab=sd}
+N 520 0 580 0 {lab=sd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 20 0 0 {name=MB2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 670 -10 0 1 {name=l13 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 630 20 0 0 {name=l14 sig_type=std_logic lab=ph}
+C {lab_pin.sym} 670 20 0 1 {name=l15 sig_type=std_logic lab=vss}
+T {bottom plate
+onto vr while on,
+not onto io} 560 -110 0 0 0.15 0.15 {}
+N 670 50 820 50 {lab=bot}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MT1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -200 0 0 {name=l16 sig_type=std_logic lab=sg}
+C {lab_pin.sym} 820 -230 0 1 {name=l17 sig_type=std_logic lab=vdd}
+T {charges top plate;
+well on top,
+the highest node} 680 -300 0 0 0.15 0.15 {}
+N 820 -200 820 -170 {lab=top}
+N 820 -170 820 -100 {lab=top}
+N 820 -170 880 -170 {lab=top}
+N 880 -170 880 -280 {lab=top}
+N 880 -280 970 -280 {lab=top}
+N 970 -280 1120 -280 {lab=top}
+N 1120 -280 1180 -280 {lab=top}
+N 970 -280 970 -160 {lab=top}
+N 1120 -280 1120 -160 {lab=top}
+C {sg13g2_pr/cap_cmim.sym} 820 -70 0 0 {name=CB model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+T {boot cap 340 fF:
+about 20x the sg load,
+keeps Vgs near vdd} 840 -60 0 0 0.15 0.15 {}
+N 820 -40 820 20 {lab=bot}
+N 820 20 820 50 {lab=bot}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 80 0 0 {name=MB1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 80 0 0 {name=l18 sig_type=std_logic lab=phb}
+C {lab_pin.sym} 820 110 0 1 {name=l19 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 820 80 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {resets bottom
+plate to vc
+while off} 700 130 0 0 0.15 0.15 {}
+N 820 20 900 20 {lab=bot}
+N 900 20 900 120 {lab=bot}
+N 900 120 970 120 {lab=bot}
+N 970 120 970 90 {lab=bot}
+C {sg13g2_pr/sg13_hv_nmos.sym} 950 60 0 0 {name=MG3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 930 60 0 0 {name=l21 sig_type=std_logic lab=ph}
+C {lab_pin.sym} 970 60 0 1 {name=l22 sig_type=std_logic lab=vss}
+T {holds MT2 on while
+ph is high; lets go
+of gx as ph falls,
+before CK kicks it} 880 150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 950 -130 0 0 {name=MG1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 930 -130 0 0 {name=l23 sig_type=std_logic lab=sg}
+T {holds MT2 off
+while off; weak} 860 -240 0 0 0.15 0.15 {}
+N 970 -160 970 -130 {lab=top}
+N 970 -100 970 -40 {lab=gx}
+N 970 -40 970 30 {lab=gx}
+N 970 -40 1050 -40 {lab=gx}
+N 1050 -40 1050 -130 {lab=gx}
+N 1050 -130 1080 -130 {lab=gx}
+C {sg13g2_pr/cap_cmim.sym} 1050 -210 0 0 {name=CK model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1050 -240 0 0 {name=l24 sig_type=std_logic lab=phb}
+T {kick: turns MT2
+off before sg falls;
+13 fF, 3x the gx load} 1070 -250 0 0 0.15 0.15 {}
+N 1050 -180 1050 -130 {lab=gx}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -130 0 0 {name=MT2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {top plate
+onto sg while on} 1140 -150 0 0 0.15 0.15 {}
+N 1120 -160 1120 -130 {lab=top}
+C {sg13g2_pr/cap_cpara.sym} 1180 -250 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1180 -220 0 1 {name=l25 sig_type=std_logic lab=vss}
+T {top plate wire} 1200 -260 0 0 0.15 0.15 {}
+N 1120 -100 1120 -60 {lab=sg}
+N 1120 -60 1120 -10 {lab=sg}
+N 1120 -60 1220 -60 {lab=sg}
+N 1220 -60 1300 -60 {lab=sg}
+C {sg13g2_pr/cap_cpara.sym} 1220 -30 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1220 0 0 1 {name=l26 sig_type=std_logic lab=vss}
+T {switch gate wire} 1240 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 20 0 0 {name=MD1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 20 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 20 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {cascode: sg rises
+above vdd; 1u, small
+load on sg} 1140 30 0 0 0.15 0.15 {}
+N 1120 50 1120 110 {lab=mid}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 140 0 0 {name=MD2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 140 0 0 {name=l29 sig_type=std_logic lab=phb}
+C {lab_pin.sym} 1120 170 0 1 {name=l30 sig_type=std_logic lab=vl}
+C {lab_pin.sym} 1120 140 0 1 {name=l31 sig_type=std_logic lab=vss}
+T {pulls sg to vl
+while off} 1140 150 0 0 0.15 0.15 {}
+C {lab_pin.sym} 260 0 0 1 {name=l32 sig_type=std_logic lab=phb}
+C {lab_pin.sym} 460 0 0 1 {name=l33 sig_type=std_logic lab=sdb}
+C {lab_pin.sym} 880 -280 0 0 {name=l34 sig_type=std_logic lab=top}
+C {lab_pin.sym} 900 20 0 1 {name=l35 sig_type=std_logic lab=bot}
+C {lab_pin.sym} 1050 -40 0 1 {name=l36 sig_type=std_logic lab=gx}
+C {lab_pin.sym} 1120 50 0 1 {name=l37 sig_type=std_logic lab=mid}

@@ -18,33 +18,52 @@ C {iopin.sym} -400 400 0 0 {name=p11 lab=vbn}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=vss}
 C {huitra_ncell.sym} 220 0 0 0 {name=xn}
-C {lab_pin.sym} 100 -40 0 0 {name=l1 sig_type=std_logic lab=nio}
-C {lab_pin.sym} 100 -20 0 0 {name=l2 sig_type=std_logic lab=nsg}
-C {lab_pin.sym} 100 0 0 0 {name=l3 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 100 20 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 40 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {NMOS cell, samples in} 120 60 0 0 0.15 0.15 {}
+C {lab_pin.sym} 100 -50 0 0 {name=l1 sig_type=std_logic lab=nio}
+C {lab_pin.sym} 100 -30 0 0 {name=l2 sig_type=std_logic lab=nsg}
+C {lab_pin.sym} 100 -10 0 0 {name=l101 sig_type=std_logic lab=nsd}
+C {lab_pin.sym} 100 10 0 0 {name=l3 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 100 30 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 50 0 0 {name=l5 sig_type=std_logic lab=vss}
+T {NMOS cell, samples in} 120 80 0 0 0.15 0.15 {}
 C {huitra_pcell.sym} 540 0 0 0 {name=xp}
-C {lab_pin.sym} 420 -40 0 0 {name=l6 sig_type=std_logic lab=pio}
-C {lab_pin.sym} 420 -20 0 0 {name=l7 sig_type=std_logic lab=psg}
-C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 420 20 0 0 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 40 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {PMOS cell, drives out} 440 60 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 -50 0 0 {name=l6 sig_type=std_logic lab=pio}
+C {lab_pin.sym} 420 -30 0 0 {name=l7 sig_type=std_logic lab=psg}
+C {lab_pin.sym} 420 -10 0 0 {name=l102 sig_type=std_logic lab=psd}
+C {lab_pin.sym} 420 10 0 0 {name=l8 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 420 30 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 50 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {PMOS cell, drives out} 440 80 0 0 0.15 0.15 {}
 C {huitra_boot.sym} 860 0 0 0 {name=xbn}
-C {lab_pin.sym} 740 -40 0 0 {name=l11 sig_type=std_logic lab=pae}
-C {lab_pin.sym} 740 -20 0 0 {name=l12 sig_type=std_logic lab=nio}
-C {lab_pin.sym} 740 0 0 0 {name=l13 sig_type=std_logic lab=nsg}
-C {lab_pin.sym} 740 20 0 0 {name=l14 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 40 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {NMOS cell switch drive} 760 60 0 0 0.15 0.15 {}
+C {lab_pin.sym} 740 -70 0 0 {name=l11 sig_type=std_logic lab=pae}
+C {lab_pin.sym} 740 -50 0 0 {name=l12 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 740 -30 0 0 {name=l103 sig_type=std_logic lab=vl}
+C {lab_pin.sym} 740 -10 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 10 0 0 {name=l13 sig_type=std_logic lab=nsg}
+C {lab_pin.sym} 740 30 0 0 {name=l105 sig_type=std_logic lab=nsd}
+C {lab_pin.sym} 740 50 0 0 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 70 0 0 {name=l15 sig_type=std_logic lab=vss}
+T {NMOS cell switch drive: resets to vl,
+falls to vss} 760 110 0 0 0.15 0.15 {}
 C {huitra_boot.sym} 1180 0 0 0 {name=xbp}
-C {lab_pin.sym} 1060 -40 0 0 {name=l16 sig_type=std_logic lab=pbe}
-C {lab_pin.sym} 1060 -20 0 0 {name=l17 sig_type=std_logic lab=pio}
-C {lab_pin.sym} 1060 0 0 0 {name=l18 sig_type=std_logic lab=psg}
-C {lab_pin.sym} 1060 20 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 40 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {PMOS cell switch drive, same as xbn} 1080 60 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1060 -70 0 0 {name=l16 sig_type=std_logic lab=pbe}
+C {lab_pin.sym} 1060 -50 0 0 {name=l17 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1060 -30 0 0 {name=l106 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 -10 0 0 {name=l107 sig_type=std_logic lab=vl}
+C {lab_pin.sym} 1060 10 0 0 {name=l18 sig_type=std_logic lab=psg}
+C {lab_pin.sym} 1060 30 0 0 {name=l108 sig_type=std_logic lab=psd}
+C {lab_pin.sym} 1060 50 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 70 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {PMOS cell switch drive, the same block:
+resets to vss, falls to vl} 1080 110 0 0 0.15 0.15 {}
+C {huitra_bref.sym} 2000 0 0 0 {name=xref}
+C {lab_pin.sym} 1880 -60 0 0 {name=l109 sig_type=std_logic lab=pd33}
+C {lab_pin.sym} 1880 -40 0 0 {name=l110 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1880 -20 0 0 {name=l111 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1880 0 0 0 {name=l112 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1880 20 0 0 {name=l113 sig_type=std_logic lab=vl}
+C {lab_pin.sym} 1880 40 0 0 {name=l114 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1880 60 0 0 {name=l115 sig_type=std_logic lab=vss}
+T {references of both switch drives} 1900 110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1380 0 0 0 {name=MIN l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 -30 2 0 {name=l21 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1360 0 0 0 {name=l22 sig_type=std_logic lab=pa}

@@ -18,17 +18,17 @@ xb iref 0 vdd vbp vbn vdd 0 huitra_bias
 * sampling copies: switch gate at io + vdd, the boot drive's level
 Is ios 0 dc 25u
 Vss sgs ios dc {vdd}
-xs ios sgs vbn vdd 0 huitra_pcell
+xs ios sgs 0 vbn vdd 0 huitra_pcell
 In 0 ion dc 25u
 Vsn sgn ion dc {vdd}
-xn ion sgn vbp vdd 0 huitra_ncell
+xn ion sgn 0 vbp vdd 0 huitra_ncell
 
 * held copy: switch gate at 0 V, gate held through 1 GOhm, io from Vh
 Vh ioh 0 dc 1.5
 Vsh sgh 0 dc 0
 Vg g 0 dc 2.0
 Rg g xh.xmem.gate 1G
-xh ioh sgh vbn vdd 0 huitra_pcell
+xh ioh sgh vdd vbn vdd 0 huitra_pcell
 
 .control
 set noaskquit
