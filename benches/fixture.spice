@@ -1,21 +1,29 @@
 * Huitra bench fixture: source, macro, load, clock and power-down
-* Each deck sets tclk, trelease and iref, and drives node src itself.
+* Each deck sets tclk, trelease, tenter, tleave and iref, and drives node src itself.
+* Every deck starts from the operating point with pd high (no uic).
 .include ../spice/huitra.spice
+
+* KLU: with Sparse 1.3 the operating point of the whole macro fails in gmin
+* and source stepping (each part alone converges); with KLU it converges
+.option klu
 
 * supplies
 vdd33 vdd33 0 {vdd}
 vdd12 vdd12 0 {vdd12}
 vbench bench12 0 {vdd12}
 vload vddl 0 {vdd}
-vloadlogic vdd12l 0 {vdd12}
 
 * clock, 100 ps edges through a kit buffer
 vclk clkraw 0 pulse(0 {vdd12} {tclk/4} 100p 100p {tclk/2-100p} {tclk})
 xclkbuf clk clkraw bench12 0 sg13g2_buf_1
 
-* pd from a kit flop on clk; reset makes Q_N, and so pd, high at the start
+* pd from a kit flop on clk; reset makes Q_N, and so pd, high at the start,
+* where the operating point is taken. pd falls on the first clk edge after
+* trelease, rises again after tenter and falls after tleave (decks that
+* keep it low set both past the end of the run).
 vrst rstb 0 pwl(0 0 1n 0 1.1n {vdd12})
-vrelease release 0 pwl(0 0 {trelease} 0 {trelease+100p} {vdd12})
+vrelease release 0 pwl(0 0 {trelease} 0 {trelease+100p} {vdd12} {tenter} {vdd12} {tenter+100p} 0
++ {tleave} 0 {tleave+100p} {vdd12})
 xpdflop pdq pd clk release rstb bench12 0 sg13g2_dfrbp_1
 
 * input source: 1 MOhm || 200 fF, current measured into in
@@ -29,15 +37,20 @@ rirefsrc irefn 0 10meg
 
 xdut in out irefn clk pd ready vdd33 vdd12 0 huitra
 
-* load: the input of a second double cell with its own phases and bias,
-* driven from the macro's slots
+* load: the input of a second double cell. It is not under test, so its
+* phases, power-down and bias are bench-side copies of the macro's own nets
+* (against its own phase generator and bias tree: memerr at tt 0.007% apart,
+* 410 against 433 CPU-seconds).
 vomeas out inl 0
-eslot1 ls1 0 xdut.s1 0 1
-eslot2 ls2 0 xdut.s2 0 1
-eslot3 ls3 0 xdut.s3 0 1
-xloadphases ls1 ls2 ls3 lpa lpab lpae lpb lpbb lpbe vdd12l vddl 0 huitra_phases
-irefload 0 irefl {iref}
-xloadbias irefl 0 vddl lvbp lvbn vddl 0 huitra_bias
-xload inl outl lpa lpab lpae lpb lpbb lpbe 0 lvbp lvbn vddl 0 huitra_dcell
+elpa lpa 0 xdut.pa 0 1
+elpab lpab 0 xdut.pab 0 1
+elpae lpae 0 xdut.pae 0 1
+elpb lpb 0 xdut.pb 0 1
+elpbb lpbb 0 xdut.pbb 0 1
+elpbe lpbe 0 xdut.pbe 0 1
+elpd lpd33 0 xdut.pd33 0 1
+elvbp lvbp 0 xdut.vbp 0 1
+elvbn lvbn 0 xdut.vbn 0 1
+xload inl outl lpa lpab lpae lpb lpbb lpbe lpd33 lvbp lvbn vddl 0 huitra_dcell
 * the load's own output goes into a diode at the next input level
 xloadsink outl outl 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1

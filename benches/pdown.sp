@@ -1,16 +1,17 @@
-* Huitra pdown: pd held high with the clock running and 50 uA into in
-.param tclk=8.3333n trelease=1 iref=20u iin=50u
+* Huitra pdown: pd held high with the clock running and 50 uA into in; the run
+* starts from the operating point in power-down, so every 200 ns window is in it
+.param tclk=8.3333n trelease=1 tenter=2 tleave=3 iref=20u iin=50u
 .include fixture.spice
 iin 0 src dc {iin}
 .option reltol=1e-4 method=gear
 .control
 save vdd33#branch vdd12#branch in vdd33
-tran 0.1n 320n uic
-meas tran i33 avg vdd33#branch from=100n to=300n
-meas tran i12 avg vdd12#branch from=100n to=300n
-meas tran vinmax max v(in) from=0 to=320n
+tran 0.1n 220n
+meas tran i33 avg vdd33#branch from=20n to=220n
+meas tran i12 avg vdd12#branch from=20n to=220n
+meas tran vinmax max v(in) from=0 to=220n
 let ipd = (abs(i33) + abs(i12)) * 1e6
-meas tran vsupply avg v(vdd33) from=0 to=320n
+meas tran vsupply avg v(vdd33) from=0 to=220n
 let headroom = vsupply - vinmax
 let i33u = abs(i33) * 1e6
 let i12u = abs(i12) * 1e6

@@ -26,7 +26,7 @@ Vmi src sw 0
 XMIN sw pa io 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 XMIP io pab sw vdd sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 
-xcell io sg vbp vdd 0 huitra_ncell
+xcell io sg gate xs cg vbp vdd 0 huitra_ncell
 xboot ph io sg vdd 0 huitra_boot
 Cio io 0 5f
 Csg sg 0 3f

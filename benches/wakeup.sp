@@ -1,5 +1,5 @@
 * Huitra wakeup: pd released at a known edge; two macros on clocks 100 ps apart
-.param tclk=8.3333n trelease=12.5n iref=20u iin=50u
+.param tclk=8.3333n trelease=12.5n tenter=1 tleave=2 iref=20u iin=50u
 .include fixture.spice
 iin 0 src dc {iin}
 
@@ -19,7 +19,7 @@ xsink2 out2 out2 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 .option reltol=1e-4 method=gear
 .control
 save vimeas#branch vomeas#branch xdut.pae lpae ready pd in xdut.s3 xdut2.s3
-tran 0.1n 600n uic
+tran 0.1n 520n
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt vimeas#branch vomeas#branch v(xdut.pae) v(lpae) v(ready) v(pd) v(in) v(xdut.s3) v(xdut2.s3)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Huitra was reviewed before design work, and a second review of the plan followed. Each finding is a failing case worked through the plan. The table keeps the case, its severity, the fix and the test or run that shows it, with its state today: shown, not yet shown, or failing with its figure. Figures come from the whole sign-off run named in the README (schematic, 2026-12-23) unless the row names a block bench, which is run with ``tclsh benches/blocks/run.tcl DECK CORNER``; the block benches' figures were reported by their runs at the corners named.
+The plan of Huitra was reviewed before design work, and a second review of the plan followed. Each finding is a failing case worked through the plan. The table keeps the case, its severity, the fix and the test or run that shows it, with its state today: shown, not yet shown, or failing with its figure. Figures come from the whole sign-off run named in the README (schematic, 2026-12-23) unless the row names a block bench, which is run with ``signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`` (crossings with ``--at temp=... --at vdd=...``); the block benches' figures were reported by their runs at the corners named.
 
 First review
 ------------
@@ -126,11 +126,11 @@ Found while building
      - At ss_cold ``pae`` dips to 0.79 of the supply at the hand-over from slot 3 to slot 1, although ``pa`` must stay high through both slots.
      - certain
      - The ``pa`` request in ``huitra_phases`` must hold across the hand-over (for example a set-reset latch set by ``s3`` and cleared by ``s2``, reset in power-down).
-     - ``memerr`` waveform at ss_cold.
-     - open
+     - ``phases_timing`` (block bench) at every corner and both crossings: ``pa`` and ``pae`` stay at 1.00 of the supply between slots 3 and 1; gaps 0.43 to 0.66 ns, early falls 0.49 to 0.77 ns.
+     - shown
    * - B2
      - In power-down the memory gates, boot capacitors and cascode nodes of ``huitra_dcell`` float, and no operating point of the whole macro is found.
      - certain
-     - Park those nodes with ``pd33``; until then every deck powers up from zero.
-     - Every macro deck.
-     - open
+     - Park those nodes with ``pd33``; every deck starts from the operating point in power-down.
+     - Every macro deck (with KLU: Sparse 1.3 still fails on the whole macro); ``pdown`` and ``pdcycle`` from that state.
+     - shown at tt

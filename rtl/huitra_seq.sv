@@ -4,7 +4,7 @@
 // counts WAIT clk periods of bias settling and starts the one-hot slot ring at slot 3 (s3, s1, s2,
 // s3, ...), and ready rises two sample periods (six clk periods) after the ring starts.
 module huitra_seq #(
-    parameter int WAIT = 30  // clk periods, bias settling at ss_cold (250 ns at 120 MHz)
+    parameter int WAIT = 20  // clk periods: 167 ns at 120 MHz, 83 ns at 240 MHz; bias settles in 62 ns
 ) (
     input  logic clk,
     input  logic pd,

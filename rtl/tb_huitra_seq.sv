@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 module tb_huitra_seq;
   localparam real T = 1000.0 / 120.0;  // ns
-  localparam int RING = 31;  // edge after pd's release that starts the ring
+  localparam int RING = 21;  // edge after pd's release that starts the ring: WAIT + 1
   localparam int READY = RING + 6;
 
   logic clk = 1'b0;

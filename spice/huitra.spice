@@ -12,7 +12,7 @@ xseq clk pd bias_en s1 s2 s3 ready vdd12 vss huitra_seq
 * analog power-down
 xpdn bias_en pd33 pd33b vdd12 vdd33 vss huitra_pdn
 * switch phases
-xphases s1 s2 s3 pa pab pae pb pbb pbe vdd12 vdd33 vss huitra_phases
+xphases s2 s3 pd33 pa pab pae pb pbb pbe vdd12 vdd33 vss huitra_phases
 * bias from iref
 xbias iref pd33 pd33b vbp vbn vdd33 vss huitra_bias
 * double cell

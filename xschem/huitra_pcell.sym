@@ -7,24 +7,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -60 100 -60 {}
-L 4 -100 60 100 60 {}
-L 4 -100 -60 -100 60 {}
-L 4 100 -60 100 60 {}
-L 4 -120 -40 -100 -40 {}
-B 5 -122.5 -42.5 -117.5 -37.5 {name=io dir=inout}
-T {io} -95 -46 0 0 0.2 0.2 {}
-L 4 -120 -20 -100 -20 {}
-B 5 -122.5 -22.5 -117.5 -17.5 {name=sg dir=inout}
-T {sg} -95 -26 0 0 0.2 0.2 {}
-L 4 -120 0 -100 0 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=vbn dir=inout}
-T {vbn} -95 -6 0 0 0.2 0.2 {}
-L 4 -120 20 -100 20 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=vdd dir=inout}
-T {vdd} -95 14 0 0 0.2 0.2 {}
-L 4 -120 40 -100 40 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=vss dir=inout}
-T {vss} -95 34 0 0 0.2 0.2 {}
-T {@symname} -60 65 0 0 0.25 0.25 {}
-T {@name} -60 -85 0 0 0.2 0.2 {}
+L 4 -100 -90 100 -90 {}
+L 4 -100 90 100 90 {}
+L 4 -100 -90 -100 90 {}
+L 4 100 -90 100 90 {}
+L 4 -120 -70 -100 -70 {}
+B 5 -122.5 -72.5 -117.5 -67.5 {name=io dir=inout}
+T {io} -95 -76 0 0 0.2 0.2 {}
+L 4 -120 -50 -100 -50 {}
+B 5 -122.5 -52.5 -117.5 -47.5 {name=sg dir=inout}
+T {sg} -95 -56 0 0 0.2 0.2 {}
+L 4 -120 -30 -100 -30 {}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=gate dir=inout}
+T {gate} -95 -36 0 0 0.2 0.2 {}
+L 4 -120 -10 -100 -10 {}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=xs dir=inout}
+T {xs} -95 -16 0 0 0.2 0.2 {}
+L 4 -120 10 -100 10 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=cg dir=inout}
+T {cg} -95 4 0 0 0.2 0.2 {}
+L 4 -120 30 -100 30 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=vbn dir=inout}
+T {vbn} -95 24 0 0 0.2 0.2 {}
+L 4 -120 50 -100 50 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=vdd dir=inout}
+T {vdd} -95 44 0 0 0.2 0.2 {}
+L 4 -120 70 -100 70 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=vss dir=inout}
+T {vss} -95 64 0 0 0.2 0.2 {}
+T {@symname} -60 95 0 0 0.25 0.25 {}
+T {@name} -60 -115 0 0 0.2 0.2 {}

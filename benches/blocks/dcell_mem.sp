@@ -32,7 +32,7 @@ Vout2 out2 0 1.1
 
 .control
 set noaskquit
-save i(vmi) i(vmo) i(vdd) v(in) v(out) v(xd1.nio) v(xd1.pio) v(xd1.nsg) v(xd1.psg) v(xd1.xn.cg) v(xd1.xn.xs) v(xd1.xp.cg) v(xd1.xp.xs) v(xd1.xn.xmem.gate) v(xd1.xp.xmem.gate) @n.xd1.xn.xmem.xm1.nsg13_hv_nmos[ids] @n.xd1.xp.xmem.xm1.nsg13_hv_pmos[ids]
+save i(vmi) i(vmo) i(vdd) v(in) v(out) v(xd1.nio) v(xd1.pio) v(xd1.nsg) v(xd1.psg) v(xd1.ncg) v(xd1.nxs) v(xd1.pcg) v(xd1.pxs) v(xd1.ngate) v(xd1.pgate) @n.xd1.xn.xmem.xm1.nsg13_hv_nmos[ids] @n.xd1.xp.xmem.xm1.nsg13_hv_pmos[ids]
 tran 10p 225n
 let fails = 0
 let k = 0

@@ -15,7 +15,7 @@ vs1 s1 0 pulse(0 {vdd12} {tclk/4+tclk} 100p 100p {tclk-100p} {3*tclk})
 vs2 s2 0 pulse(0 {vdd12} {tclk/4+2*tclk} 100p 100p {tclk-100p} {3*tclk})
 
 .subckt core in out iref s1 s2 s3 vdd33 vdd12 vss
-xphases s1 s2 s3 pa pab pae pb pbb pbe vdd12 vdd33 vss huitra_phases
+xphases s2 s3 vss pa pab pae pb pbb pbe vdd12 vdd33 vss huitra_phases
 xbias iref vss vdd33 vbp vbn vdd33 vss huitra_bias
 xcore in out pa pab pae pb pbb pbe vss vbp vbn vdd33 vss huitra_dcell
 .ends

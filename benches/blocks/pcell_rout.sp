@@ -13,41 +13,41 @@ XRN vbn vbn 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 * 25 uA: sampling copy sets the held gate voltage
 Is25 ios25 0 25u
 Es25 sgs25 ios25 vdd 0 1
-xs25 ios25 sgs25 vbn vdd 0 huitra_pcell
+xs25 ios25 sgs25 gxs25 xsxs25 cgxs25 vbn vdd 0 huitra_pcell
 Vh25 ioh25 0 1.5
 Vsg25 sgh25 0 0
 Vg25 g25 0 1.0
-Rg25 g25 xh25.xmem.gate 1G
-xh25 ioh25 sgh25 vbn vdd 0 huitra_pcell
+Rg25 g25 gxh25 1G
+xh25 ioh25 sgh25 gxh25 xsxh25 cgxh25 vbn vdd 0 huitra_pcell
 
 * 50 uA: sampling copy sets the held gate voltage
 Is50 ios50 0 50u
 Es50 sgs50 ios50 vdd 0 1
-xs50 ios50 sgs50 vbn vdd 0 huitra_pcell
+xs50 ios50 sgs50 gxs50 xsxs50 cgxs50 vbn vdd 0 huitra_pcell
 Vh50 ioh50 0 1.5
 Vsg50 sgh50 0 0
 Vg50 g50 0 1.0
-Rg50 g50 xh50.xmem.gate 1G
-xh50 ioh50 sgh50 vbn vdd 0 huitra_pcell
+Rg50 g50 gxh50 1G
+xh50 ioh50 sgh50 gxh50 xsxh50 cgxh50 vbn vdd 0 huitra_pcell
 
 * 75 uA: sampling copy sets the held gate voltage
 Is75 ios75 0 75u
 Es75 sgs75 ios75 vdd 0 1
-xs75 ios75 sgs75 vbn vdd 0 huitra_pcell
+xs75 ios75 sgs75 gxs75 xsxs75 cgxs75 vbn vdd 0 huitra_pcell
 Vh75 ioh75 0 1.5
 Vsg75 sgh75 0 0
 Vg75 g75 0 1.0
-Rg75 g75 xh75.xmem.gate 1G
-xh75 ioh75 sgh75 vbn vdd 0 huitra_pcell
+Rg75 g75 gxh75 1G
+xh75 ioh75 sgh75 gxh75 xsxh75 cgxh75 vbn vdd 0 huitra_pcell
 
 .control
 set noaskquit
 op
-let vg = v(xs25.xmem.gate)
+let vg = v(gxs25)
 alter vg25 dc = $&vg
-let vg = v(xs50.xmem.gate)
+let vg = v(gxs50)
 alter vg50 dc = $&vg
-let vg = v(xs75.xmem.gate)
+let vg = v(gxs75)
 alter vg75 dc = $&vg
 * swing between the two levels the cell works at: its own input and the other cell's
 dc vh25 1.0 2.2 1.2

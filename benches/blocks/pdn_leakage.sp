@@ -23,7 +23,7 @@ iref vref iref dc 20u
 
 xpdn bias_en pd33 pd33b v12p vddp 0 huitra_pdn
 xbias iref pd33 pd33b vbp vbn vddb 0 huitra_bias
-xph s1 s2 s3 pa pab pae pb pbb pbe v12h vddh 0 huitra_phases
+xph s2 s3 pd33 pa pab pae pb pbb pbe v12h vddh 0 huitra_phases
 
 * loads
 xlp vbn vbp vddb vddb sg13_hv_pmos w=4u l=2u ng=1 m=1

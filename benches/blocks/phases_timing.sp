@@ -5,7 +5,10 @@
 vdd vdd 0 {vdd}
 vdd12 vdd12 0 {vdd12}
 
-* one-hot slots s3, s1, s2 at 120 MHz after 10 ns idle
+* power-down until 5 ns, then one-hot slots s3, s1, s2 at 120 MHz after 10 ns
+* idle (s1 is not an input: the request for pa is held from s3 to s2)
+vpd rpd 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+rpd rpd pd33 500
 vs3 r3 0 pulse(0 {vdd12} 10n 100p 100p 8.233n 25n)
 vs1 r1 0 pulse(0 {vdd12} 18.333n 100p 100p 8.233n 25n)
 vs2 r2 0 pulse(0 {vdd12} 26.667n 100p 100p 8.233n 25n)
@@ -13,7 +16,7 @@ rs3 r3 s3 500
 rs1 r1 s1 500
 rs2 r2 s2 500
 
-xdut s1 s2 s3 pa pab pae pb pbb pbe vdd12 vdd 0 huitra_phases
+xdut s2 s3 pd33 pa pab pae pb pbb pbe vdd12 vdd 0 huitra_phases
 
 * switch gate loads
 xca pa 0 cap_cmim w=4.5u l=4.5u m=1
@@ -57,6 +60,17 @@ meas tran idd avg i(vdd) from=35n to=60n
 meas tran idd12 avg i(vdd12) from=35n to=60n
 meas tran idd_idle avg i(vdd) from=5n to=9n
 
+* lowest level of pa and pae across each hand-over from slot 3 to slot 1
+* (s1 rises at 18.33, 43.33 and 68.33 ns), from 3 ns before to 5 ns after it
+meas tran pa_min1 min v(pa) from=15.33n to=23.33n
+meas tran pa_min2 min v(pa) from=40.33n to=48.33n
+meas tran pa_min3 min v(pa) from=65.33n to=73.33n
+meas tran pae_min1 min v(pae) from=15.33n to=23.33n
+meas tran pae_min2 min v(pae) from=40.33n to=48.33n
+meas tran pae_min3 min v(pae) from=65.33n to=73.33n
+let pa_low = min(min(pa_min1, pa_min2), pa_min3) / v(vdd)[0]
+let pae_low = min(min(pae_min1, pae_min2), pae_min3) / v(vdd)[0]
+
 * a switch conducts while pa is high or pab is low
 let a_off = max(pa_fall, pab_rise)
 let b_on = min(pb_rise, pbb_fall)
@@ -72,6 +86,6 @@ let b_window = pbe_fall - b_on
 let a_window = pae_fall3 - a_on
 let i33 = -idd
 let i33_idle = -idd_idle
-print gap_ab gap_ba early_a early_b lag_ae lag_be a_window b_window i33 i33_idle
+print pa_low pae_low gap_ab gap_ba early_a early_b lag_ae lag_be a_window b_window i33 i33_idle
 .endc
 .end

@@ -18,13 +18,13 @@ Huitra takes a current of 25 to 75 uA into `in`, stores it at the end of each sa
 
 | Block | Ports | Contents |
 |---|---|---|
-| `huitra_ncell` | `io sg vbp vdd vss` | `huitra_nmem` (memory device, cascode, sampling switch, memory capacitor) and `huitra_namp` (common-source regulating amplifier) |
-| `huitra_pcell` | `io sg vbn vdd vss` | `huitra_pmem` and `huitra_pamp`, the PMOS mirror image, still with an NMOS sampling switch |
+| `huitra_ncell` | `io sg gate xs cg vbp vdd vss` | `huitra_nmem` (memory device, cascode, sampling switch, memory capacitor) and `huitra_namp` (common-source regulating amplifier) |
+| `huitra_pcell` | `io sg gate xs cg vbn vdd vss` | `huitra_pmem` and `huitra_pamp`, the PMOS mirror image, still with an NMOS sampling switch |
 | `huitra_boot` | `ph io sg vdd vss` | bootstrapped gate drive of one sampling switch |
 | `huitra_dcell` | `in out pa pab pae pb pbb pbe pd33 vbp vbn vdd vss` | both cells, two boot drives, transmission-gate input, isolation and output switches, input clamp on `pab` |
 | `huitra_bias` | `iref pd33 pd33b vbp vbn vdd vss` | mirror tree from `iref`, off in power-down |
 | `huitra_ls` | `a y yb vdd12 vdd vss` | 1.2 V to 3.3 V level shifter |
-| `huitra_phases` | `s1 s2 s3 pa pab pae pb pbb pbe vdd12 vdd vss` | three shifters, non-overlap logic, switch drivers |
+| `huitra_phases` | `s2 s3 pd33 pa pab pae pb pbb pbe vdd12 vdd vss` | two shifters, a request latch for `pa` (set by slot 3, cleared by slot 2 and `pd33`), non-overlap logic, switch drivers |
 | `huitra_pdn` | `bias_en pd33 pd33b vdd12 vdd vss` | shifter and buffers for the analog power-down |
 | `huitra_seq` | `clk pd bias_en s1 s2 s3 ready vdd12 vss` | 19 kit cells from `rtl/huitra_seq.sv` |
 
@@ -60,7 +60,7 @@ The noise has not been estimated yet; it will be an estimate from `.noise`, sinc
 
 ## Known limits of this cut
 
-The error depends on the current (about +3% at 25 uA to -0.3% at 75 uA at half the clock rate, in `benches/blocks/dcell_func.sp`) and on the previous sample (up to 1.6% at 40 MS/s, from the PMOS cell's settling after the charge shared at the start of slot 2). The output resistance of the PMOS cell falls to a few MOhm at ss_cold (`benches/blocks/pcell_rout.sp`). The sampling switches' gates rise to about 5.3 V against the substrate in the PMOS cell's boot drive at tt (`benches/blocks/dcell_mem.sp`), while no oxide sees more than the supply. `pd33` is not yet used inside `huitra_dcell`, whose memory gates float in power-down. The design review lists each of these with its state.
+The error depends on the current (about +3% at 25 uA to -0.3% at 75 uA at half the clock rate, in `benches/blocks/dcell_func.sp`) and on the previous sample (up to 1.6% at 40 MS/s, from the PMOS cell's settling after the charge shared at the start of slot 2). The output resistance of the PMOS cell falls to a few MOhm at ss_cold (`benches/blocks/pcell_rout.sp`). The sampling switches' gates rise to about 5.3 V against the substrate in the PMOS cell's boot drive at tt (`benches/blocks/dcell_mem.sp`), while no oxide sees more than the supply. In power-down `pd33` parks the core: memory gates and cascode sources at their off rail, cascode gates at the other rail, so both io nodes sit at a rail too, and every deck starts from that operating point. The design review lists each of these with its state.
 
 ## Simulation cost
 
