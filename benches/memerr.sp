@@ -5,7 +5,7 @@ iin 0 src dc {iin}
 .option reltol=1e-4 method=gear
 .control
 save vimeas#branch vomeas#branch vdd33#branch xdut.pae lpae ready
-tran 0.1n 520n
+tran 0.1n 550n
 set wr_singlescale
 set wr_vecnames
 wrdata memerr.txt vimeas#branch vomeas#branch vdd33#branch v(xdut.pae) v(lpae) v(ready)

@@ -5,7 +5,7 @@ iin 0 src dc {iin}
 .option reltol=1e-4 method=gear
 .control
 save vimeas#branch vomeas#branch vdd33#branch xdut.pae lpae ready
-tran 0.05n 300n
+tran 0.05n 315n
 set wr_singlescale
 set wr_vecnames
 wrdata memerr80.txt vimeas#branch vomeas#branch vdd33#branch v(xdut.pae) v(lpae) v(ready)

@@ -5,7 +5,7 @@ iin 0 src sin(50u 20u 0.9375meg)
 .option reltol=1e-4 method=gear
 .control
 save vimeas#branch vomeas#branch xdut.pae lpae ready
-tran 0.1n 3.77u
+tran 0.1n 3.8u
 set wr_singlescale
 set wr_vecnames
 wrdata thd.txt vimeas#branch vomeas#branch v(xdut.pae) v(lpae) v(ready)

@@ -19,7 +19,7 @@ xsink2 out2 out2 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 .option reltol=1e-4 method=gear
 .control
 save vimeas#branch vomeas#branch xdut.pae lpae ready pd in xdut.s3 xdut2.s3
-tran 0.1n 520n
+tran 0.1n 550n
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt vimeas#branch vomeas#branch v(xdut.pae) v(lpae) v(ready) v(pd) v(in) v(xdut.s3) v(xdut2.s3)

@@ -2,7 +2,9 @@
 // The kit's latch-based clock gate stops the clock of every flop while pd is high, and pd clears
 // every flop at once. After pd falls, bias_en rises on the first gated edge; a 5-bit LFSR then
 // counts WAIT clk periods of bias settling and starts the one-hot slot ring at slot 3 (s3, s1, s2,
-// s3, ...), and ready rises two sample periods (six clk periods) after the ring starts.
+// s3, ...), and ready rises three sample periods (nine clk periods) after the ring starts: the core
+// starts from its parked state, and the second sample it delivers still carries the first one's
+// settling error, so ready waits for the third.
 module huitra_seq #(
     parameter int WAIT = 20  // clk periods: 167 ns at 120 MHz, 83 ns at 240 MHz; bias settles in 62 ns
 ) (
@@ -36,6 +38,7 @@ module huitra_seq #(
   logic       gclk;
   logic [4:0] lfsr;
   logic       armed;  // first slot 2 seen
+  logic       armed2;  // second slot 2 seen
 
   assign rst_n = ~pd;
 
@@ -53,6 +56,7 @@ module huitra_seq #(
       s1      <= 1'b0;
       s2      <= 1'b0;
       armed   <= 1'b0;
+      armed2  <= 1'b0;
       ready   <= 1'b0;
     end else begin
       bias_en <= rst_n;  // high from the first gated edge; no tie cell
@@ -61,7 +65,8 @@ module huitra_seq #(
       s1      <= s3;
       s2      <= s1;
       armed   <= armed | s2;
-      ready   <= ready | (armed & s2);
+      armed2  <= armed2 | (armed & s2);
+      ready   <= ready | (armed2 & s2);
     end
   end
 

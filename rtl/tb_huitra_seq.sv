@@ -4,7 +4,7 @@
 module tb_huitra_seq;
   localparam real T = 1000.0 / 120.0;  // ns
   localparam int RING = 21;  // edge after pd's release that starts the ring: WAIT + 1
-  localparam int READY = RING + 6;
+  localparam int READY = RING + 9;
 
   logic clk = 1'b0;
   logic pd;
