@@ -64,6 +64,10 @@ The project's own rows, from the review of the plan, in the same run:
 
 CPU time of one run at tt on one core, from single-bench runs (`signoff sim signoff/huitra.toml BENCH --corner tt --samples 0`) made before the whole run: memerr 7.0 min (with a 720 ns window, now 600 ns), memerr80 11.3 min (560 ns window, now 340 ns), func 8.5 min, wakeup 17.1 min (two whole macros, 700 ns window, now 600 ns), thd more than 40 min (that run was stopped by the limit of 40 minutes, which is now 100), pdown 1.5 min, loop 2.4 s, single 3.1 s. The whole run with five corners and 24 mismatch draws took 74 minutes on 8 cores, 44 minutes over the 30 that the plan aims at (see doc/datasheet.md, Simulation cost).
 
+Since then the core is parked in power-down and every macro deck starts from the operating point with `pd` high (KLU solver, no `uic`), the bias wait is 20 clk periods, `ready` rises three sample periods after the ring starts, and the load's phases, power-down and bias are copies of the macro's own nets. Measured at tt on this machine (shared, so wall and CPU times vary by about 10%): `memerr` 6.9 CPU-minutes with its 550 ns window, against 8.7 for the first cut rerun beside it; the load copies alone saved 5% (410 against 433 s) and moved the error by 0.007%. `func` 11.5 min, `pdcycle` 9.2 min, `pdown` 1.1 min.
+
+Block benches run through signoff with their own configuration, which takes its corners from the locked limits file: `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`, and the crossings with `--at temp=-20 --at vdd=3.63` (on sf_hot) or `--at temp=85 --at vdd=2.97` (on fs_cold).
+
 ## Getting started
 
 The tools that the project needs are the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Yosys, Tcl with tcllib, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending.

@@ -26,13 +26,18 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 **Interlock through an extra inverter.** Taking the non-overlap interlock from `pab`/`pbb` through an inverter gave gaps of 0.64 to 1.03 ns, all taken out of slot 2. The interlock now comes straight from the loaded `pa` and `pb` (gaps 0.43 to 0.72 ns).
 
+**Request latch that ended late.** The first version of the `pa` request latch (set by slot 3, cleared by slot 2 and `pd33`) ended `sa` through the latch, two gates later than the old NOR of slots 1 and 3: `pa` and `pae` fell 0.37 ns later and `pb` rose 0.37 ns later, while `pbe` still fell on slot 2's end, so the PMOS cell's sampling window lost 0.37 ns. `memerr` at tt went from 0.91% to 1.87% (the parking devices alone move the `dcell_mem` block bench by at most 0.04%, and the load's copied phases by 0.007%). Fix: slot 2 (`h2`) also enters the `sa` gate directly, a NOR3 of `qn`, `h2` and `pb`; the edges are back within 20 ps of the first cut's at ss_cold, with `pa` and `pae` at 1.00 of the supply through the hand-over.
+
 ## Sequencer
+
+**Ready one sample early from the parked core.** Starting from the parked state (PMOS memory gate at vdd), the first sample the core delivers is far off (241 uA for 49 uA) and the second still carries it through the PMOS cell's settling (-14%). `ready`, two sample periods after the ring starts, rose just before that second sample, so `wakeup` and `pdcycle` gave 15.8% after ready. Fix: `ready` rises three sample periods after the ring starts (a second `armed` flop); the output is valid about 267 ns after the release either way.
+
 
 **Too many cells.** A saturating binary counter mapped to 33 cells, with eleven copies of the pd inverter from dfflibmap. `opt` after dfflibmap and a 5-bit LFSR for the wait brought it to 19 cells.
 
 ## Benches and measurements
 
-**Whole-macro operating point.** With the core in power-down, the memory gates, the boot capacitors and the cascode nodes float, and ngspice found no operating point for the whole macro (gmin and source stepping and the transient fallback all failed, with NaN on every node). The core alone and the macro without the core both converged. The benches now power up from zero (`uic`): the pd flop is reset for the first nanosecond, pd clears the sequencer, and every window starts at `ready` hundreds of nanoseconds later. Parking the floating nodes with `pd33` inside `huitra_dcell` is the fix in the circuit, and is open.
+**Whole-macro operating point.** With the core in power-down, the memory gates, the boot capacitors and the cascode nodes float, and ngspice found no operating point for the whole macro (gmin and source stepping and the transient fallback all failed, with NaN on every node). The core alone and the macro without the core both converged. The benches now power up from zero (`uic`): the pd flop is reset for the first nanosecond, pd clears the sequencer, and every window starts at `ready` hundreds of nanoseconds later. Parking the floating nodes with `pd33` inside `huitra_dcell` was done, and the operating point still failed the same way with Sparse 1.3, although the parked core (with the real phases, shifters and bias) and the digital part each converge alone, and the whole macro with the sequencer's outputs cut off from the analog part still failed. So the failure is the solver's, not a floating node: with `.option klu` the whole macro converges in dynamic gmin stepping (so does `rshunt=1e12`, which was not taken because it adds a resistor at every node). The fixture sets KLU, and every macro deck starts from the operating point without `uic`.
 
 **Samples read on the switch edge.** The first cut read each current where `pae` crossed half the supply. The switch that is opening, and the phase generator about 0.5 ns earlier, kick `in` and `out` there, and the 50 uA memory error read 10.8% at tt. The samples are now read 1 ns before `pae` falls through half the supply, which gave 0.068% for the same run.
 
@@ -43,5 +48,7 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 **Held gate drifted in the loop bench.** With 1 TOhm holding the memory gate, picoamperes of leakage moved the held current by 2.4% and tripped the 2% check. 1 GOhm still leaves the gate open above a few kHz.
 
 **Deck errors met on the first runs.** The `loop` deck set its failure count in the operating-point plot and read it after `.ac`, where a new plot hides it; it now reads it from the operating-point plot by name. The `func` deck used `td=` after a current source's PWL, which this ngspice refuses; the times are now absolute. The `pdown` deck used `{vdd}` inside `.control`, where parameters are not known; it now measures the supply node.
+
+**Schematics drawn as wired circuits.** Rotated and flipped transistors put their pins elsewhere than assumed (in xschem, rotation 1 with flip maps a pin (x, y) to (-y, -x), rotation 3 with flip to (y, x)); a wire ending on a body pin or a net label placed on a crossing wire shorts two nets, which xschem reports only as exit code 10; nets without a label get netN names that no probe finds. Each redrawn schematic was checked by comparing its netlist, sorted, with the one before.
 
 **Slow transient step.** A 10 ps step cap made the sequencer's bench take 560 s; 0.1 ns gave 79 s with the same figures within 0.1 ps and 1%. The macro benches use a 0.1 ns cap.
