@@ -1,5 +1,7 @@
 Huitra dcell: the double cell alone, 50 uA error and memory gate dips at 25, 50 and 75 uA
 .option reltol=1e-4 method=gear
+* KLU: Sparse 1.3 finds no operating point for the parked core with its phases
+.option klu
 
 .param tslot=8.3333n tstart=2n
 
@@ -12,17 +14,14 @@ vload vddl 0 {vdd}
 
 * park the core for the operating point, release it before the first slot
 vpd pd33 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
-vpdb pd33b 0 0
 
-* slots s3 s1 s2 at 120 MHz through kit buffers
+* slots s3 and s2 at 120 MHz through kit buffers (the phases need no s1)
 vs3 r3 0 pulse(0 {vdd12} {tstart} 100p 100p {tslot-100p} {3*tslot})
-vs1 r1 0 pulse(0 {vdd12} {tstart+tslot} 100p 100p {tslot-100p} {3*tslot})
 vs2 r2 0 pulse(0 {vdd12} {tstart+2*tslot} 100p 100p {tslot-100p} {3*tslot})
 xb3 s3 r3 bench12 0 sg13g2_buf_1
-xb1 s1 r1 bench12 0 sg13g2_buf_1
 xb2 s2 r2 bench12 0 sg13g2_buf_1
 
-xphases s1 s2 s3 pa pab pae pb pbb pbe vdd12 vddph 0 huitra_phases
+xphases s2 s3 pd33 pa pab pae pb pbb pbe vdd12 vddph 0 huitra_phases
 
 * bias from a 20 uA reference
 iref 0 irefn 20u
@@ -53,7 +52,7 @@ xsink outl outl 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 
 .control
 set noaskquit
-save i(vmi) i(vmo) i(vdd) v(vdd) v(pae) v(pb) v(pa) v(xd.xn.xmem.gate) v(xd.xp.xmem.gate)
+save i(vmi) i(vmo) i(vdd) v(vdd) v(pae) v(pb) v(pa) v(xd.ngate) v(xd.pgate)
 tran 20p 277n
 let vh = 0.5*v(vdd)[0]
 let fails = 0
@@ -121,15 +120,15 @@ while n < 3
   let g0 = 0
   let glo = 0
   let ghi = 0
-  meas tran g0 find v(xd.xn.xmem.gate) at=$&ta
-  meas tran glo min v(xd.xn.xmem.gate) from=$&ta to=$&tb
-  meas tran ghi max v(xd.xn.xmem.gate) from=$&ta to=$&tb
+  meas tran g0 find v(xd.ngate) at=$&ta
+  meas tran glo min v(xd.ngate) from=$&ta to=$&tb
+  meas tran ghi max v(xd.ngate) from=$&ta to=$&tb
   let dipn[n] = 1000*max(g0 - glo, ghi - g0)
   let ta = tpb - 0.2n
   let tb = tpb + 5n
-  meas tran g0 find v(xd.xp.xmem.gate) at=$&ta
-  meas tran glo min v(xd.xp.xmem.gate) from=$&ta to=$&tb
-  meas tran ghi max v(xd.xp.xmem.gate) from=$&ta to=$&tb
+  meas tran g0 find v(xd.pgate) at=$&ta
+  meas tran glo min v(xd.pgate) from=$&ta to=$&tb
+  meas tran ghi max v(xd.pgate) from=$&ta to=$&tb
   let dipp[n] = 1000*max(g0 - glo, ghi - g0)
   let n = n + 1
 end

@@ -17,7 +17,7 @@ Vdd vdd 0 {vdd}
 * NMOS cell
 Irefn vdd irefn 20u
 xbn irefn 0 vdd vbpn vbnn vdd 0 huitra_bias
-xmn ion sgn sdn xrn cgn 0 huitra_nmem
+xmn ion sgn sdn gn xrn cgn 0 huitra_nmem
 xan xin cgn vbpn vdd 0 huitra_namp
 Vtn xin xrn dc 0 ac 0
 Itn 0 xin dc 0 ac 0
@@ -32,12 +32,12 @@ Vsgn sgn ion dc {vdd}
 * dummy switch gate: low while sampling, high while holding
 Vsdn sdn 0 dc 0
 Vgn vgn 0 dc 1.0
-Rgn vgn xmn.gate 1G
+Rgn vgn gn 1G
 
 * PMOS cell
 Irefp vdd irefp 20u
 xbp irefp 0 vdd vbpp vbnp vdd 0 huitra_bias
-xmp iop sgp sdp xrp cgp vdd 0 huitra_pmem
+xmp iop sgp sdp gp xrp cgp vdd 0 huitra_pmem
 xap xip cgp vbnp vdd 0 huitra_pamp
 Vtp xip xrp dc 0 ac 0
 Itp 0 xip dc 0 ac 0
@@ -47,7 +47,7 @@ Riop viop iop 1e12
 Vsgp sgp iop dc {vdd}
 Vsdp sdp 0 dc 0
 Vgp vgp 0 dc 2.2
-Rgp vgp xmp.gate 1G
+Rgp vgp gp 1G
 
 .control
 set noaskquit
@@ -94,9 +94,9 @@ foreach cur 25 50 75
     end
     op
     if $st = 0
-      let v = v(xmn.gate)
+      let v = v(gn)
       set gate_n = "$&v"
-      let v = v(xmp.gate)
+      let v = v(gp)
       set gate_p = "$&v"
       let v = v(ion)
       set io_n = "$&v"

@@ -54,7 +54,7 @@ XMCSN srcn panb clampn 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 XMCRN clampn clampn 0 0 sg13_hv_nmos w=8u l=2u ng=1 m=1
 XMINN swn pan ion 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 XMINP ion panb swn vdd sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-xn ion sgn sdn vbp vdd 0 huitra_ncell
+xn ion sgn sdn gaten xsn cgn vbp vdd 0 huitra_ncell
 xbn phn vr vl 0 sgn sdn vdd 0 huitra_boot
 Cion ion 0 5f
 XMRNN ion prn rdn 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=1
@@ -70,7 +70,7 @@ XMCSP clampp pap srcp vdd sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 XMCRP clampp clampp vdd vdd sg13_hv_pmos w=14u l=1u ng=1 m=1
 XMINPN swp pap iop 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 XMINPP iop papb swp vdd sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-xp iop sgp sdp vbn vdd 0 huitra_pcell
+xp iop sgp sdp gatep xsp cgp vbn vdd 0 huitra_pcell
 xbp php vr 0 vl sgp sdp vdd 0 huitra_boot
 Ciop iop 0 5f
 XMRPN iop prp rdp 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=1
@@ -80,7 +80,7 @@ Vrdp rdp 0 2.0
 .control
 set noaskquit
 save i(vmin) i(vrdn) i(vmip) i(vrdp) v(ion) v(iop) v(sgn) v(sgp) v(vr) v(vl)
-+ v(xn.xmem.gate) v(xp.xmem.gate)
++ v(gaten) v(gatep)
 + @n.xn.xmem.xms.nsg13_hv_nmos[vth] @n.xp.xmem.xms.nsg13_hv_nmos[vth]
 let fails = 0
 foreach cur 50 25 75
@@ -105,8 +105,8 @@ foreach cur 50 25 75
   alter vrdp dc = $lvp_s
   * three periods; the third sample is measured
   tran 10p 76n
-  let gn = v(xn.xmem.gate)
-  let gp = v(xp.xmem.gate)
+  let gn = v(gaten)
+  let gp = v(gatep)
   let ovn = v(sgn) - gn - @n.xn.xmem.xms.nsg13_hv_nmos[vth]
   let ovp = v(sgp) - gp - @n.xp.xmem.xms.nsg13_hv_nmos[vth]
   let itn = -1
@@ -142,12 +142,12 @@ foreach cur 50 25 75
   let gp1 = 0
   let gn2 = 0
   let gp2 = 0
-  meas tran gn0 find v(xn.xmem.gate) at=67.5n
-  meas tran gp0 find v(xp.xmem.gate) at=58.95n
-  meas tran gn1 find v(xn.xmem.gate) at=$&ton
-  meas tran gp1 find v(xp.xmem.gate) at=$&top
-  meas tran gn2 avg v(xn.xmem.gate) from=71.5n to=75.5n
-  meas tran gp2 avg v(xp.xmem.gate) from=65n to=75.5n
+  meas tran gn0 find v(gaten) at=67.5n
+  meas tran gp0 find v(gatep) at=58.95n
+  meas tran gn1 find v(gaten) at=$&ton
+  meas tran gp1 find v(gatep) at=$&top
+  meas tran gn2 avg v(gaten) from=71.5n to=75.5n
+  meas tran gp2 avg v(gatep) from=65n to=75.5n
   let stepn_before = 1000*(gn1 - gn0)
   let stepp_before = 1000*(gp1 - gp0)
   let stepn_after = 1000*(gn2 - gn1)
@@ -160,12 +160,12 @@ foreach cur 50 25 75
   let mp = 9
   let xn = -9
   let xp = -9
-  meas tran bn find v(xn.xmem.gate) at=51.95n
-  meas tran bp find v(xp.xmem.gate) at=51.95n
-  meas tran mn min v(xn.xmem.gate) from=52n to=57n
-  meas tran mp min v(xp.xmem.gate) from=52n to=56n
-  meas tran xn max v(xn.xmem.gate) from=52n to=57n
-  meas tran xp max v(xp.xmem.gate) from=52n to=56n
+  meas tran bn find v(gaten) at=51.95n
+  meas tran bp find v(gatep) at=51.95n
+  meas tran mn min v(gaten) from=52n to=57n
+  meas tran mp min v(gatep) from=52n to=56n
+  meas tran xn max v(gaten) from=52n to=57n
+  meas tran xp max v(gatep) from=52n to=56n
   let dipn = 1000*max(bn - mn, xn - bn)
   let dipp = 1000*max(bp - mp, xp - bp)
   * least switch overdrive while tracking, 1 ns after the switch closes

@@ -18,21 +18,27 @@ C {iopin.sym} -400 400 0 0 {name=p11 lab=vbn}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=vss}
 C {huitra_ncell.sym} 220 0 0 0 {name=xn}
-C {lab_pin.sym} 100 -50 0 0 {name=l1 sig_type=std_logic lab=nio}
-C {lab_pin.sym} 100 -30 0 0 {name=l2 sig_type=std_logic lab=nsg}
-C {lab_pin.sym} 100 -10 0 0 {name=l101 sig_type=std_logic lab=nsd}
-C {lab_pin.sym} 100 10 0 0 {name=l3 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 100 30 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 50 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {NMOS cell, samples in} 120 80 0 0 0.15 0.15 {}
+C {lab_pin.sym} 100 -80 0 0 {name=l1 sig_type=std_logic lab=nio}
+C {lab_pin.sym} 100 -60 0 0 {name=l2 sig_type=std_logic lab=nsg}
+C {lab_pin.sym} 100 -40 0 0 {name=l101 sig_type=std_logic lab=nsd}
+C {lab_pin.sym} 100 -20 0 0 {name=l201 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 100 0 0 0 {name=l202 sig_type=std_logic lab=nxs}
+C {lab_pin.sym} 100 20 0 0 {name=l203 sig_type=std_logic lab=ncg}
+C {lab_pin.sym} 100 40 0 0 {name=l3 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 100 60 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 80 0 0 {name=l5 sig_type=std_logic lab=vss}
+T {NMOS cell, samples in} 120 110 0 0 0.15 0.15 {}
 C {huitra_pcell.sym} 540 0 0 0 {name=xp}
-C {lab_pin.sym} 420 -50 0 0 {name=l6 sig_type=std_logic lab=pio}
-C {lab_pin.sym} 420 -30 0 0 {name=l7 sig_type=std_logic lab=psg}
-C {lab_pin.sym} 420 -10 0 0 {name=l102 sig_type=std_logic lab=psd}
-C {lab_pin.sym} 420 10 0 0 {name=l8 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 420 30 0 0 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 50 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {PMOS cell, drives out} 440 80 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 -80 0 0 {name=l6 sig_type=std_logic lab=pio}
+C {lab_pin.sym} 420 -60 0 0 {name=l7 sig_type=std_logic lab=psg}
+C {lab_pin.sym} 420 -40 0 0 {name=l102 sig_type=std_logic lab=psd}
+C {lab_pin.sym} 420 -20 0 0 {name=l204 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 420 0 0 0 {name=l205 sig_type=std_logic lab=pxs}
+C {lab_pin.sym} 420 20 0 0 {name=l206 sig_type=std_logic lab=pcg}
+C {lab_pin.sym} 420 40 0 0 {name=l8 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 420 60 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 80 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {PMOS cell, drives out} 440 110 0 0 0.15 0.15 {}
 C {huitra_boot.sym} 860 0 0 0 {name=xbn}
 C {lab_pin.sym} 740 -70 0 0 {name=l11 sig_type=std_logic lab=pae}
 C {lab_pin.sym} 740 -50 0 0 {name=l12 sig_type=std_logic lab=vr}
@@ -132,3 +138,55 @@ C {sg13g2_pr/cap_cpara.sym} 420 900 0 0 {name=C5 model=cparasitic C=5f spicepref
 C {lab_pin.sym} 420 870 2 0 {name=l61 sig_type=std_logic lab=in}
 C {lab_pin.sym} 420 930 2 0 {name=l62 sig_type=std_logic lab=vss}
 T {input wire} 460 940 0 0 0.15 0.15 {}
+T {Parking in power-down: pd33 high holds every node that floats with all phases low.
+Memory gates go to their off rail, cascode sources to the same rail, cascode gates to the other one
+(the cascode then holds its io at that rail too). Minimum widths for little leakage and load,
+lengths for the full supply on the gate.} 100 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1300 0 0 {name=MKI1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1270 2 0 {name=lMKI1d sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 1300 0 0 {name=lMKI1g sig_type=std_logic lab=pd33}
+C {lab_pin.sym} 120 1330 2 0 {name=lMKI1s sig_type=std_logic lab=pd33b}
+C {lab_pin.sym} 120 1300 2 0 {name=lMKI1b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1420 0 0 {name=MKI2 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1390 2 0 {name=lMKI2d sig_type=std_logic lab=pd33b}
+C {lab_pin.sym} 80 1420 0 0 {name=lMKI2g sig_type=std_logic lab=pd33}
+C {lab_pin.sym} 120 1450 2 0 {name=lMKI2s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 1420 2 0 {name=lMKI2b sig_type=std_logic lab=vss}
+T {MKI1, MKI2: pd33 inverter
+for the PMOS parks} 140 1470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1300 0 0 {name=MKNG l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1270 2 0 {name=lMKNGd sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 400 1300 0 0 {name=lMKNGg sig_type=std_logic lab=pd33}
+C {lab_pin.sym} 440 1330 2 0 {name=lMKNGs sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 1300 2 0 {name=lMKNGb sig_type=std_logic lab=vss}
+T {MKNG: NMOS memory gate to vss} 460 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 1300 0 0 {name=MKNX l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 1270 2 0 {name=lMKNXd sig_type=std_logic lab=nxs}
+C {lab_pin.sym} 720 1300 0 0 {name=lMKNXg sig_type=std_logic lab=pd33}
+C {lab_pin.sym} 760 1330 2 0 {name=lMKNXs sig_type=std_logic lab=vss}
+C {lab_pin.sym} 760 1300 2 0 {name=lMKNXb sig_type=std_logic lab=vss}
+T {MKNX: NMOS cascode source to vss} 780 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 1300 0 0 {name=MKNC l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 1270 2 0 {name=lMKNCd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 1300 0 0 {name=lMKNCg sig_type=std_logic lab=pd33b}
+C {lab_pin.sym} 1080 1330 2 0 {name=lMKNCs sig_type=std_logic lab=ncg}
+C {lab_pin.sym} 1080 1300 2 0 {name=lMKNCb sig_type=std_logic lab=vdd}
+T {MKNC: NMOS cascode gate to vdd} 1100 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1500 0 0 {name=MKPG l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1470 2 0 {name=lMKPGd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 1500 0 0 {name=lMKPGg sig_type=std_logic lab=pd33b}
+C {lab_pin.sym} 440 1530 2 0 {name=lMKPGs sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 440 1500 2 0 {name=lMKPGb sig_type=std_logic lab=vdd}
+T {MKPG: PMOS memory gate to vdd} 460 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 1500 0 0 {name=MKPX l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 1470 2 0 {name=lMKPXd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 1500 0 0 {name=lMKPXg sig_type=std_logic lab=pd33b}
+C {lab_pin.sym} 760 1530 2 0 {name=lMKPXs sig_type=std_logic lab=pxs}
+C {lab_pin.sym} 760 1500 2 0 {name=lMKPXb sig_type=std_logic lab=vdd}
+T {MKPX: PMOS cascode source to vdd} 780 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 1500 0 0 {name=MKPC l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 1470 2 0 {name=lMKPCd sig_type=std_logic lab=pcg}
+C {lab_pin.sym} 1040 1500 0 0 {name=lMKPCg sig_type=std_logic lab=pd33}
+C {lab_pin.sym} 1080 1530 2 0 {name=lMKPCs sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1080 1500 2 0 {name=lMKPCb sig_type=std_logic lab=vss}
+T {MKPC: PMOS cascode gate to vss} 1100 1540 0 0 0.15 0.15 {}

@@ -47,7 +47,7 @@ N 380 0 440 0 {lab=gate}
 N 440 0 460 0 {lab=gate}
 N 460 0 460 -100 {lab=gate}
 N 460 -100 480 -100 {lab=gate}
-C {lab_pin.sym} 120 0 0 0 {name=l6 sig_type=std_logic lab=gate}
+C {iopin.sym} 120 0 0 1 {name=p8 lab=gate}
 N -100 60 230 60 {lab=sd}
 N 270 0 270 30 {lab=gate}
 N 270 90 310 90 {lab=gate}

@@ -18,17 +18,17 @@ xb iref 0 vdd vbp vbn vdd 0 huitra_bias
 * sampling copies: switch gate at io + vdd, the boot drive's level
 In 0 ion dc 25u
 Vsn sgn ion dc {vdd}
-xn ion sgn 0 vbp vdd 0 huitra_ncell
+xn ion sgn 0 gn xsn cgn vbp vdd 0 huitra_ncell
 Is ios 0 dc 25u
 Vss sgs ios dc {vdd}
-xs ios sgs 0 vbn vdd 0 huitra_pcell
+xs ios sgs 0 gs xss cgs vbn vdd 0 huitra_pcell
 
 * held copy: switch gate at 0 V, gate held through 1 GOhm, io from Vh
 Vh ioh 0 dc 1.5
 Vsh sgh 0 dc 0
 Vg g 0 dc 1.0
-Rg g xh.xmem.gate 1G
-xh ioh sgh vdd vbp vdd 0 huitra_ncell
+Rg g gh 1G
+xh ioh sgh vdd gh xsh cgh vbp vdd 0 huitra_ncell
 
 .control
 set noaskquit
@@ -40,12 +40,12 @@ foreach cur 25 50 75
   op
   let vown = v(ion)
   let vnext = v(ios)
-  let vg = v(xn.xmem.gate)
+  let vg = v(gn)
   set vown = "$&vown"
   set vnext = "$&vnext"
   alter vg dc = $&vg
   * window: input level minus cascode source, against the cascode's Vdsat + 0.1 V
-  let win = v(ion) - v(xn.xs)
+  let win = v(ion) - v(xsn)
   let vds2 = @n.xn.xmem.xm2.nsg13_hv_nmos[vdss]
   let wmarg = win - vds2 - 0.1
   let vgsa = @n.xn.xamp.xma.nsg13_hv_nmos[vgs]
