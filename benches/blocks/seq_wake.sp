@@ -4,7 +4,9 @@
 .option reltol=1e-4 method=gear
 
 .param tclk={1/120e6}
-* bench clock edges at 2n + k*tclk; the pd flop releases on k = 2
+* bench clock edges at 2n + k*tclk; the pd flop releases on k = 2. The sequencer
+* waits 20 clk periods after bias_en and raises ready 9 periods (three samples)
+* after the ring starts
 .param t0=2n
 
 vdd12 vdd12 0 {vdd12}
@@ -119,11 +121,11 @@ let ta = t_pdr + 1n
 meas tran offmax max outs from=$&ta to=$&t_stop
 let ta = t_pdr
 let tb = t_pdr + 2n
-meas tran runt max v(s2) from=$&ta to=$&tb
+meas tran runt max v(s3) from=$&ta to=$&tb
 let runt_rel = runt/(2*vh)
-* the slot clocked on the launching edge, until pd clears it
-meas tran runt_up when v(s2)=$&vh rise=1 from=$&ta
-meas tran runt_dn when v(s2)=$&vh fall=1 from=$&ta
+* the slot clocked on the launching edge (s3, 21 periods into the ring), until pd clears it
+meas tran runt_up when v(s3)=$&vh rise=1 from=$&ta
+meas tran runt_dn when v(s3)=$&vh fall=1 from=$&ta
 let runt_ps = (runt_dn - runt_up)*1e12
 let ta = t_pdr + tclk
 meas tran offgclk max v(xdut.gclk) from=$&ta to=$&t_stop
@@ -157,12 +159,12 @@ if abs(n_bias - 1) > 0.3
   echo ERROR: bias_en not on the first gated edge
   let fails = fails + 1
 end
-if abs(n_s3 - 31) > 0.3
-  echo ERROR: ring does not start 30 periods after bias_en
+if abs(n_s3 - 21) > 0.3
+  echo ERROR: ring does not start 20 periods after bias_en
   let fails = fails + 1
 end
-if abs(n_ready - 37) > 0.3
-  echo ERROR: ready not 6 periods after the ring starts
+if abs(n_ready - 30) > 0.3
+  echo ERROR: ready not 9 periods after the ring starts
   let fails = fails + 1
 end
 if abs(p31 - 1) > 0.05 or abs(p12 - 1) > 0.05 or abs(p23 - 1) > 0.05
