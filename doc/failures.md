@@ -63,6 +63,8 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 **Schematics drawn as wired circuits.** Rotated and flipped transistors put their pins elsewhere than assumed (in xschem, rotation 1 with flip maps a pin (x, y) to (-y, -x), rotation 3 with flip to (y, x)); a wire ending on a body pin or a net label placed on a crossing wire shorts two nets, which xschem reports only as exit code 10; nets without a label get netN names that no probe finds. Each redrawn schematic was checked by comparing its netlist, sorted, with the one before.
 
+**Previewing a wired schematic.** The first look at the redrawn `huitra_dcell` showed the devices and no wire at all: xschem's svg export run without a display (`-x --svg`) writes the symbols and texts but leaves out every wire, and ImageMagick's own svg renderer (the only one here) draws fills but no strokes, so the symbols lost their lines too. The preview was made from xschem's svg with the wires taken from the `N` lines of the `.sch`, drawn with ImageMagick draw commands. It also showed that a `lab_pin` at rotation 1 writes its text upward and at rotation 3 downward, the reverse of what was first assumed for the switch gate labels.
+
 **Slow transient step.** A 10 ps step cap made the sequencer's bench take 560 s; 0.1 ns gave 79 s with the same figures within 0.1 ps and 1%. The macro benches use a 0.1 ns cap.
 
 ## Sampling switches and their drive
