@@ -78,7 +78,15 @@ T {0.94 pF: a turn-on
 takes about 60 fC,
 dip under 0.1 V} 640 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -200 0 0 {name=ML1 l=1u w=5.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -230 0 1 {name=l18 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MLS l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -330 0 1 {name=l18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 -300 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 -300 0 0 {name=l41 sig_type=std_logic lab=pd33}
+N 920 -270 920 -230 {lab=nls}
+C {lab_pin.sym} 920 -250 0 1 {name=l42 sig_type=std_logic lab=nls}
+T {MLS 8u/0.5u: opens the replica chain in power-down,
+where ML4 holds vl at vss (72 uA flowed without it);
+full Vsg while running, a few mV at 20 uA} 940 -340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -200 0 1 {name=l19 sig_type=std_logic lab=vdd}
 T {PMOS memory replica:
 14u/1u at 50 uA} 940 -230 0 0 0.15 0.15 {}

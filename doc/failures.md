@@ -69,6 +69,8 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 ## Sampling switches and their drive
 
+**Reference chain on in power-down.** `huitra_bref` parks `vl` at vss with ML4, but its replica chain (ML1, ML2) stayed on from vdd, so 72 uA flowed through ML1, ML2 and ML4 in power-down: `pdown` at tt read 73.3 uA against the specification's 10 (run on the merged parked core, commit d040f89, and an operating point of `huitra_bref` alone with `pd33` high). A PMOS switch MLS (8u/0.5u, gate on `pd33`) now opens the chain: `pdown` 1.46 uA at tt and 2.03 uA at ff_hot; the drop across it while running moves `single` at tt by 0.07% (NMOS cell 0.128 to 0.054%, PMOS cell 0.297 to 0.252%).
+
 **Boot reference too soft.** The first drive with its bottom plate on a reference (`vr`, a 2u/2u follower with 150 fF) let `vr` fall from 0.75 to 0.32 V at every turn-on and recover over about 5 ns; with a 96 fF boot capacitor and a 2 um pull-down on `sg` the capacitor also lost 0.7 V to the `sg` load. A 6u/2u follower, 0.94 pF on `vr`, a 340 fF boot capacitor and a 1 um pull-down fixed both.
 
 **Off level kicked by the falling switch gate.** `vl` (the PMOS cell's switch-off level) took each fall of `sg` on a 10 uA sink and 150 fF: a 0.24 V kick that took 10 ns to decay, so `sg` was still moving during the hold. A 20 uA sink and 0.94 pF hold it within about 35 mV, back in 2 ns.
