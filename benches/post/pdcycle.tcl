@@ -1,7 +1,7 @@
 # pdcycle: power-down entered while the macro runs, then left again.
 # Prints the delay from pd's rise to ready's fall, the core's parked levels
-# at the end of the power-down (memory gates and io nodes, as fractions of
-# the supply), and, from the second release of pd, the rise of ready and the
+# at the end of the power-down (memory gates and io nodes, distance from their
+# rail in % of the supply), and, from the second release of pd, the rise of ready and the
 # first delivered sample after which every sample lies within 0.25% of the
 # last one.
 # usage: tclsh benches/post/pdcycle.tcl WAVEFORM
@@ -45,11 +45,13 @@ if {$fall eq ""} {
 }
 samples::say t_ready_fall_ns [expr {($fall - $entered) * 1e9}]
 
-# the parked core, 2 ns before the release
+# the parked core, 2 ns before the release: each node's distance from the rail
+# it is parked at, in % of the supply (NMOS side at vss, PMOS side at vdd)
 set probe [expr {$released - 2e-9}]
-foreach {name node} {ngate_parked v(xdut.xcore.ngate) pgate_parked v(xdut.xcore.pgate)
-        nio_parked v(xdut.xcore.nio) pio_parked v(xdut.xcore.pio)} {
-    samples::say $name [expr {[measure::at $t [measure::column $table $node] $probe] / $vdd}]
+foreach {name node rail} {ngate_park_pct v(xdut.xcore.ngate) 0 pgate_park_pct v(xdut.xcore.pgate) 1
+        nio_park_pct v(xdut.xcore.nio) 0 pio_park_pct v(xdut.xcore.pio) 1} {
+    set level [expr {[measure::at $t [measure::column $table $node] $probe] / $vdd}]
+    samples::say $name [expr {100.0 * abs($level - $rail)}]
 }
 
 # from the second release on, as in wakeup
