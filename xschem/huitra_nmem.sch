@@ -50,10 +50,11 @@ gate steps at tt} 330 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 440 30 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 440 60 0 1 {name=l5 sig_type=std_logic lab=vss}
 T {gate wire} 420 80 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -100 0 0 {name=M2 l=1.5u w=48u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -100 0 0 {name=M2 l=1.5u w=48u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 420 -100 480 -100 {lab=cg}
 C {lab_pin.sym} 520 -100 0 1 {name=l6 sig_type=std_logic lab=vss}
 T {M2 48u/1.5u: cascode, wide for low Vdsat in the 25 uA sampling window,} 540 -145 0 0 0.15 0.15 {}
+T {ng=2: two fingers share one drain, which halves the io junction and the hand-over dips} 540 -175 0 0 0.15 0.15 {}
 T {1.5 um long against impact ionisation at 2.2 V Vds (R_out at ff_hot)} 540 -130 0 0 0.15 0.15 {}
 N 520 -70 520 -20 {lab=xs}
 N 520 -20 520 70 {lab=xs}

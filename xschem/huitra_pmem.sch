@@ -25,11 +25,12 @@ N 600 -20 640 -20 {lab=xs}
 C {sg13g2_pr/cap_cpara.sym} 600 10 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 600 40 0 1 {name=l3 sig_type=std_logic lab=vss}
 T {cascode source wire} 620 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 60 0 0 {name=M2 l=0.6u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 60 0 0 {name=M2 l=0.6u w=32u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 420 60 480 60 {lab=cg}
 C {lab_pin.sym} 520 60 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {M2 32u/0.6u: cascode, body on vdd; short and wide for a low Vsg,} 540 70 0 0 0.15 0.15 {}
 T {so amplifier, cascode and load fit in 2.97 V at ss_cold} 540 85 0 0 0.15 0.15 {}
+T {ng=2: two fingers share one drain, less io capacitance at the hand-over} 540 100 0 0 0.15 0.15 {}
 N 520 90 520 200 {lab=io}
 N -100 200 120 200 {lab=io}
 N 120 200 520 200 {lab=io}
