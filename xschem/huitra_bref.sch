@@ -116,3 +116,27 @@ C {sg13g2_pr/cap_cmim.sym} 1220 40 0 0 {name=CL model=cap_cmim w=25u l=25u m=1 s
 C {lab_pin.sym} 1220 70 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {0.94 pF: holds vl
 through each sg fall} 1240 40 0 0 0.15 0.15 {}
+C {iopin.sym} 1300 400 0 0 {name=p8 lab=vp}
+T {vp: precharge level of the double cell's io before the PMOS cell samples, the PMOS
+memory gate's own level from a replica diode} -100 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 400 0 0 {name=MP1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 370 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 400 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 400 0 0 {name=l42 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 520 430 0 1 {name=l43 sig_type=std_logic lab=vp}
+T {MP1 4u/1u: replica of the PMOS memory device
+(14u/1u) at 10 uA, its gate level at 35 uA,
+between the 25 and 50 uA levels where the dips are largest} 560 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 480 0 0 {name=MP2 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 450 0 1 {name=l44 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 880 480 0 0 {name=l45 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 920 510 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 480 0 1 {name=l47 sig_type=std_logic lab=vss}
+T {10 uA sink, half of ML3} 940 510 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1220 440 0 0 {name=CP model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 1220 410 0 1 {name=l48 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1220 470 0 1 {name=l49 sig_type=std_logic lab=vss}
+T {0.94 pF: holds vp while it lifts io
+(about 50 fC a period); not parked,
+the replica diode holds it near vdd
+in power-down without current} 1240 440 0 0 0.15 0.15 {}

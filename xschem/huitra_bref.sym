@@ -32,5 +32,8 @@ T {vdd} -95 34 0 0 0.2 0.2 {}
 L 4 -120 60 -100 60 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=vss dir=inout}
 T {vss} -95 54 0 0 0.2 0.2 {}
+L 4 -120 80 -100 80 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=vp dir=inout}
+T {vp} -95 74 0 0 0.2 0.2 {}
 T {@symname} -60 105 0 0 0.25 0.25 {}
 T {@name} -60 -125 0 0 0.2 0.2 {}

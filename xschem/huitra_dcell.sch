@@ -69,6 +69,7 @@ C {lab_pin.sym} 1880 0 0 0 {name=l112 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1880 20 0 0 {name=l113 sig_type=std_logic lab=vl}
 C {lab_pin.sym} 1880 40 0 0 {name=l114 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1880 60 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 80 0 0 {name=l116 sig_type=std_logic lab=vp}
 T {references of both switch drives} 1900 110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1380 0 0 0 {name=MIN l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 -30 2 0 {name=l21 sig_type=std_logic lab=in}
@@ -190,3 +191,43 @@ C {lab_pin.sym} 1040 1500 0 0 {name=lMKPCg sig_type=std_logic lab=pd33}
 C {lab_pin.sym} 1080 1530 2 0 {name=lMKPCs sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1080 1500 2 0 {name=lMKPCb sig_type=std_logic lab=vss}
 T {MKPC: PMOS cascode gate to vss} 1100 1540 0 0 0.15 0.15 {}
+T {Precharge of io before the PMOS cell samples: in the gap after pa falls the NMOS cell's io falls
+towards 0.7 V while the PMOS cell's io rises, and without it the PMOS memory gate lifted both to its
+own level. MPC1 and MPC2 tie nio to vp from the fall of pa until just after pbe rises (qb low); in the
+gap after slot 2, qb is high and nio is left to fall towards the input level.} 100 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1800 0 0 {name=MPC1 l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1770 2 0 {name=lMPC1s sig_type=std_logic lab=vp}
+C {lab_pin.sym} 80 1800 0 0 {name=lMPC1g sig_type=std_logic lab=pa}
+C {lab_pin.sym} 120 1830 2 0 {name=lMPC1d sig_type=std_logic lab=pcm}
+C {lab_pin.sym} 120 1800 2 0 {name=lMPC1b sig_type=std_logic lab=vdd}
+T {MPC1 16u/0.5u: on once pa has fallen;
+16 um lifts io within the 1 ns window
+(8 um left the 25 uA dip at 227 mV)} 140 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1800 0 0 {name=MPC2 l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1770 2 0 {name=lMPC2s sig_type=std_logic lab=pcm}
+C {lab_pin.sym} 400 1800 0 0 {name=lMPC2g sig_type=std_logic lab=qb}
+C {lab_pin.sym} 440 1830 2 0 {name=lMPC2d sig_type=std_logic lab=nio}
+C {lab_pin.sym} 440 1800 2 0 {name=lMPC2b sig_type=std_logic lab=vdd}
+T {MPC2 16u/0.5u: on while qb is low,
+the same size as MPC1} 460 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 1800 0 0 {name=MQN l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 1770 2 0 {name=lMQNd sig_type=std_logic lab=qb}
+C {lab_pin.sym} 720 1800 0 0 {name=lMQNg sig_type=std_logic lab=pa}
+C {lab_pin.sym} 760 1830 2 0 {name=lMQNs sig_type=std_logic lab=vss}
+C {lab_pin.sym} 760 1800 2 0 {name=lMQNb sig_type=std_logic lab=vss}
+T {MQN: qb low while pa is high;
+it then floats low through the gap} 780 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 1800 0 0 {name=MQP l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 1770 2 0 {name=lMQPs sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 1800 0 0 {name=lMQPg sig_type=std_logic lab=psd}
+C {lab_pin.sym} 1080 1830 2 0 {name=lMQPd sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1080 1800 2 0 {name=lMQPb sig_type=std_logic lab=vdd}
+T {MQP: qb high once psd falls, just
+after pbe rises; it then floats high
+until pa rises again} 1100 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 1800 0 0 {name=MQK l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1400 1770 2 0 {name=lMQKs sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 1800 0 0 {name=lMQKg sig_type=std_logic lab=pd33b}
+C {lab_pin.sym} 1400 1830 2 0 {name=lMQKd sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1400 1800 2 0 {name=lMQKb sig_type=std_logic lab=vdd}
+T {MQK: parks qb high (precharge off)} 1420 1840 0 0 0.15 0.15 {}
