@@ -36,12 +36,15 @@ N -100 60 230 60 {lab=sd}
 N 270 0 270 30 {lab=gate}
 N 270 90 310 90 {lab=gate}
 N 310 90 310 0 {lab=gate}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 60 0 0 {name=MDM l=0.6u w=0.49u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 60 0 0 {name=MDM l=0.6u w=0.26u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 60 0 1 {name=l3 sig_type=std_logic lab=vss}
 T {dummy, shorted on the gate:
-0.49u nulls the switch's
-charge at tt (its channel
-forms, so less than half)} 140 120 0 0 0.15 0.15 {}
+0.26u: its channel charge
+grows with vdd and that
+slope cancels the switch's;
+the cell is left about -4%,
+which the PMOS cell's
+smaller dummy matches} 140 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 380 30 0 0 {name=C1 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 380 60 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {memory cap 49 fF (was 74):

@@ -53,11 +53,12 @@ N -100 60 230 60 {lab=sd}
 N 270 0 270 30 {lab=gate}
 N 270 90 310 90 {lab=gate}
 N 310 90 310 0 {lab=gate}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 60 0 0 {name=MDM l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 60 0 0 {name=MDM l=0.6u w=0.58u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 60 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {dummy: 1u nulls
-the switch's charge
-at tt by overlap} 180 -80 0 0 0.15 0.15 {}
+T {dummy: 0.58u leaves
+the cell about +4%, equal
+and opposite to the NMOS
+cell's error (overlap only)} 180 -80 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 380 -30 0 0 {name=C1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 380 -60 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {memory cap 24 fF,

@@ -28,7 +28,7 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 **Impact ionisation in the NMOS cascode.** At ff_hot the NMOS cascode holds about 2.2 V from drain to source while the cell delivers into the PMOS level, and about 4 nA of avalanche current leaves through the substrate, past the regulation: R_out 354 MOhm at 25 uA with a 1 um cascode, against about 6 GOhm from the conductances alone. 1.5 um gave 400 to 490 MOhm and 2 um 430 to 580 MOhm with the ideal-bias copy; the cascode is 48u/1.5u (373 to 450 MOhm at ff_hot with the bias tree).
 
-**Level-shifting follower in the PMOS cell.** To make the PMOS cell sample at the NMOS cell's level, its switch was tied to x = io + Vsg of a PMOS follower (4u/0.5u, gate on io, own well) fed by a copy of the memory device, so io sat about 1 V below the memory gate. At tt (`dcell`, schematic runs on 7cfd2a0's parent) the levels met at 50 uA (1.174 against 1.177 V) and the PMOS dips fell to 179/14/84 mV, with 0.38% error, but at ss_cold the error was 16.3% and at ff_hot 14.9% (-47.8% at 25 uA). Cause: the sampled io level is vdd less the memory device's Vsg less the follower's Vsg, so three thresholds and their temperature slopes add; io fell below the NMOS cascode's window at ss_cold and 75 uA and rose into the PMOS cascode's at ff_hot and 25 uA. With a 1/5 copy (2.8u) the follower also slewed the gate up on its bias current only (-25% at 25 uA). Not adopted.
+**Level-shifting follower in the PMOS cell.** To make the PMOS cell sample at the NMOS cell's level, its switch was tied to x = io + Vsg of a PMOS follower (4u/0.5u, gate on io, own well) fed by a copy of the memory device, so io sat about 1 V below the memory gate. At tt (`dcell`, schematic runs on d040f89 with the follower) the levels met at 50 uA (1.174 against 1.177 V) and the PMOS dips fell to 179/14/84 mV, with 0.38% error, but at ss_cold the error was 16.3% and at ff_hot 14.9% (-47.8% at 25 uA). Cause: the sampled io level is vdd less the memory device's Vsg less the follower's Vsg, so three thresholds and their temperature slopes add; io fell below the NMOS cascode's window at ss_cold and 75 uA and rose into the PMOS cascode's at ff_hot and 25 uA. With a 1/5 copy (2.8u) the follower also slewed the gate up on its bias current only (-25% at 25 uA). Not adopted.
 
 **Precharge that stayed on while the PMOS switch opened.** A PMOS pair from a replica level `vp` to nio, gated by `pa` and `pbe`, conducted from the fall of `pbe` to the fall of `pb` too, while the PMOS cell's switch was opening: 7.3% error at tt. The gate pair was then taken from `pa` and `pb` (the gap only): the PMOS dips at tt fell to 274/122/11 mV (16 um pair) but the NMOS dips rose to 225/162/112 mV, because in the gap after slot 2 the precharge held nio at `vp` where it falls by itself towards the input level. Fix: the window is opened by the fall of `pa` and closed by a node `qb` that falls with `pa` and rises just after `pbe` (from `psd`), so it is shut in the gap after slot 2. `qb` floated in power-down and the operating point failed; MQK parks it high.
 
@@ -37,6 +37,10 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 **Precharge pair too small.** An 8 um pair from `vp` lifted nio from 0.76 to only 1.08 V before `pb` rose (25 uA, tt), and the PMOS dip at 25 uA stayed at 227 mV. 16 um gives 130 mV at tt.
 
 **The error does not follow the dips.** With the precharge the PMOS dips are within 150 mV at tt, ss_cold and ff_hot, but the 50 uA error went from 0.79% to 0.92% at tt and from 0.78% to 1.39% at ff_hot. Splitting the error of the 50 uA sample by the memory devices' own currents (dcell deck with both drain currents saved, 16 um precharge, NMOS dummy 0.49 um) shows where it comes from: the NMOS gate step after its switch opens gives +0.31% (tt), +1.61% (ff_hot), +1.68% (fs_cold), -0.61% (sf_hot), about -1.7% (ss_cold); the PMOS cell's settling -0.1 to -0.4%; its own step +0.86% (tt), +0.03% (ff_hot), +0.55% (fs_cold), +0.51% (sf_hot). The corner spread is the NMOS cell's feedthrough, which follows the NMOS process corner (a dummy that forms a channel), not the hand-over. The `single` bench does not show it (its NMOS cell reads -5.23% at sf_hot where the double cell's NMOS step is -0.61%), so the trims are made on `dcell`.
+
+**NMOS dummy trimmed alone.** Narrowing the NMOS cell's dummy from 0.49 to 0.43 or 0.45 um (dcell deck, 16 um precharge) moved the NMOS step by -1.2% (tt), -1.5% (ff_hot), -1.7% (fs_cold) and -0.8% (sf_hot) per 0.06 um, and with 0.45 um the errors were 0.10% (tt), 1.05% (fs_cold), -1.07% (sf_hot), -1.17% (ss_cold): at best about 1.1% at the worst corner. Cause: the corners run at different supplies (ff_hot and fs_cold at 3.63 V, ss_cold and sf_hot at 2.97 V), and the dummy's channel charge grows as vdd less about 2.2 V, faster than the switch's, so its trim moves the 3.63 V corners about twice as far as the 2.97 V ones. Fix (next entry): a dummy small enough that its vdd slope cancels the switch's, and the PMOS cell's dummy made smaller so that its error matches.
+
+**Both cells' own errors no longer near zero.** With the NMOS dummy at 0.26 um the NMOS cell's step is -4.40% (tt), -3.98% (ff_hot), -3.80% (sf_hot): a spread of 0.6% against 2.2% with 0.49 um. A PMOS dummy of 0.67 um left the double cell at -0.59% (tt), -1.36% (ff_hot), -1.06% (sf_hot), and 0.55 um at 0.61% (tt), 0.66% (ss_cold), -0.28% (ff_hot), 0.81% (fs_cold), -0.08% (sf_hot). 0.58 um is kept. Each cell alone now errs by about 4.7% (`single`, tt), outside the 1% budget of one cell; what is left of the double cell's spread follows the PMOS process (ff_hot -0.55%, fs_cold +0.46%) and is open.
 
 ## Phase generator and level shifter
 
