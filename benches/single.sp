@@ -28,7 +28,7 @@ Vdd vdd 0 {vdd}
 * bias from the real mirror tree, and the boot references fed by it
 Iref vdd iref 20u
 xbias iref 0 vdd vbp vbn vdd 0 huitra_bias
-xref 0 vbp vbn vr vl vdd 0 vp huitra_bref
+xref 0 vbp vbn vr vl vdd 0 vp vn huitra_bref
 
 * NMOS cell timing: boot phase (early), series switch, readout
 Vphn phn 0 pulse(0 {vdd} 2n 100p 100p 15.47n 25n)

@@ -140,3 +140,23 @@ T {0.94 pF: holds vp while it lifts io
 (about 50 fC a period); not parked,
 the replica diode holds it near vdd
 in power-down without current} 1240 440 0 0 0.15 0.15 {}
+C {iopin.sym} 1300 700 0 0 {name=p9 lab=vn}
+T {vn: level to which the double cell's io is brought back after slot 2, the NMOS
+memory gate's own level from a replica diode} -100 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 700 0 0 {name=MN1 l=2u w=2.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 670 0 1 {name=l50 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 480 700 0 0 {name=l51 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 520 700 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 730 0 1 {name=l53 sig_type=std_logic lab=vss}
+T {MN1 2.3u/2u: replica of the NMOS memory device
+(8u/2u) at 10 uA, its gate level at 35 uA} 560 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 780 0 0 {name=MN2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 750 0 1 {name=l54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 780 0 0 {name=l55 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 920 780 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 810 0 1 {name=l57 sig_type=std_logic lab=vn}
+T {about 10 uA from vbp} 940 810 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1220 740 0 0 {name=CN model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 1220 710 0 1 {name=l58 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1220 770 0 1 {name=l59 sig_type=std_logic lab=vss}
+T {0.94 pF: holds vn while it takes io's charge} 1240 740 0 0 0.15 0.15 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -100 100 -100 {}
-L 4 -100 100 100 100 {}
-L 4 -100 -100 -100 100 {}
-L 4 100 -100 100 100 {}
+L 4 -100 120 100 120 {}
+L 4 -100 -100 -100 120 {}
+L 4 100 -100 100 120 {}
 L 4 -120 -60 -100 -60 {}
 B 5 -122.5 -62.5 -117.5 -57.5 {name=pd33 dir=inout}
 T {pd33} -95 -66 0 0 0.2 0.2 {}
@@ -35,5 +35,8 @@ T {vss} -95 54 0 0 0.2 0.2 {}
 L 4 -120 80 -100 80 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=vp dir=inout}
 T {vp} -95 74 0 0 0.2 0.2 {}
-T {@symname} -60 105 0 0 0.25 0.25 {}
+L 4 -120 100 -100 100 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=vn dir=inout}
+T {vn} -95 94 0 0 0.2 0.2 {}
+T {@symname} -60 125 0 0 0.25 0.25 {}
 T {@name} -60 -125 0 0 0.2 0.2 {}

@@ -70,6 +70,7 @@ C {lab_pin.sym} 1880 20 0 0 {name=l113 sig_type=std_logic lab=vl}
 C {lab_pin.sym} 1880 40 0 0 {name=l114 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1880 60 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1880 80 0 0 {name=l116 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1880 100 0 0 {name=l117 sig_type=std_logic lab=vn}
 T {references of both switch drives} 1900 110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1380 0 0 0 {name=MIN l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 -30 2 0 {name=l21 sig_type=std_logic lab=in}
@@ -231,3 +232,23 @@ C {lab_pin.sym} 1360 1800 0 0 {name=lMQKg sig_type=std_logic lab=pd33b}
 C {lab_pin.sym} 1400 1830 2 0 {name=lMQKd sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1400 1800 2 0 {name=lMQKb sig_type=std_logic lab=vdd}
 T {MQK: parks qb high (precharge off)} 1420 1840 0 0 0.15 0.15 {}
+T {After slot 2 the NMOS cell's io is brought back towards its own level: MDC1 to MDC3 tie nio to vn
+in the gap between the fall of pb and the rise of pa only (pbb, qb and pab all high).} 100 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 2100 0 0 {name=MDC1 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2070 2 0 {name=lMDC1d sig_type=std_logic lab=nio}
+C {lab_pin.sym} 80 2100 0 0 {name=lMDC1g sig_type=std_logic lab=pbb}
+C {lab_pin.sym} 120 2130 2 0 {name=lMDC1s sig_type=std_logic lab=dc1}
+C {lab_pin.sym} 120 2100 2 0 {name=lMDC1b sig_type=std_logic lab=vss}
+T {MDC1-3 4u/0.6u: NMOS dips within 61 mV at
+tt, ss_cold, ff_hot, fs_cold; 8u added io
+capacitance and raised the PMOS dips} 140 2140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2100 0 0 {name=MDC2 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2070 2 0 {name=lMDC2d sig_type=std_logic lab=dc1}
+C {lab_pin.sym} 400 2100 0 0 {name=lMDC2g sig_type=std_logic lab=qb}
+C {lab_pin.sym} 440 2130 2 0 {name=lMDC2s sig_type=std_logic lab=dc2}
+C {lab_pin.sym} 440 2100 2 0 {name=lMDC2b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 2100 0 0 {name=MDC3 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 2070 2 0 {name=lMDC3d sig_type=std_logic lab=dc2}
+C {lab_pin.sym} 720 2100 0 0 {name=lMDC3g sig_type=std_logic lab=pab}
+C {lab_pin.sym} 760 2130 2 0 {name=lMDC3s sig_type=std_logic lab=vn}
+C {lab_pin.sym} 760 2100 2 0 {name=lMDC3b sig_type=std_logic lab=vss}

@@ -42,6 +42,8 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 **Both cells' own errors no longer near zero.** With the NMOS dummy at 0.26 um the NMOS cell's step is -4.40% (tt), -3.98% (ff_hot), -3.80% (sf_hot): a spread of 0.6% against 2.2% with 0.49 um. A PMOS dummy of 0.67 um left the double cell at -0.59% (tt), -1.36% (ff_hot), -1.06% (sf_hot), and 0.55 um at 0.61% (tt), 0.66% (ss_cold), -0.28% (ff_hot), 0.81% (fs_cold), -0.08% (sf_hot). 0.58 um is kept. Each cell alone now errs by about 4.7% (`single`, tt), outside the 1% budget of one cell; what is left of the double cell's spread follows the PMOS process (ff_hot -0.55%, fs_cold +0.46%) and is open.
 
+**Discharge of io after slot 2 too wide.** With the precharge the NMOS dips at 25 uA reached 204 mV (ff_hot) and 189 mV (fs_cold): nio starts slot 3 at the PMOS level (2.85 V at ff_hot, 25 uA). A stack of three NMOS devices (gates `pbb`, `qb`, `pab`, so on only in the gap after slot 2) to a replica level `vn` brought them to 25 to 96 mV with 8 um devices, but their drains added io capacitance and the PMOS dips at 25 uA rose from 123 to 164 mV (tt) and from 137 to 216 mV (ss_cold). 4 um devices keep the NMOS dips within 61 mV with the PMOS dips at 131 to 200 mV (dcell deck, tt, ss_cold, ff_hot, fs_cold).
+
 ## Phase generator and level shifter
 
 **Slow shifter edge.** The first latch (PMOS 0.3u/2u against NMOS 4u) pulled up slowly, so the falling output took 2.4 ns at tt and 3.1 ns at fs with 85 C, 1.32 V and 2.97 V. Slot 2 shrank to 6.2 ns. The latch PMOS is now 0.5 um long, the pull-downs 8 um wide, and the output inverters have a low threshold, so the worst delay is 1.21 ns (ss_cold).
