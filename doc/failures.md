@@ -44,6 +44,8 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 **Discharge of io after slot 2 too wide.** With the precharge the NMOS dips at 25 uA reached 204 mV (ff_hot) and 189 mV (fs_cold): nio starts slot 3 at the PMOS level (2.85 V at ff_hot, 25 uA). A stack of three NMOS devices (gates `pbb`, `qb`, `pab`, so on only in the gap after slot 2) to a replica level `vn` brought them to 25 to 96 mV with 8 um devices, but their drains added io capacitance and the PMOS dips at 25 uA rose from 123 to 164 mV (tt) and from 137 to 216 mV (ss_cold). 4 um devices keep the NMOS dips within 61 mV with the PMOS dips at 131 to 200 mV (dcell deck, tt, ss_cold, ff_hot, fs_cold).
 
+**Precharge level from a copy of the NMOS memory device.** To make `vp` follow the current (the PMOS dip at 25 uA is 173 mV at ss_cold and 200 mV at fs_cold, at 75 uA 180 mV at sf_hot, all from `vp` sitting at the 35 uA level), `vp` was taken from a PMOS replica diode (1.4u/1u) fed by a 1/10 copy of the NMOS memory device on its gate. At ss_cold the 75 uA dip fell to 26 mV but the 25 uA one stayed at 183 mV, the copy's gate capacitance changed the NMOS cell's own error and the 50 uA error went to 0.56% (ss_cold) and -0.95% (sf_hot), and the operating point failed at tt and fs_cold. Not adopted.
+
 ## Phase generator and level shifter
 
 **Slow shifter edge.** The first latch (PMOS 0.3u/2u against NMOS 4u) pulled up slowly, so the falling output took 2.4 ns at tt and 3.1 ns at fs with 85 C, 1.32 V and 2.97 V. Slot 2 shrank to 6.2 ns. The latch PMOS is now 0.5 um long, the pull-downs 8 um wide, and the output inverters have a low threshold, so the worst delay is 1.21 ns (ss_cold).
