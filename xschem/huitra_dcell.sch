@@ -321,3 +321,63 @@ T {Parking in power-down: pd33 high holds every node that floats with all phases
 Memory gates go to their off rail, cascode sources to the same rail, cascode gates to the other one
 (the cascode then holds its io at that rail too). Minimum widths for little leakage and load,
 lengths for the full supply on the gate.} -1700 760 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1320 -420 0 0 {name=l301 sig_type=std_logic lab=vp}
+C {lab_pin.sym} -1320 -400 0 0 {name=l302 sig_type=std_logic lab=vn}
+T {Hand-over levels of nio: from the fall of pa until just after pbe rises, MPC1 and MPC2 hold nio
+at vp (a replica of the PMOS memory level), so the PMOS cell's switch closes onto io near its own level;
+in the gap after slot 2, MDC1 to MDC3 bring nio back to vn (a replica of the NMOS level) before the
+NMOS cell samples again. qb is low while pa is high (MQN), rises when psd falls (MQP), parked high by MQK.
+Phase nets reach the gates by label.} 1100 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -380 0 0 {name=MPC1 l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -410 0 1 {name=l303 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1180 -380 0 0 {name=l304 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 1220 -350 0 1 {name=l305 sig_type=std_logic lab=pcm}
+C {lab_pin.sym} 1220 -380 0 1 {name=l306 sig_type=std_logic lab=vdd}
+T {MPC1 16u/0.5u: precharge from vp while pa is low;
+wide for a 1.1 V step of nio within the gap} 1260 -400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -260 0 0 {name=MPC2 l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -290 0 1 {name=l307 sig_type=std_logic lab=pcm}
+C {lab_pin.sym} 1180 -260 0 0 {name=l308 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1220 -230 0 1 {name=l309 sig_type=std_logic lab=nio}
+C {lab_pin.sym} 1220 -260 0 1 {name=l310 sig_type=std_logic lab=vdd}
+T {MPC2 16u/0.5u: in series, ends the precharge
+when qb rises, just after pbe} 1260 -280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -120 0 0 {name=MQN l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -150 0 1 {name=l311 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1180 -120 0 0 {name=l312 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 1220 -90 0 1 {name=l313 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 -120 0 1 {name=l314 sig_type=std_logic lab=vss}
+T {MQN: pulls qb low while pa is high;
+minimum size, it drives only two gates} 1260 -140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MQP l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l315 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 0 0 0 {name=l316 sig_type=std_logic lab=psd}
+C {lab_pin.sym} 1220 30 0 1 {name=l317 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1220 0 0 1 {name=l318 sig_type=std_logic lab=vdd}
+T {MQP: raises qb when psd falls} 1260 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 120 0 0 {name=MQK l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 90 0 1 {name=l319 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 120 0 0 {name=l320 sig_type=std_logic lab=pd33b}
+C {lab_pin.sym} 1220 150 0 1 {name=l321 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1220 120 0 1 {name=l322 sig_type=std_logic lab=vdd}
+T {MQK: parks qb high in power-down
+(the operating point fails with qb floating)} 1260 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -380 0 0 {name=MDC1 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -410 0 1 {name=l323 sig_type=std_logic lab=nio}
+C {lab_pin.sym} 1680 -380 0 0 {name=l324 sig_type=std_logic lab=pbb}
+C {lab_pin.sym} 1720 -350 0 1 {name=l325 sig_type=std_logic lab=dc1}
+C {lab_pin.sym} 1720 -380 0 1 {name=l326 sig_type=std_logic lab=vss}
+T {MDC1 4u/0.6u: open while pb is high} 1760 -400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -260 0 0 {name=MDC2 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -290 0 1 {name=l327 sig_type=std_logic lab=dc1}
+C {lab_pin.sym} 1680 -260 0 0 {name=l328 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1720 -230 0 1 {name=l329 sig_type=std_logic lab=dc2}
+C {lab_pin.sym} 1720 -260 0 1 {name=l330 sig_type=std_logic lab=vss}
+T {MDC2 4u/0.6u: on once qb rises} 1760 -280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -140 0 0 {name=MDC3 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -170 0 1 {name=l331 sig_type=std_logic lab=dc2}
+C {lab_pin.sym} 1680 -140 0 0 {name=l332 sig_type=std_logic lab=pab}
+C {lab_pin.sym} 1720 -110 0 1 {name=l333 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1720 -140 0 1 {name=l334 sig_type=std_logic lab=vss}
+T {MDC3 4u/0.6u: open once pa rises;
+the stack brings nio to vn in the gap after slot 2} 1760 -160 0 0 0.15 0.15 {}

@@ -25,11 +25,12 @@ N 600 -20 640 -20 {lab=xs}
 C {sg13g2_pr/cap_cpara.sym} 600 10 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 600 40 0 1 {name=l3 sig_type=std_logic lab=vss}
 T {cascode source wire} 620 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 60 0 0 {name=M2 l=0.6u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 60 0 0 {name=M2 l=0.6u w=32u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 420 60 480 60 {lab=cg}
 C {lab_pin.sym} 520 60 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {M2 32u/0.6u: cascode, body on vdd; short and wide for a low Vsg,} 540 70 0 0 0.15 0.15 {}
 T {so amplifier, cascode and load fit in 2.97 V at ss_cold} 540 85 0 0 0.15 0.15 {}
+T {ng=2: two fingers share one drain, less io capacitance at the hand-over} 540 100 0 0 0.15 0.15 {}
 N 520 90 520 200 {lab=io}
 N -100 200 120 200 {lab=io}
 N 120 200 520 200 {lab=io}
@@ -52,11 +53,12 @@ N -100 60 230 60 {lab=sd}
 N 270 0 270 30 {lab=gate}
 N 270 90 310 90 {lab=gate}
 N 310 90 310 0 {lab=gate}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 60 0 0 {name=MDM l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 60 0 0 {name=MDM l=0.6u w=0.58u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 60 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {dummy: 1u nulls
-the switch's charge
-at tt by overlap} 180 -80 0 0 0.15 0.15 {}
+T {dummy: 0.58u leaves
+the cell about +4%, equal
+and opposite to the NMOS
+cell's error (overlap only)} 180 -80 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 380 -30 0 0 {name=C1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 380 -60 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {memory cap 24 fF,
