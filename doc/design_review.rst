@@ -77,8 +77,10 @@ First review
      - The CPU times in the README.
      - failing: about 620 core-minutes, about 80 minutes on 8 cores
 
-Review of the first cut (cell headroom and loop bench)
-------------------------------------------------------
+Review of the first cut
+-----------------------
+
+The findings V1 to V14 of the review of the first cut (design-review.md, "Review of the first cut"). Figures from single-bench runs (``signoff sim CONFIG BENCH --corner C``) on commit c5009f5 unless the row names another run; ``dcell`` is ``signoff sim signoff/huitra_dcell.toml dcell``, the block benches ``signoff sim benches/blocks/blocks.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -90,24 +92,90 @@ Review of the first cut (cell headroom and loop bench)
      - Fix
      - Shown by
      - State
+   * - V1
+     - Every hand-over slews io by about 1.1 V; the PMOS gate dipped 0.77 V at the start of slot 2 and was not back within the slot.
+     - certain
+     - Two-finger cascodes (half the io junction); ``nio`` precharged to a PMOS replica level ``vp`` from the fall of ``pa`` until just after ``pbe`` rises, and brought back to an NMOS replica level ``vn`` in the gap after slot 2 (``huitra_dcell``, ``huitra_bref``).
+     - ``dcell`` dips at 25, 50 and 75 uA, five corners: NMOS at most 61 mV (ss_cold, 50 uA); PMOS 134/41/114 mV at tt, 174/31/127 ss_cold, 131/42/85 ff_hot, 66/82/180 sf_hot, 200/73/57 fs_cold (first cut 770 mV at tt). ``func`` at tt 1.43%, worst on a 25 uA sample after 75 uA.
+     - failing: PMOS dips over 150 mV at three corners; ``func`` 1.43% at tt
+   * - V2
+     - One cell's own error (1.6 to 7.4%) is too large for the cancellation to reach 0.25%.
+     - certain
+     - The two cells' errors matched as errors: dummy switches (NMOS 0.26 um, PMOS 0.58 um), switch gate driven from references.
+     - ``single`` at tt: NMOS cell -4.74%, PMOS cell +4.63%, residual -0.32%; ``dcell`` 50 uA: 0.215% tt, 0.261 ss_cold, 0.644 ff_hot, 0.320 sf_hot, 0.432 fs_cold; ``memerr`` at tt 0.51%.
+     - failing: each cell about 4.7% against the 1% budget; memory_error 0.51% at tt
    * - V3
      - The PMOS cascode leaves its amplifier load no headroom at ss_cold, 2.97 V (R_out 2.6 to 19 MOhm).
      - certain
-     - Amplifiers at 10 uA in weak inversion (Vsg 0.80 V at ss_cold), PMOS cascode 32u/0.6u with its body on vdd.
-     - ``benches/blocks/pcell_rout.sp`` at ss_cold: 0.39 V to spare at 75 uA, cascode 0.10 V above Vdsat while sampling 25 uA.
+     - Amplifiers at 10 uA in weak inversion, PMOS cascode 32u/0.6u with its body on vdd.
+     - ``pcell_rout`` at ss_cold: 0.39 V to spare at 75 uA, R_out at least 3.2 GOhm; ``ncell_rout`` at ff_hot at least 269 MOhm (75 uA) (runs on the cells of commit 1e7cd56, the same as c5009f5's).
      - shown
-   * - V1 (window)
-     - Gate levels may move only inside the window in which both cascodes stay saturated at 2.97 V, ss_cold, 25 to 75 uA.
+   * - V4
+     - ``pae`` dips to 0.79 of the supply at the hand-over from slot 3 to slot 1 (ss_cold).
      - certain
-     - NMOS cell input level minus cascode source at least Vdsat + 0.1 V at 25 uA, ss_cold.
-     - ``benches/blocks/ncell_rout.sp`` at ss_cold: 0.278 V against 0.244 V. The memory devices are unchanged, so the gate levels are too (1.11 and 2.17 V at 50 uA, tt).
-     - window shown; levels not moved
-   * - V7 (loop)
-     - ``benches/loop.sp`` was written by a Python generator.
+     - The ``pa`` request held in a latch set by slot 3 and cleared by slot 2 and ``pd33``; slot 2 also ends it at once.
+     - ``phases_timing`` at all five corners and both crossings (commit d040f89): ``pa`` and ``pae`` at 1.00 of the supply between slots 3 and 1 (lowest 0.99999).
+     - shown
+   * - V5
+     - The macro has no operating point in power-down.
      - certain
-     - The deck is written by hand and runs its cases from a ``.control`` loop; ``benches/gen/`` is removed.
+     - ``pd33`` parks the memory gates, cascode sources and gates (MKNG, MKNX, MKNC, MKPG, MKPX, MKPC), ``qb`` (MQK) and the boot references; every deck starts from the operating point with KLU.
+     - Every macro deck without ``uic``; ``pdown`` 1.46 uA at tt and 2.03 uA at ff_hot; ``pdcycle`` at tt: ``ready`` falls 0.45 ns after ``pd``, gates and io within 0.04% of their rails, output valid 267 ns after the second release, every sample after ``ready`` within 0.135% (run on commit d040f89).
+     - shown at tt (all corners in the whole run)
+   * - V6
+     - The whole CI takes 74 minutes against 30.
+     - certain
+     - Bias wait 20 clk periods; decks start from the operating point; the load's phases and bias copied; the fault aimed at ``pdown``; CPU time of each bench recorded.
+     - The clean-clone CI time and the README's CPU table.
+     - see the README (CI run)
+   * - V7
+     - Schematics and the loop deck written by Python generators; the block benches' runner repeats signoff's corner table.
+     - certain
+     - ``xschem/gen/`` and ``benches/gen/`` removed; the ``.sch`` files and the hand-written decks are the sources; block benches run through ``benches/blocks/blocks.toml``, which takes its corners from the locked file.
      - The repository.
-     - shown for the loop deck
+     - shown
+   * - V8
+     - The first cut's own review items stay open.
+     - certain
+     - Each row reaches "shown" or stays listed with its figure.
+     - This file and signoff/pending.
+     - R1, R2, R6, R10 still open (above)
+   * - V9
+     - A larger overdrive of the memory device makes one cell's error worse once settling binds.
+     - certain
+     - The charge left on the gate is the lever: reference-fed switch drive, dummy switches, smaller switch swing after opening; the memory devices keep their overdrive.
+     - ``single`` gate steps at tt: NMOS -16.8 mV before and +5.3 mV after the switch opens, PMOS -6.8 and -5.3 mV.
+     - not yet shown: the charge left is still about 4.7% of the signal in each cell
+   * - V10
+     - The boot drives' reset nodes cause most of each hand-over dip.
+     - certain
+     - Bottom plate held at the reference ``vr`` while on and charged from ``vc`` while off; the switch gate rests at ``vl`` (the cell's off level), so nothing is reset to vss.
+     - ``dcell`` dips (V1): NMOS dips at most 61 mV at every corner.
+     - shown for the boot's share; the PMOS dips are the io step's (V1)
+   * - V11
+     - The same switch and drive do not give the two cells the same charge; the PMOS cell's switch swing follows VDD.
+     - likely
+     - The two cells' errors measured alone and their difference budgeted at 0.10% at 2.97 and 3.63 V.
+     - ``single`` difference: -0.11% at tt, +0.10% at tt with 3.63 V, -2.65% at tt with 2.97 V, -0.19% ss_cold; -4.0% ff_hot, -3.6% sf_hot and -2.1% fs_cold from a tracked level that the bench gets wrong (signoff/pending, single_bench_level).
+     - failing at 2.97 V; ``memerr`` at tt with 2.97 and 3.63 V in the crossings below
+   * - V12
+     - The CI time bound could not be met even at the plan's own budgets.
+     - certain
+     - As V6; ``thd`` minutes set from a measured run.
+     - ``thd`` at tt 37.2 CPU-minutes (commit d040f89); the whole run's time in the README.
+     - see the README (CI run)
+   * - V13
+     - Dips and loop judged at 50 uA only.
+     - likely
+     - ``dcell`` prints both dips at 25, 50 and 75 uA; ``loop`` keeps its three currents.
+     - ``dcell`` (V1); ``loop``.
+     - shown (the bench); the dips themselves in V1
+   * - V14
+     - The boot drive kicked io and the still-connected memory gate at every turn-off.
+     - certain
+     - The bottom plate is held at the reference ``vr`` (MB2) while ``ph`` is high and charged from ``vc`` while it is low; the drive's only kick capacitor (CK, 3 um square) drives the gate of MT2, not the bottom plate or io.
+     - ``single`` at tt, ss_cold and ff_hot: gate step before the switch opens -16.8, -14.9 and -20.6 mV (NMOS) and -6.8, -14.0 and -2.5 mV (PMOS), no rise of the gate before opening.
+     - shown: nothing lifts the gate while the switch conducts; the step left is the channel charge's (V9)
 
 Second review
 -------------
