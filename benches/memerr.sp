@@ -1,11 +1,13 @@
 * Huitra memerr: 50 uA dc, error of the sixth delivered sample after ready
+* ready rises at 269 ns and the sixth sample is delivered at 411 ns, so the
+* supply-current window ends at 511 ns; the run ends 14 ns after it (tt, d040f89).
 .param tclk=8.3333n trelease=12.5n tenter=1 tleave=2 iref=20u iin=50u
 .include fixture.spice
 iin 0 src dc {iin}
 .option reltol=1e-4 method=gear
 .control
 save vimeas#branch vomeas#branch vdd33#branch xdut.pae lpae ready
-tran 0.1n 550n
+tran 0.1n 525n
 set wr_singlescale
 set wr_vecnames
 wrdata memerr.txt vimeas#branch vomeas#branch vdd33#branch v(xdut.pae) v(lpae) v(ready)

@@ -1,11 +1,13 @@
 * Huitra thd: 0.9375 MHz, 20 uA on 50 uA at 40 MS/s, 128 delivered samples
+* ready rises at 269 ns; the 136th sample after it (8 of warm-up, 128 in the
+* record) is delivered at 3662 ns, and the run ends 18 ns later (tt, d040f89).
 .param tclk=8.3333n trelease=12.5n tenter=1 tleave=2 iref=20u
 .include fixture.spice
 iin 0 src sin(50u 20u 0.9375meg)
 .option reltol=1e-4 method=gear
 .control
 save vimeas#branch vomeas#branch xdut.pae lpae ready
-tran 0.1n 3.8u
+tran 0.1n 3.68u
 set wr_singlescale
 set wr_vecnames
 wrdata thd.txt vimeas#branch vomeas#branch v(xdut.pae) v(lpae) v(ready)

@@ -85,6 +85,8 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 **Slow transient step.** A 10 ps step cap made the sequencer's bench take 560 s; 0.1 ns gave 79 s with the same figures within 0.1 ps and 1%. The macro benches use a 0.1 ns cap.
 
+**Step cap of 0.5 ns on the macro benches.** Raising the cap from 0.1 to 0.5 ns (`tran 0.1n 550n 0 0.5n`) cut `memerr` at tt from 14,919 to 12,552 time points, but its CPU time stayed at 273 s (272.85 against 272.91 s, d040f89), because the clock edges, not the cap, set the step on most points (80% of `func`'s steps at tt are shorter than 0.1 ns) and the fewer points did not make the run cheaper; the error moved from 0.931 to 0.706%, most of the 0.25% limit. On `thd` at tt the same cap gave -46.43 against -51.80 dBc (limit -50) for 2107 against 2233 CPU-seconds; the delivered samples moved by up to 0.11 uA, most where the input changes fastest. The cap stays at 0.1 ns: at 0.05 ns (525 ns run) `memerr` gave 0.947% against 0.931% for 288 against 274 CPU-seconds, so 0.1 ns reads the error within about 0.02 to 0.03% of its converged value.
+
 ## Sampling switches and their drive
 
 **Reference chain on in power-down.** `huitra_bref` parks `vl` at vss with ML4, but its replica chain (ML1, ML2) stayed on from vdd, so 72 uA flowed through ML1, ML2 and ML4 in power-down: `pdown` at tt read 73.3 uA against the specification's 10 (run on the merged parked core, commit d040f89, and an operating point of `huitra_bref` alone with `pd33` high). A PMOS switch MLS (8u/0.5u, gate on `pd33`) now opens the chain: `pdown` 1.46 uA at tt and 2.03 uA at ff_hot; the drop across it while running moves `single` at tt by 0.07% (NMOS cell 0.128 to 0.054%, PMOS cell 0.297 to 0.252%).
