@@ -4,8 +4,13 @@
 .include ../spice/huitra.spice
 
 * KLU: with Sparse 1.3 the operating point of the whole macro fails in gmin
-* and source stepping (each part alone converges); with KLU it converges
-.option klu
+* and source stepping (each part alone converges); with KLU it converges.
+* rshunt: at ss_cold and fs_cold (-20 C) the parked macro's leakages are too
+* small for the solver, and gmin stepping, source stepping and the transient
+* operating point all fail (singular matrix); 10 TOhm from every node to ground
+* lets it converge at both corners, while 1,000 TOhm does not. It draws at
+* most 0.36 pA from a 3.63 V node.
+.option klu rshunt=1e13
 
 * supplies
 vdd33 vdd33 0 {vdd}
