@@ -8,7 +8,7 @@ BLOCKS := huitra_nmem huitra_namp huitra_pmem huitra_pamp huitra_ncell huitra_pc
   huitra_bias huitra_ls huitra_phases huitra_pdn
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlists seq test measure-tests signoff func dcell clean
+.PHONY: all netlists seq test measure-tests signoff func dcell clean gds layout-check layout-png
 all: netlists seq
 
 -include rtl/Makefile.seq
@@ -44,6 +44,25 @@ func: all
 # The double cell alone at typical, the bench on which the core is designed
 dcell: all
 	signoff sim signoff/huitra_dcell.toml dcell --corner tt
+
+# Layout of the double cell (not part of all): Magic draws it with the kit's
+# device generators; layout-check runs DRC and LVS on it through a
+# configuration with the layout key (LAYOUT_CONFIG).
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CONFIG ?= signoff/huitra_dcell.toml
+
+gds: build/gds/huitra_dcell.gds
+
+build/gds/huitra_dcell.gds: layout/huitra_dcell.tcl
+	rm -rf build/magic && mkdir -p build/gds build/magic
+	rm -f $@
+	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/huitra_dcell.tcl \
+	  > huitra_dcell.log 2>&1 < /dev/null
+	! grep -E '^error|^Error' build/magic/huitra_dcell.log
+	test -s $@
+
+layout-check: netlists gds
+	signoff run $(LAYOUT_CONFIG) --only drc,lvs
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,486 @@
+# huitra_dcell: layout of the double cell (NMOS then PMOS regulated-cascode
+# memory cell, their sampling switches, the two boot drives, the boot
+# reference, parking, precharge and discharge devices, MIM capacitors).
+#
+# Run from the project's root:
+#   magic -dnull -noconsole -rcfile $KIT/libs.tech/magic/ihp-sg13g2.magicrc layout/huitra_dcell.tcl
+# Writes build/gds/huitra_dcell.gds.
+#
+# Every device is drawn by the kit's own generators (sg13g2::sg13_hv_nmos,
+# sg13g2::sg13_hv_pmos, sg13g2::cap_cmim).  The wiring is drawn by hand in
+# the floorplan below: each row of devices has a tap strip under and over it
+# and a wiring channel above it.  Every device terminal rises on Metal2 to the
+# Metal3 track of its net in that channel; the order of the tracks in each
+# channel is written out by hand (memory gates lowest, between ground shields,
+# clocks away from them).  Nets that join several rows run on Metal4 columns
+# at the right edge, in a hand-written order.  MIM capacitors sit over their
+# own rows (Metal5 and TopMetal1) and drop to their tracks on Metal4.
+#
+# Units are microns.  Width w of a device entry is one finger's width; the
+# schematic's total width is w times nf.
+
+set outgds [file normalize ../gds/huitra_dcell.gds]
+file mkdir [file dirname $outgds]
+
+drc off
+snap internal
+load huitra_dcell -silent
+select top cell
+erase *
+units microns
+
+# ---------------------------------------------------------------------------
+# Small drawing helpers (rectangles and vias only; no routing decisions)
+# ---------------------------------------------------------------------------
+proc g5 {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc rect {layer x0 y0 x1 y1} {
+    box values [g5 $x0]um [g5 $y0]um [g5 $x1]um [g5 $y1]um
+    paint $layer
+}
+# via between two metals at (x, y), with pads on both metals
+proc via {n x y} {
+    set lo [expr {$n}]
+    set hi [expr {$n + 1}]
+    rect metal$lo [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect metal$hi [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+proc pin {net layer x0 y0 x1 y1} {
+    box values [g5 $x0]um [g5 $y0]um [g5 $x1]um [g5 $y1]um
+    label $net FreeSans 0.3 0 0 0 c $layer
+}
+
+# ---------------------------------------------------------------------------
+# Floorplan.  Rows from the bottom up.  Each row holds regions; a region is
+#   {kind bulknet {devices}}   kind n (substrate) or p (its own n-well)
+# and a device is
+#   {name type w l nf D G S}
+# Dummies (dum*) have every terminal on the bulk net: the row ends see the
+# same neighbours as the devices inside.
+# ---------------------------------------------------------------------------
+
+# Row 0: the NMOS memory cell.  Switch, its charge-injection dummy and the
+# parking device sit at the left, where the memory gate track starts, so that
+# the switch's gate (nsg) rises outside the memory gate's span.  Memory device
+# M1 (8u/2u) as two 4u fingers and the 48u/1.5u cascode as four 12u fingers
+# keep every finger within 12 um of the tap strips.  Its PMOS load and the
+# cascode-gate parking device sit in an n-well at the row's right end.
+set rows {}
+lappend rows [list ncell 0 {
+  {n vss {
+    {dumn0   nmos 1    0.6 1 vss vss vss}
+    {xn.MS   nmos 1    0.6 1 nio nsg ngate}
+    {xn.MDM  nmos 0.26 0.6 1 ngate nsd ngate}
+    {MKNG    nmos 0.3  0.6 1 ngate pd33 vss}
+    {xn.M1   nmos 4    2   2 nxs ngate vss}
+    {MKNX    nmos 0.3  0.6 1 nxs pd33 vss}
+    {xn.M2   nmos 12   1.5 4 nio ncg nxs}
+    {xn.MA   nmos 10   0.6 2 ncg nxs vss}
+    {dumn1   nmos 1    0.6 1 vss vss vss}
+  }}
+  {p vdd {
+    {dump0   pmos 1   0.5 1 vdd vdd vdd}
+    {xn.ML   pmos 2   2   1 ncg vbp vdd}
+    {MKNC    pmos 0.5 0.5 1 ncg pd33b vdd}
+    {dump1   pmos 1   0.5 1 vdd vdd vdd}
+  }}
+} {vss ngate vss nsg nsd pd33 nxs ncg nio vbp pd33b vdd}]
+
+# Row 1: the PMOS memory cell, drawn in the same order and orientation as
+# row 0 (switch and dummy at the left, memory device, cascode, amplifier), so
+# the two switches lie one above the other and see the same gradient.  Its
+# switch and dummy are NMOS; the memory device (14u/1u as two 7u fingers),
+# cascode (32u/0.6u as four 8u fingers) and amplifier (24u/0.5u as two 12u
+# fingers) share one n-well on vdd.
+lappend rows [list pcell 1 {
+  {n vss {
+    {dumn2   nmos 1    0.6 1 vss vss vss}
+    {MKPC    nmos 0.3  0.6 1 pcg pd33 vss}
+    {xp.ML   nmos 1    2   1 pcg vbn vss}
+    {xp.MS   nmos 1    0.6 1 pio psg pgate}
+    {xp.MDM  nmos 0.58 0.6 1 pgate psd pgate}
+    {dumn3   nmos 1    0.6 1 vss vss vss}
+  }}
+  {p vdd {
+    {dump2   pmos 1   0.5 1 vdd vdd vdd}
+    {xp.M1   pmos 7   1   2 pxs pgate vdd}
+    {MKPG    pmos 0.5 0.5 1 pgate pd33b vdd}
+    {xp.M2   pmos 8   0.6 4 pio pcg pxs}
+    {MKPX    pmos 0.5 0.5 1 pxs pd33b vdd}
+    {xp.MA   pmos 12  0.5 2 pcg pxs vdd}
+    {dump3   pmos 1   0.5 1 vdd vdd vdd}
+  }}
+} {vss pgate vss vdd psg psd pd33 pcg vbn pio pxs pd33b}]
+
+# Row 2: the io devices of the double cell: input, transfer and output
+# switches (NMOS and PMOS halves of each transmission gate in the same order
+# in both regions), clamp, discharge stack, precharge pair, qb gate and the
+# pd33 inverter.
+lappend rows [list io 2 {
+  {n vss {
+    {dumn4   nmos 1   0.6 1 vss vss vss}
+    {MKI2    nmos 0.3 0.6 1 pd33b pd33 vss}
+    {MCR     nmos 4   2   2 clamp clamp vss}
+    {MCS     nmos 2   0.6 1 clamp pab in}
+    {MIN     nmos 2   0.6 1 in pa nio}
+    {MTN     nmos 2   0.6 1 nio pb pio}
+    {MON     nmos 2   0.6 1 pio pa out}
+    {MDC1    nmos 4   0.6 1 nio pbb dc1}
+    {MDC2    nmos 4   0.6 1 dc1 qb dc2}
+    {MDC3    nmos 4   0.6 1 dc2 pab vn}
+    {MQN     nmos 0.5 0.6 1 qb pa vss}
+    {dumn5   nmos 1   0.6 1 vss vss vss}
+  }}
+  {p vdd {
+    {dump4   pmos 1   0.5 1 vdd vdd vdd}
+    {MKI1    pmos 0.5 0.5 1 pd33b pd33 vdd}
+    {MIP     pmos 4   0.5 1 in pab nio}
+    {MTP     pmos 4   0.5 1 nio pbb pio}
+    {MOP     pmos 4   0.5 1 pio pab out}
+    {MPC2    pmos 8   0.5 2 nio qb pcm}
+    {MPC1    pmos 8   0.5 2 vp pa pcm}
+    {MQP     pmos 0.5 0.5 1 qb psd vdd}
+    {MQK     pmos 0.5 0.5 1 qb pd33b vdd}
+    {dump5   pmos 1   0.5 1 vdd vdd vdd}
+  }}
+} {vss in clamp out pio nio vss pa pab pb pbb qb dc1 dc2 vn pcm vp psd pd33 pd33b vdd}]
+
+# Row 3: the two boot drives, identical and mirrored about the row's centre:
+# the NMOS boot (xbn, clock pae) at the left, the PMOS one (xbp, clock pbe)
+# at the right, each with its NMOS devices outside, its vdd n-well next and
+# its floating-well (top) PMOS devices at the centre.  The mirrored copy has
+# its devices in reverse order with drain and source exchanged.
+proc boot_regions {p ph vc vl sg sd} {
+    set n [list \
+      [list ${p}dumn0 nmos 1   0.6 1 vss vss vss] \
+      [list ${p}MI2   nmos 0.5 0.6 1 ${p}phb $ph vss] \
+      [list ${p}MDL2  nmos 0.3 0.6 1 ${p}sdb ${p}phb vss] \
+      [list ${p}MDL4  nmos 0.5 0.6 1 $sd ${p}sdb $vl] \
+      [list ${p}MD2   nmos 1   0.6 1 $vl ${p}phb ${p}mid] \
+      [list ${p}MD1   nmos 1   0.6 1 ${p}mid vdd $sg] \
+      [list ${p}MB2   nmos 1   0.6 1 vr $ph ${p}bot] \
+      [list ${p}MG3   nmos 1   0.6 1 ${p}gx $ph ${p}bot] \
+      [list ${p}MB1   nmos 1   0.6 1 ${p}bot ${p}phb $vc] \
+      [list ${p}dumn1 nmos 1   0.6 1 vss vss vss] ]
+    set v [list \
+      [list ${p}dump0 pmos 1   0.5 1 vdd vdd vdd] \
+      [list ${p}MI1   pmos 1   0.5 1 ${p}phb $ph vdd] \
+      [list ${p}MDL1  pmos 0.5 0.5 1 ${p}sdb ${p}phb vdd] \
+      [list ${p}MDL3  pmos 1   0.5 1 $sd ${p}sdb vdd] \
+      [list ${p}dump1 pmos 1   0.5 1 vdd vdd vdd] ]
+    set t [list \
+      [list ${p}MT1   pmos 1   0.5 1 ${p}top $sg vdd] \
+      [list ${p}MT2   pmos 1   0.5 1 $sg ${p}gx ${p}top] \
+      [list ${p}MG1   pmos 0.5 0.5 1 ${p}gx $sg ${p}top] ]
+    return [list [list n vss $n] [list p vdd $v] [list p ${p}top $t]]
+}
+proc mirror_regions {regs} {
+    set out {}
+    foreach r [lreverse $regs] {
+        lassign $r kind bulk devs
+        set nd {}
+        foreach d [lreverse $devs] {
+            lassign $d name type w l nf D G S
+            lappend nd [list $name $type $w $l $nf $S $G $D]
+        }
+        lappend out [list $kind $bulk $nd]
+    }
+    return $out
+}
+set bootn [boot_regions bn. pae vl vss nsg nsd]
+set bootp [mirror_regions [boot_regions bp. pbe vss vl psg psd]]
+lappend rows [list boot 3 [concat $bootn $bootp] \
+  {vss bn.bot bn.top bn.gx vss vr vl bn.phb bn.sdb bn.mid pae nsg nsd pbe psg psd bp.mid bp.sdb bp.phb vss bp.gx bp.top bp.bot vdd}]
+
+# Row 4: the boot reference and the replica levels.  Each diode-connected
+# stack sits next to the device it biases; the four 25 um reservoir
+# capacitors lie in a row above the channel.
+lappend rows [list bref 4 {
+  {n vss {
+    {dumn6   nmos 1   2   1 vss vss vss}
+    {xref.MR3 nmos 3.2 2  1 vss xref.ne xref.ne}
+    {xref.MR2 nmos 3.2 2  1 xref.ne xref.nd xref.nd}
+    {xref.MR4 nmos 6   2  1 vr xref.nd vdd}
+    {xref.MR5 nmos 2   2  1 vr vbn vss}
+    {xref.MR6 nmos 1   0.6 1 vr pd33 vss}
+    {xref.ML2 nmos 3.2 2  1 xref.na xref.na vl}
+    {xref.ML3 nmos 2   2  1 vl vbn vss}
+    {xref.ML4 nmos 1   0.6 1 vl pd33 vss}
+    {xref.MP2 nmos 1   2  1 vp vbn vss}
+    {xref.MN1 nmos 2.3 2  1 vn vn vss}
+    {dumn7   nmos 1   2   1 vss vss vss}
+  }}
+  {p vdd {
+    {dump6   pmos 1   0.5 1 vdd vdd vdd}
+    {xref.MR1 pmos 2  2   1 xref.nd vbp vdd}
+    {xref.MLS pmos 8  0.5 1 vdd pd33 xref.nls}
+    {xref.ML1 pmos 5.6 1  1 xref.nls xref.na xref.na}
+    {xref.MP1 pmos 4  1   1 vp vp vdd}
+    {xref.MN2 pmos 1  2   1 vn vbp vdd}
+    {dump7   pmos 1   0.5 1 vdd vdd vdd}
+  }}
+} {vss xref.ne xref.nd xref.na xref.nls vbn vbp pd33 vr vl vp vn vdd}]
+
+# MIM capacitors: {name size top bottom row x-offset-in-row y-offset}.
+# The top plate (TopMetal1) is the first terminal, as in the schematic.
+# The memory capacitors lie over their own cells' memory devices, with the
+# grounded (NMOS) or vdd (PMOS) bottom plate between the gate track and
+# anything above.
+set caps {
+  {xn.C1  5.7 ngate vss   ncell xn.M1   0}
+  {xn.CC  5   ncg   vss   ncell xn.MA   0}
+  {xp.C1  4   vdd   pgate pcell xp.M1   0}
+  {xp.CC  6   vdd   pcg   pcell xp.MA   0}
+  {bn.CB  15  bn.top bn.bot boot bn.MB2 0}
+  {bn.CK  3   bn.phb bn.gx  boot bn.MI1 0}
+  {bp.CB  15  bp.top bp.bot boot bp.MB2 0}
+  {bp.CK  3   bp.phb bp.gx  boot bp.MI1 0}
+  {xref.CR 25 vr vss bref top 0}
+  {xref.CL 25 vl vss bref top 1}
+  {xref.CP 25 vp vss bref top 2}
+  {xref.CN 25 vn vss bref top 3}
+}
+
+# Nets that join rows run on Metal4 columns at the right, in this order
+# (supplies outermost, the memory cells' io next to the rows they join).
+set columns {vss vdd nio pio nsg nsd psg psd pd33 pd33b vbp vbn vr vl vp vn}
+set ports {in out pa pab pae pb pbb pbe pd33 vbp vbn vdd vss}
+
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
+set devgap 1.2      ;# between device outlines in a region
+set reggap 3.0      ;# between regions (n-well to N+ and well to well)
+set tapw 1.0        ;# tap strips: 1 um of diffusion
+set trackpitch 0.7
+set rowx0 2.0
+
+proc pitch {type l w} {
+    if {$w < 0.3} { return [expr {$l / 2.0 + 0.22}] }
+    return [expr {$l / 2.0 + 0.19}]
+}
+
+array set term {}    ;# term(row,net) -> list of {x y layer}
+set y 0.0
+set devcount 0
+set rowinfo {}
+set maxx 0
+foreach row $rows {
+    lassign $row rname rindex regions tracks
+    # height of the tallest device, and the capacitor over this row
+    set maxh 0
+    foreach reg $regions {
+        foreach d [lindex $reg 2] {
+            lassign $d name type w l nf
+            set h [expr {$type eq "nmos" ? $w + 0.74 : $w + 1.24}]
+            if {$h > $maxh} { set maxh $h }
+        }
+    }
+    foreach c $caps {
+        lassign $c cname s ct cb crow
+        if {$crow eq $rname && [lindex $c 5] ne "top"} {
+            set h [expr {$s + 1.2}]
+            if {$h > $maxh} { set maxh $h }
+        }
+    }
+    set ytap0 $y
+    set ydev [expr {$y + $tapw + 1.0}]
+    set ydtop [expr {$ydev + $maxh}]
+    set rowmid($rname) [expr {$ydev + $maxh / 2.0}]
+    set ytap1 [expr {$ydtop + 0.8}]
+    set ych [expr {$ytap1 + $tapw + 1.0}]
+    set x $rowx0
+    foreach reg $regions {
+        lassign $reg kind bulk devs
+        set rx0 $x
+        set x [expr {$x + 1.0}]
+        foreach d $devs {
+            lassign $d name type w l nf D G S
+            box values [g5 $x]um [g5 $ydev]um [g5 $x]um [g5 $ydev]um
+            set inst [magic::gencell sg13g2::sg13_hv_$type \
+                      [string map {. _} $name] w $w l $l nf $nf m 1 \
+                      viasrc 0 viadrn 0 viagate 0 botc 0]
+            select cell [string map {. _} $name]
+            lassign [box values] bx0 by0 bx1 by1
+            select clear
+            incr devcount
+            set cx [expr {($bx0 + $bx1) / 2.0}]
+            # device centre: the outline's top is the poly end (NMOS, 0.37 um
+            # over the diffusion) or the n-well edge (PMOS, 0.62 um); the
+            # generator draws no bottom gate contact here
+            set cy [expr {$by1 - $w / 2.0 - ($type eq "nmos" ? 0.37 : 0.62)}]
+            set p [pitch $type $l $w]
+            set dt [expr {$cy + $w / 2.0}]
+            for {set k 0} {$k <= 2 * $nf} {incr k} {
+                set tx [expr {$cx + ($k - $nf) * $p}]
+                if {$k % 2 == 1} {
+                    set net $G
+                    # gate: lift the poly contact's Metal1 to take a via
+                    rect metal1 [expr {$tx - 0.13}] [expr {$dt + 0.14}] \
+                                [expr {$tx + 0.13}] [expr {$dt + 0.62}]
+                    set ty [expr {$dt + 0.47}]
+                } else {
+                    set net [expr {$k % 4 == 0 ? $D : $S}]
+                    set ty [expr {$w < 0.3 ? $cy - 0.02 : $cy}]
+                    rect metal1 [expr {$tx - 0.21}] [expr {$ty - 0.11}] \
+                                [expr {$tx + 0.21}] [expr {$ty + 0.11}]
+                }
+                rect via1 [expr {$tx - 0.1}] [expr {$ty - 0.1}] \
+                          [expr {$tx + 0.1}] [expr {$ty + 0.1}]
+                rect metal2 [expr {$tx - 0.1}] [expr {$ty - 0.15}] \
+                            [expr {$tx + 0.1}] [expr {$ty + 0.15}]
+                lappend term($rname,$net) [list $tx $ty 2]
+            }
+            set devx($name) $cx
+            set devy($name) $cy
+            set x [expr {$bx1 + $::devgap}]
+        }
+        set rx1 [expr {$x - $::devgap + 1.0}]
+        # tap strips under and over the region, joined at both ends on Metal1
+        if {$kind eq "n"} { set tdiff hvpsd ; set tcont hvpsc } \
+        else { set tdiff hvnsd ; set tcont hvnsc }
+        foreach ty0 [list $ytap0 $ytap1] {
+            rect $tdiff $rx0 $ty0 $rx1 [expr {$ty0 + $tapw}]
+            rect $tcont [expr {$rx0 + 0.2}] [expr {$ty0 + 0.32}] \
+                        [expr {$rx1 - 0.2}] [expr {$ty0 + $tapw - 0.32}]
+            rect metal1 $rx0 [expr {$ty0 + 0.2}] $rx1 [expr {$ty0 + $tapw - 0.2}]
+        }
+        rect metal1 $rx0 $ytap0 [expr {$rx0 + 0.4}] [expr {$ytap1 + $tapw}]
+        rect metal1 [expr {$rx1 - 0.4}] $ytap0 $rx1 [expr {$ytap1 + $tapw}]
+        foreach tx [list [expr {$rx0 + 0.2}] [expr {$rx1 - 0.2}]] {
+            set ty [expr {$ytap1 + $tapw / 2.0}]
+            rect via1 [expr {$tx - 0.1}] [expr {$ty - 0.1}] [expr {$tx + 0.1}] [expr {$ty + 0.1}]
+            rect metal2 [expr {$tx - 0.1}] [expr {$ty - 0.15}] [expr {$tx + 0.1}] [expr {$ty + 0.15}]
+            lappend term($rname,$bulk) [list $tx $ty 2]
+        }
+        if {$kind eq "p"} {
+            rect nwell [expr {$rx0 - 0.7}] [expr {$ytap0 - 0.7}] \
+                       [expr {$rx1 + 0.7}] [expr {$ytap1 + $tapw + 0.7}]
+        }
+        set x [expr {$rx1 + $::reggap}]
+    }
+    if {$x > $maxx} { set maxx $x }
+    lappend rowinfo [list $rname $ych $tracks]
+    set rowch($rname) $ych
+    set y [expr {$ych + [llength $tracks] * $trackpitch + 1.5}]
+    set rowtop($rname) $y
+}
+
+# Capacitors.  Bottom plate (Metal5) leaves on the right through Via4, the top
+# plate (TopMetal1) on the left through TopVia1 to a Metal5 pad and Via4.
+set capx [expr {$rowx0 + 2.0}]
+foreach c $caps {
+    lassign $c cname s ct cb crow anchor k
+    if {$anchor eq "top"} {
+        set rname bref
+        set cx [expr {$rowx0 + 4.0 + $s / 2.0 + $k * ($s + 8.0)}]
+        set cy [expr {$rowtop(bref) + 1.0 + $s / 2.0 + 0.6}]
+    } else {
+        set rname $crow
+        set cx [expr {$devx($anchor) + $k}]
+        set cy $rowmid($rname)
+    }
+    box values [g5 [expr {$cx - $s / 2.0 - 0.6}]]um [g5 [expr {$cy - $s / 2.0 - 0.6}]]um \
+               [g5 [expr {$cx - $s / 2.0 - 0.6}]]um [g5 [expr {$cy - $s / 2.0 - 0.6}]]um
+    magic::gencell sg13g2::cap_cmim [string map {. _} $cname] w $s l $s
+    # bottom plate tab
+    set bx [expr {$cx + $s / 2.0 + 1.9}]
+    rect metal5 [expr {$cx + $s / 2.0 + 0.5}] [expr {$cy - 0.5}] [expr {$bx + 0.3}] [expr {$cy + 0.5}]
+    via 4 $bx $cy
+    lappend term($rname,$cb) [list $bx $cy 4]
+    # top plate tab
+    set tx [expr {$cx - $s / 2.0 - 2.3}]
+    rect metal6 [expr {$tx - 0.75}] [expr {$cy - 0.82}] [expr {$cx - $s / 2.0 + 0.2}] [expr {$cy + 0.82}]
+    rect metal5 [expr {$tx - 0.41}] [expr {$cy - 0.41}] [expr {$tx + 0.41}] [expr {$cy + 0.41}]
+    rect via5 [expr {$tx - 0.31}] [expr {$cy - 0.31}] [expr {$tx + 0.31}] [expr {$cy + 0.31}]
+    via 4 $tx $cy
+    lappend term($rname,$ct) [list $tx $cy 4]
+}
+
+# Columns at the right
+set colx0 [expr {$maxx + 2.0}]
+set i 0
+foreach net $columns {
+    set colx($net) [expr {$colx0 + $i * 0.8}]
+    incr i
+}
+
+# Channels: one Metal3 track per net, stubs on Metal2 (devices) or Metal4
+# (capacitors), and the column where the net leaves the row.
+array set colspan {}
+foreach ri $rowinfo {
+    lassign $ri rname ych tracks
+    set i 0
+    foreach net $tracks {
+        set ty [expr {$ych + $i * $trackpitch}]
+        incr i
+        set pts {}
+        set xs {}
+        if {[info exists used($rname,$net)]} {
+            # a second track of a net already drawn is a shield: it runs
+            # over the track below it, from end to end
+            lappend xs {*}$lastspan
+        } else {
+            if {[info exists term($rname,$net)]} { set pts $term($rname,$net) }
+            if {[llength $pts] == 0} { puts "warning: row $rname has no terminal on $net"; continue }
+        }
+        set used($rname,$net) 1
+        foreach pt $pts {
+            lassign $pt px py lay
+            lappend xs $px
+            if {$lay == 2} {
+                rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] [expr {$ty + 0.15}]
+                rect via2 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
+            } else {
+                set ya [expr {min($py, $ty) - 0.15}]
+                set yb [expr {max($py, $ty) + 0.15}]
+                rect metal4 [expr {$px - 0.1}] $ya [expr {$px + 0.1}] $yb
+                rect via3 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
+                rect metal3 [expr {$px - 0.15}] [expr {$ty - 0.1}] [expr {$px + 0.15}] [expr {$ty + 0.1}]
+            }
+        }
+        if {[info exists colx($net)]} {
+            lappend xs $colx($net)
+            rect via3 [expr {$colx($net) - 0.1}] [expr {$ty - 0.1}] [expr {$colx($net) + 0.1}] [expr {$ty + 0.1}]
+            lappend colspan($net) $ty
+        }
+        set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set xb [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $xa + 0.8)}]
+        rect metal3 $xa [expr {$ty - 0.1}] $xb [expr {$ty + 0.1}]
+        set lastspan [list [expr {$xa + 0.15}] [expr {$xb - 0.15}]]
+        if {[lsearch $ports $net] >= 0 && ![info exists colx($net)] && ![info exists pinned($net)]} {
+            pin $net metal3 $xa [expr {$ty - 0.1}] $xb [expr {$ty + 0.1}]
+            set pinned($net) 1
+        }
+    }
+}
+foreach key [array names term] {
+    lassign [split $key ,] rname net
+    if {![info exists used($rname,$net)]} { puts "error: row $rname: net $net has no track" }
+    set inrow($net,$rname) 1
+}
+foreach key [array names inrow] {
+    lassign [split $key ,] net rname
+    lappend rowsof($net) $rname
+}
+foreach net [array names rowsof] {
+    if {[llength $rowsof($net)] > 1 && ![info exists colx($net)]} {
+        puts "error: net $net joins rows $rowsof($net) but has no column"
+    }
+}
+foreach net $columns {
+    if {![info exists colspan($net)]} { continue }
+    set ya [expr {[tcl::mathfunc::min {*}$colspan($net)] - 0.15}]
+    set yb [expr {[tcl::mathfunc::max {*}$colspan($net)] + 0.15}]
+    rect metal4 [expr {$colx($net) - 0.1}] $ya [expr {$colx($net) + 0.1}] $yb
+    if {[lsearch $ports $net] >= 0} {
+        pin $net metal4 [expr {$colx($net) - 0.1}] $ya [expr {$colx($net) + 0.1}] $yb
+    }
+}
+
+puts "huitra_dcell: $devcount transistors drawn"
+select top cell
+puts "huitra_dcell: bounding box [box values]"
+
+gds write $outgds
+quit -noprompt
