@@ -59,64 +59,54 @@ proc pin {net layer x0 y0 x1 y1} {
 # same neighbours as the devices inside.
 # ---------------------------------------------------------------------------
 
-# Row 0: the NMOS memory cell.  Switch, its charge-injection dummy and the
-# parking device sit at the left, where the memory gate track starts, so that
-# the switch's gate (nsg) rises outside the memory gate's span.  Memory device
-# M1 (8u/2u) as two 4u fingers and the 48u/1.5u cascode as four 12u fingers
-# keep every finger within 12 um of the tap strips.  Its PMOS load and the
-# cascode-gate parking device sit in an n-well at the row's right end.
+# Row 0: the two memory cells, mirrored about their sampling switches.  The
+# NMOS cell's switch (xn.MS) and the PMOS cell's switch (xp.MS), both NMOS
+# 1u/0.6u, stand side by side at the row's centre in the same orientation,
+# each with its charge-injection dummy on its outer side, so their channel
+# charge and overlap track; the memory devices follow on either side at the
+# same distance (xn.M1 8u/2u as two 4u fingers, xp.M1 14u/1u as two 7u
+# fingers), then cascodes and amplifiers.  Each memory gate's span therefore
+# lies on one side of the centre and the two never cross.  Fingers are at
+# most 12 um tall, so every N+ area is within 7 um of a tap strip.
+# Row entries: {name index regions tracks gatelevel}; the gate level is
+# {shieldnet {gate nets}}: the memory gates run on Metal2 under a Metal3
+# strip of the shield net, and anything else that has to pass over them
+# climbs to Metal4 before it does.
 set rows {}
-lappend rows [list ncell 0 {
+lappend rows [list cells 0 {
   {n vss {
     {dumn0   nmos 1    0.6 1 vss vss vss}
-    {xn.MS   nmos 1    0.6 1 nio nsg ngate}
-    {xn.MDM  nmos 0.26 0.6 1 ngate nsd ngate}
-    {MKNG    nmos 0.3  0.6 1 ngate pd33 vss}
-    {xn.M1   nmos 4    2   2 nxs ngate vss}
-    {MKNX    nmos 0.3  0.6 1 nxs pd33 vss}
-    {xn.M2   nmos 12   1.5 4 nio ncg nxs}
+    {MKPC    nmos 0.3  0.6 1 pcg pd33 vss}
+    {xp.ML   nmos 1    2   1 pcg vbn vss}
     {xn.MA   nmos 10   0.6 2 ncg nxs vss}
+    {xn.M2   nmos 12   1.5 4 nio ncg nxs}
+    {MKNX    nmos 0.3  0.6 1 nxs pd33 vss}
+    {xn.M1   nmos 4    2   2 nxs ngate vss}
+    {MKNG    nmos 0.3  0.6 1 vss pd33 ngate}
+    {xn.MDM  nmos 0.26 0.6 1 ngate nsd ngate}
+    {xn.MS   nmos 1    0.6 1 ngate nsg nio}
+    {xp.MS   nmos 1    0.6 1 pio psg pgate}
+    {xp.MDM  nmos 0.58 0.6 1 pgate psd pgate}
     {dumn1   nmos 1    0.6 1 vss vss vss}
   }}
   {p vdd {
     {dump0   pmos 1   0.5 1 vdd vdd vdd}
+    {MKPG    pmos 0.5 0.5 1 pgate pd33b vdd}
+    {xp.M1   pmos 7   1   2 vdd pgate pxs}
+    {MKPX    pmos 0.5 0.5 1 pxs pd33b vdd}
+    {xp.M2   pmos 8   0.6 4 pio pcg pxs}
+    {xp.MA   pmos 12  0.5 2 pcg pxs vdd}
     {xn.ML   pmos 2   2   1 ncg vbp vdd}
     {MKNC    pmos 0.5 0.5 1 ncg pd33b vdd}
     {dump1   pmos 1   0.5 1 vdd vdd vdd}
   }}
-} {vss ngate vss nsg nsd pd33 nxs ncg nio vbp pd33b vdd}]
+} {vss nxs pxs ncg pcg nio pio vbp vbn pd33 pd33b vdd nsg nsd psg psd} {vss {ngate pgate}}]
 
-# Row 1: the PMOS memory cell, drawn in the same order and orientation as
-# row 0 (switch and dummy at the left, memory device, cascode, amplifier), so
-# the two switches lie one above the other and see the same gradient.  Its
-# switch and dummy are NMOS; the memory device (14u/1u as two 7u fingers),
-# cascode (32u/0.6u as four 8u fingers) and amplifier (24u/0.5u as two 12u
-# fingers) share one n-well on vdd.
-lappend rows [list pcell 1 {
-  {n vss {
-    {dumn2   nmos 1    0.6 1 vss vss vss}
-    {MKPC    nmos 0.3  0.6 1 pcg pd33 vss}
-    {xp.ML   nmos 1    2   1 pcg vbn vss}
-    {xp.MS   nmos 1    0.6 1 pio psg pgate}
-    {xp.MDM  nmos 0.58 0.6 1 pgate psd pgate}
-    {dumn3   nmos 1    0.6 1 vss vss vss}
-  }}
-  {p vdd {
-    {dump2   pmos 1   0.5 1 vdd vdd vdd}
-    {xp.M1   pmos 7   1   2 pxs pgate vdd}
-    {MKPG    pmos 0.5 0.5 1 pgate pd33b vdd}
-    {xp.M2   pmos 8   0.6 4 pio pcg pxs}
-    {MKPX    pmos 0.5 0.5 1 pxs pd33b vdd}
-    {xp.MA   pmos 12  0.5 2 pcg pxs vdd}
-    {dump3   pmos 1   0.5 1 vdd vdd vdd}
-  }}
-} {vss pgate vss vdd psg psd pd33 pcg vbn pio pxs pd33b}]
-
-# Row 2: the io devices of the double cell: input, transfer and output
+# Row 1: the io devices of the double cell: input, transfer and output
 # switches (NMOS and PMOS halves of each transmission gate in the same order
 # in both regions), clamp, discharge stack, precharge pair, qb gate and the
 # pd33 inverter.
-lappend rows [list io 2 {
+lappend rows [list io 1 {
   {n vss {
     {dumn4   nmos 1   0.6 1 vss vss vss}
     {MKI2    nmos 0.3 0.6 1 pd33b pd33 vss}
@@ -145,7 +135,7 @@ lappend rows [list io 2 {
   }}
 } {vss in clamp out pio nio vss pa pab pb pbb qb dc1 dc2 vn pcm vp psd pd33 pd33b vdd}]
 
-# Row 3: the two boot drives, identical and mirrored about the row's centre:
+# Row 2: the two boot drives, identical and mirrored about the row's centre:
 # the NMOS boot (xbn, clock pae) at the left, the PMOS one (xbp, clock pbe)
 # at the right, each with its NMOS devices outside, its vdd n-well next and
 # its floating-well (top) PMOS devices at the centre.  The mirrored copy has
@@ -189,13 +179,13 @@ proc mirror_regions {regs} {
 }
 set bootn [boot_regions bn. pae vl vss nsg nsd]
 set bootp [mirror_regions [boot_regions bp. pbe vss vl psg psd]]
-lappend rows [list boot 3 [concat $bootn $bootp] \
+lappend rows [list boot 2 [concat $bootn $bootp] \
   {vss bn.bot bn.top bn.gx vss vr vl bn.phb bn.sdb bn.mid pae nsg nsd pbe psg psd bp.mid bp.sdb bp.phb vss bp.gx bp.top bp.bot vdd}]
 
-# Row 4: the boot reference and the replica levels.  Each diode-connected
+# Row 3: the boot reference and the replica levels.  Each diode-connected
 # stack sits next to the device it biases; the four 25 um reservoir
 # capacitors lie in a row above the channel.
-lappend rows [list bref 4 {
+lappend rows [list bref 3 {
   {n vss {
     {dumn6   nmos 1   2   1 vss vss vss}
     {xref.MR3 nmos 3.2 2  1 vss xref.ne xref.ne}
@@ -227,10 +217,10 @@ lappend rows [list bref 4 {
 # grounded (NMOS) or vdd (PMOS) bottom plate between the gate track and
 # anything above.
 set caps {
-  {xn.C1  5.7 ngate vss   ncell xn.M1   0}
-  {xn.CC  5   ncg   vss   ncell xn.MA   0}
-  {xp.C1  4   vdd   pgate pcell xp.M1   0}
-  {xp.CC  6   vdd   pcg   pcell xp.MA   0}
+  {xn.C1  5.7 ngate vss   cells xn.M1   4.5}
+  {xn.CC  5   ncg   vss   cells xn.MA   0}
+  {xp.C1  4   vdd   pgate cells xp.M1  -3.0}
+  {xp.CC  6   vdd   pcg   cells xp.MA   0}
   {bn.CB  15  bn.top bn.bot boot bn.MB2 0}
   {bn.CK  3   bn.phb bn.gx  boot bn.MI1 0}
   {bp.CB  15  bp.top bp.bot boot bp.MB2 0}
@@ -266,7 +256,7 @@ set devcount 0
 set rowinfo {}
 set maxx 0
 foreach row $rows {
-    lassign $row rname rindex regions tracks
+    lassign $row rname rindex regions tracks gatelevel
     # height of the tallest device, and the capacitor over this row
     set maxh 0
     foreach reg $regions {
@@ -360,9 +350,10 @@ foreach row $rows {
         set x [expr {$rx1 + $::reggap}]
     }
     if {$x > $maxx} { set maxx $x }
-    lappend rowinfo [list $rname $ych $tracks]
+    lappend rowinfo [list $rname $ych $tracks $gatelevel]
     set rowch($rname) $ych
     set y [expr {$ych + [llength $tracks] * $trackpitch + 1.5}]
+    if {$gatelevel ne ""} { set y [expr {$y + 3.0}] }
     set rowtop($rname) $y
 }
 
@@ -406,35 +397,121 @@ foreach net $columns {
 }
 
 # Channels: one Metal3 track per net, stubs on Metal2 (devices) or Metal4
-# (capacitors), and the column where the net leaves the row.
+# (capacitors), and the column where the net leaves the row.  In a row with a
+# gate level the memory gates run on Metal2 under a Metal3 strip of the
+# shield net; a terminal of another net under a memory gate's span climbs to
+# Metal4 below the strip (hop) and crosses over it.
 array set colspan {}
+set m4segs {}
+proc m4seg {x ya yb net} {
+    lappend ::m4segs [list $x $ya $yb $net]
+    rect metal4 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $yb
+}
+proc inspans {x spans} {
+    foreach sp $spans {
+        if {$x >= [lindex $sp 0] - 0.32 && $x <= [lindex $sp 1] + 0.32} { return 1 }
+    }
+    return 0
+}
 foreach ri $rowinfo {
-    lassign $ri rname ych tracks
+    lassign $ri rname ych tracks gatelevel
+    set spans {}
+    set trackbase $ych
+    if {$gatelevel ne ""} {
+        lassign $gatelevel shnet gnets
+        set y0 [expr {$ych + 1.4}]
+        set cuts {}
+        foreach g $gnets {
+            set xs {}
+            foreach pt $term($rname,$g) {
+                lassign $pt px py lay
+                lappend xs $px
+                if {$lay == 2} {
+                    rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] $y0
+                } else {
+                    m4seg $px [expr {min($py, $y0) - 0.15}] [expr {max($py, $y0) + 0.15}] $g
+                    lappend cuts $px
+                }
+            }
+            set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+            set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+            rect metal2 $xa [expr {$y0 - 0.1}] $xb [expr {$y0 + 0.1}]
+            lappend spans [list $xa $xb]
+            set used($rname,$g) 1
+        }
+        # the shield strip, cut where a capacitor drops onto a gate
+        set xs {}
+        foreach sp $spans { lappend xs {*}$sp }
+        foreach pt $term($rname,$shnet) {
+            lassign $pt px py lay
+            lappend xs $px
+            if {$lay == 2} {
+                rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] [expr {$y0 - 0.55}]
+                rect via2 [expr {$px - 0.1}] [expr {$y0 - 0.8}] [expr {$px + 0.1}] [expr {$y0 - 0.6}]
+            } else {
+                m4seg $px [expr {min($py, $y0) - 0.15}] [expr {max($py, $y0) + 0.15}] $shnet
+                rect via3 [expr {$px - 0.1}] [expr {$y0 - 0.1}] [expr {$px + 0.1}] [expr {$y0 + 0.1}]
+            }
+        }
+        if {[info exists colx($shnet)]} {
+            lappend xs $colx($shnet)
+            rect via3 [expr {$colx($shnet) - 0.1}] [expr {$y0 - 0.1}] [expr {$colx($shnet) + 0.1}] [expr {$y0 + 0.1}]
+            lappend colspan($shnet) $y0
+        }
+        set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        rect metal3 $xa [expr {$y0 - 0.9}] $xb [expr {$y0 + 0.9}]
+        # a window in the strip where a capacitor drops onto a gate; the
+        # strip stays whole around it
+        foreach c $cuts {
+            box values [g5 [expr {$c - 0.5}]]um [g5 [expr {$y0 - 0.5}]]um [g5 [expr {$c + 0.5}]]um [g5 [expr {$y0 + 0.5}]]um
+            erase metal3
+            rect via3 [expr {$c - 0.1}] [expr {$y0 - 0.1}] [expr {$c + 0.1}] [expr {$y0 + 0.1}]
+            rect metal3 [expr {$c - 0.15}] [expr {$y0 - 0.25}] [expr {$c + 0.15}] [expr {$y0 + 0.25}]
+            rect via2 [expr {$c - 0.1}] [expr {$y0 - 0.1}] [expr {$c + 0.1}] [expr {$y0 + 0.1}]
+        }
+        set used($rname,$shnet) 1
+        set trackbase [expr {$y0 + 1.6}]
+        # hop levels alternate from left to right so neighbouring hops clear
+        set hx {}
+        foreach net $tracks {
+            if {[info exists used($rname,$net)] || ![info exists term($rname,$net)]} { continue }
+            foreach pt $term($rname,$net) {
+                if {[lindex $pt 2] == 2 && [inspans [lindex $pt 0] $spans]} { lappend hx [lindex $pt 0] }
+            }
+        }
+        set lev 0
+        foreach hxv [lsort -real $hx] {
+            set hop([format %.3f $hxv]) [expr {$lev % 2 == 0 ? $y0 - 1.4 : $y0 - 2.2}]
+            incr lev
+        }
+    }
     set i 0
     foreach net $tracks {
-        set ty [expr {$ych + $i * $trackpitch}]
-        incr i
+        if {[info exists used($rname,$net)]} { continue }
+        set ty [expr {$trackbase + $i * $trackpitch}]
         set pts {}
         set xs {}
-        if {[info exists used($rname,$net)]} {
-            # a second track of a net already drawn is a shield: it runs
-            # over the track below it, from end to end
-            lappend xs {*}$lastspan
-        } else {
-            if {[info exists term($rname,$net)]} { set pts $term($rname,$net) }
-            if {[llength $pts] == 0} { puts "warning: row $rname has no terminal on $net"; continue }
-        }
+        if {[info exists term($rname,$net)]} { set pts $term($rname,$net) }
+        if {[llength $pts] == 0} { puts "warning: row $rname has no terminal on $net"; continue }
+        incr i
         set used($rname,$net) 1
         foreach pt $pts {
             lassign $pt px py lay
             lappend xs $px
-            if {$lay == 2} {
+            if {$lay == 2 && [inspans $px $spans]} {
+                set yh $hop([format %.3f $px])
+                rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] [expr {$yh + 0.15}]
+                rect via2 [expr {$px - 0.1}] [expr {$yh - 0.1}] [expr {$px + 0.1}] [expr {$yh + 0.1}]
+                rect metal3 [expr {$px - 0.15}] [expr {$yh - 0.25}] [expr {$px + 0.15}] [expr {$yh + 0.25}]
+                rect via3 [expr {$px - 0.1}] [expr {$yh - 0.1}] [expr {$px + 0.1}] [expr {$yh + 0.1}]
+                m4seg $px [expr {$yh - 0.15}] [expr {$ty + 0.15}] $net
+                rect via3 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
+            } elseif {$lay == 2} {
                 rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] [expr {$ty + 0.15}]
                 rect via2 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
             } else {
-                set ya [expr {min($py, $ty) - 0.15}]
-                set yb [expr {max($py, $ty) + 0.15}]
-                rect metal4 [expr {$px - 0.1}] $ya [expr {$px + 0.1}] $yb
+                m4seg $px [expr {min($py, $ty) - 0.15}] [expr {max($py, $ty) + 0.15}] $net
                 rect via3 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
                 rect metal3 [expr {$px - 0.15}] [expr {$ty - 0.1}] [expr {$px + 0.15}] [expr {$ty + 0.1}]
             }
@@ -451,6 +528,17 @@ foreach ri $rowinfo {
         if {[lsearch $ports $net] >= 0 && ![info exists colx($net)] && ![info exists pinned($net)]} {
             pin $net metal3 $xa [expr {$ty - 0.1}] $xb [expr {$ty + 0.1}]
             set pinned($net) 1
+        }
+    }
+}
+# Metal4 stubs of different nets must clear each other
+foreach a $m4segs {
+    foreach b $m4segs {
+        lassign $a xa ya0 ya1 na
+        lassign $b xb yb0 yb1 nb
+        if {$na eq $nb || $xa > $xb} { continue }
+        if {abs($xa - $xb) < 0.41 && $ya0 < $yb1 + 0.21 && $yb0 < $ya1 + 0.21} {
+            puts "error: Metal4 stubs of $na and $nb clash at x $xa $xb"
         }
     }
 }
