@@ -34,6 +34,8 @@ units microns
 # ---------------------------------------------------------------------------
 proc g5 {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
     box values [g5 $x0]um [g5 $y0]um [g5 $x1]um [g5 $y1]um
     paint $layer
 }
@@ -51,118 +53,117 @@ proc pin {net layer x0 y0 x1 y1} {
 }
 
 # ---------------------------------------------------------------------------
-# Floorplan.  Rows from the bottom up.  Each row holds regions; a region is
-#   {kind bulknet {devices}}   kind n (substrate) or p (its own n-well)
-# and a device is
-#   {name type w l nf D G S}
-# Dummies (dum*) have every terminal on the bulk net: the row ends see the
-# same neighbours as the devices inside.
+# Floorplan.  Rows from the bottom up: {name index regions tracks gatelevel}.
+# A region is built by [region kind bulknet {dev ...}], kind n (substrate)
+# or p (its own n-well on bulknet), devices from left to right:
+#   dev name type w l nf D G S      (w is one finger's width)
+# Dummies (dum*) have every terminal on the bulk net, so the row ends see the
+# same neighbours as the devices inside; LVS drops them as shorted devices.
+# tracks: the order of the Metal3 tracks in the row's channel, from the
+# bottom.  gatelevel {shieldnet {gate nets}}: the memory gates run on Metal2
+# under a Metal3 strip of the shield net, and anything else that has to pass
+# over them climbs to Metal4 first.
 # ---------------------------------------------------------------------------
-
-# Row 0: the two memory cells, mirrored about their sampling switches.  The
-# NMOS cell's switch (xn.MS) and the PMOS cell's switch (xp.MS), both NMOS
-# 1u/0.6u, stand side by side at the row's centre in the same orientation,
-# each with its charge-injection dummy on its outer side, so their channel
-# charge and overlap track; the memory devices follow on either side at the
-# same distance (xn.M1 8u/2u as two 4u fingers, xp.M1 14u/1u as two 7u
-# fingers), then cascodes and amplifiers.  Each memory gate's span therefore
-# lies on one side of the centre and the two never cross.  Fingers are at
-# most 12 um tall, so every N+ area is within 7 um of a tap strip.
-# Row entries: {name index regions tracks gatelevel}; the gate level is
-# {shieldnet {gate nets}}: the memory gates run on Metal2 under a Metal3
-# strip of the shield net, and anything else that has to pass over them
-# climbs to Metal4 before it does.
+proc region {kind bulk body} {
+    set ::regdevs {}
+    uplevel 1 $body
+    return [list $kind $bulk $::regdevs]
+}
+proc dev {name type w l nf D G S} {
+    lappend ::regdevs [list $name $type $w $l $nf $D $G $S]
+}
 set rows {}
-lappend rows [list cells 0 {
-  {n vss {
-    {dumn0   nmos 1    0.6 1 vss vss vss}
-    {MKPC    nmos 0.3  0.6 1 pcg pd33 vss}
-    {xp.ML   nmos 1    2   1 pcg vbn vss}
-    {xn.MA   nmos 10   0.6 2 ncg nxs vss}
-    {xn.M2   nmos 12   1.5 4 nio ncg nxs}
-    {MKNX    nmos 0.3  0.6 1 nxs pd33 vss}
-    {xn.M1   nmos 4    2   2 nxs ngate vss}
-    {MKNG    nmos 0.3  0.6 1 vss pd33 ngate}
-    {xn.MDM  nmos 0.26 0.6 1 ngate nsd ngate}
-    {xn.MS   nmos 1    0.6 1 ngate nsg nio}
-    {xp.MS   nmos 1    0.6 1 pio psg pgate}
-    {xp.MDM  nmos 0.58 0.6 1 pgate psd pgate}
-    {dumn1   nmos 1    0.6 1 vss vss vss}
-  }}
-  {p vdd {
-    {dump0   pmos 1   0.5 1 vdd vdd vdd}
-    {MKPG    pmos 0.5 0.5 1 pgate pd33b vdd}
-    {xp.M1   pmos 7   1   2 vdd pgate pxs}
-    {MKPX    pmos 0.5 0.5 1 pxs pd33b vdd}
-    {xp.M2   pmos 8   0.6 4 pio pcg pxs}
-    {xp.MA   pmos 12  0.5 2 pcg pxs vdd}
-    {xn.ML   pmos 2   2   1 ncg vbp vdd}
-    {MKNC    pmos 0.5 0.5 1 ncg pd33b vdd}
-    {dump1   pmos 1   0.5 1 vdd vdd vdd}
-  }}
-} {vss nxs pxs ncg pcg nio pio vbp vbn pd33 pd33b vdd nsg nsd psg psd} {vss {ngate pgate}}]
 
-# Row 1: the io devices of the double cell: input, transfer and output
-# switches (NMOS and PMOS halves of each transmission gate in the same order
-# in both regions), clamp, discharge stack, precharge pair, qb gate and the
-# pd33 inverter.
-lappend rows [list io 1 {
-  {n vss {
-    {dumn4   nmos 1   0.6 1 vss vss vss}
-    {MKI2    nmos 0.3 0.6 1 pd33b pd33 vss}
-    {MCR     nmos 4   2   2 clamp clamp vss}
-    {MCS     nmos 2   0.6 1 clamp pab in}
-    {MIN     nmos 2   0.6 1 in pa nio}
-    {MTN     nmos 2   0.6 1 nio pb pio}
-    {MON     nmos 2   0.6 1 pio pa out}
-    {MDC1    nmos 4   0.6 1 nio pbb dc1}
-    {MDC2    nmos 4   0.6 1 dc1 qb dc2}
-    {MDC3    nmos 4   0.6 1 dc2 pab vn}
-    {MQN     nmos 0.5 0.6 1 qb pa vss}
-    {dumn5   nmos 1   0.6 1 vss vss vss}
-  }}
-  {p vdd {
-    {dump4   pmos 1   0.5 1 vdd vdd vdd}
-    {MKI1    pmos 0.5 0.5 1 pd33b pd33 vdd}
-    {MIP     pmos 4   0.5 1 in pab nio}
-    {MTP     pmos 4   0.5 1 nio pbb pio}
-    {MOP     pmos 4   0.5 1 pio pab out}
-    {MPC2    pmos 8   0.5 2 nio qb pcm}
-    {MPC1    pmos 8   0.5 2 vp pa pcm}
-    {MQP     pmos 0.5 0.5 1 qb psd vdd}
-    {MQK     pmos 0.5 0.5 1 qb pd33b vdd}
-    {dump5   pmos 1   0.5 1 vdd vdd vdd}
-  }}
-} {vss in clamp out pio nio vss pa pab pb pbb qb dc1 dc2 vn pcm vp psd pd33 pd33b vdd}]
+# Row 0: both memory cells, mirrored about their sampling switches, which
+# stand side by side at the centre.  Each memory gate's span lies on one
+# side of the centre, so the two gates never cross.  Fingers are at most
+# 12 um tall: every N+ area is within 7 um of a tap strip.
+lappend rows [list cells 0 [list [region n vss {
+    dev dumn0  nmos 1    0.6 1 vss vss vss   ;# row end
+    dev MKPC   nmos 0.3  0.6 1 pcg pd33 vss  ;# PMOS amplifier's parking: beside its load
+    dev xp.ML  nmos 1    2   1 pcg vbn vss   ;# PMOS amplifier's load, an NMOS, kept out of the gate spans
+    dev xn.MA  nmos 10   0.6 2 ncg nxs vss   ;# NMOS amplifier input, two fingers, next to the cascode source it senses
+    dev xn.M2  nmos 12   1.5 4 nio ncg nxs   ;# NMOS cascode 48u/1.5u as four 12u fingers
+    dev MKNX   nmos 0.3  0.6 1 nxs pd33 vss  ;# parks nxs, between cascode and memory device on that net
+    dev xn.M1  nmos 4    2   2 nxs ngate vss ;# NMOS memory device 8u/2u, two fingers, source in the middle
+    dev MKNG   nmos 0.3  0.6 1 vss pd33 ngate ;# parks ngate; its drain sits on the gate span
+    dev xn.MDM nmos 0.26 0.6 1 ngate nsd ngate ;# charge-injection dummy on the outer side of the switch
+    dev xn.MS  nmos 1    0.6 1 ngate nsg nio ;# NMOS cell's sampling switch, at the centre, gate outside the gate span
+    dev xp.MS  nmos 1    0.6 1 pio psg pgate ;# PMOS cell's sampling switch, same orientation, mirrored terminals
+    dev xp.MDM nmos 0.58 0.6 1 pgate psd pgate ;# its dummy on the outer side, as xn.MDM
+    dev dumn1  nmos 1    0.6 1 vss vss vss   ;# row end
+}] [region p vdd {
+    dev dump0  pmos 1   0.5 1 vdd vdd vdd    ;# well end
+    dev MKPG   pmos 0.5 0.5 1 pgate pd33b vdd ;# parks pgate, on the gate span, mirror of MKNG
+    dev xp.M1  pmos 7   1   2 vdd pgate pxs  ;# PMOS memory device 14u/1u, two fingers, mirror of xn.M1
+    dev MKPX   pmos 0.5 0.5 1 pxs pd33b vdd  ;# parks pxs, mirror of MKNX
+    dev xp.M2  pmos 8   0.6 4 pio pcg pxs    ;# PMOS cascode 32u/0.6u as four 8u fingers
+    dev xp.MA  pmos 12  0.5 2 pcg pxs vdd    ;# PMOS amplifier input 24u/0.5u, two fingers
+    dev xn.ML  pmos 2   2   1 ncg vbp vdd    ;# NMOS amplifier's load, a PMOS, kept out of the gate spans
+    dev MKNC   pmos 0.5 0.5 1 ncg pd33b vdd  ;# NMOS amplifier's parking, beside its load
+    dev dump1  pmos 1   0.5 1 vdd vdd vdd    ;# well end
+}]] {vss nxs pxs ncg pcg nio pio vbp vbn pd33 pd33b vdd nsg nsd psg psd} {vss {ngate pgate}}]
+
+# Row 1: the io devices.  The NMOS and PMOS halves of each transmission gate
+# stand in the same order in both regions; the clock tracks lie above the
+# io tracks.
+lappend rows [list io 1 [list [region n vss {
+    dev dumn4 nmos 1   0.6 1 vss vss vss    ;# row end
+    dev MKI2  nmos 0.3 0.6 1 pd33b pd33 vss ;# pd33 inverter, at the end, away from io
+    dev MCR   nmos 4   2   2 clamp clamp vss ;# input clamp level, two fingers
+    dev MCS   nmos 2   0.6 1 clamp pab in   ;# clamp switch, next to the input switch on in
+    dev MIN   nmos 2   0.6 1 in pa nio      ;# input switch (NMOS half)
+    dev MTN   nmos 2   0.6 1 nio pb pio     ;# transfer switch (NMOS half)
+    dev MON   nmos 2   0.6 1 pio pa out     ;# output switch (NMOS half)
+    dev MDC1  nmos 4   0.6 1 nio pbb dc1    ;# discharge stack, in series order
+    dev MDC2  nmos 4   0.6 1 dc1 qb dc2     ;#
+    dev MDC3  nmos 4   0.6 1 dc2 pab vn     ;#
+    dev MQN   nmos 0.5 0.6 1 qb pa vss      ;# qb pull-down, beside the stack it gates
+    dev dumn5 nmos 1   0.6 1 vss vss vss    ;# row end
+}] [region p vdd {
+    dev dump4 pmos 1   0.5 1 vdd vdd vdd    ;# well end
+    dev MKI1  pmos 0.5 0.5 1 pd33b pd33 vdd ;# pd33 inverter (PMOS half)
+    dev MIP   pmos 4   0.5 1 in pab nio     ;# input switch (PMOS half), same order as the NMOS halves
+    dev MTP   pmos 4   0.5 1 nio pbb pio    ;# transfer switch (PMOS half)
+    dev MOP   pmos 4   0.5 1 pio pab out    ;# output switch (PMOS half)
+    dev MPC2  pmos 8   0.5 2 nio qb pcm     ;# precharge pair, nio side
+    dev MPC1  pmos 8   0.5 2 vp pa pcm      ;# precharge pair, vp side, sharing pcm in the middle
+    dev MQP   pmos 0.5 0.5 1 qb psd vdd     ;# qb pull-up
+    dev MQK   pmos 0.5 0.5 1 qb pd33b vdd   ;# qb parking
+    dev dump5 pmos 1   0.5 1 vdd vdd vdd    ;# well end
+}]] {vss in clamp out pio nio vss pa pab pb pbb qb dc1 dc2 vn pcm vp psd pd33 pd33b vdd}]
 
 # Row 2: the two boot drives, identical and mirrored about the row's centre:
-# the NMOS boot (xbn, clock pae) at the left, the PMOS one (xbp, clock pbe)
-# at the right, each with its NMOS devices outside, its vdd n-well next and
-# its floating-well (top) PMOS devices at the centre.  The mirrored copy has
-# its devices in reverse order with drain and source exchanged.
+# the NMOS cell's (xbn, clock pae) at the left, the PMOS cell's (xbp, clock
+# pbe) at the right, each with its NMOS devices outside, its vdd n-well next
+# and its floating-well (top) PMOS devices at the centre.  The mirrored copy
+# has its devices in reverse order with drain and source exchanged.
 proc boot_regions {p ph vc vl sg sd} {
-    set n [list \
-      [list ${p}dumn0 nmos 1   0.6 1 vss vss vss] \
-      [list ${p}MI2   nmos 0.5 0.6 1 ${p}phb $ph vss] \
-      [list ${p}MDL2  nmos 0.3 0.6 1 ${p}sdb ${p}phb vss] \
-      [list ${p}MDL4  nmos 0.5 0.6 1 $sd ${p}sdb $vl] \
-      [list ${p}MD2   nmos 1   0.6 1 $vl ${p}phb ${p}mid] \
-      [list ${p}MD1   nmos 1   0.6 1 ${p}mid vdd $sg] \
-      [list ${p}MB2   nmos 1   0.6 1 vr $ph ${p}bot] \
-      [list ${p}MG3   nmos 1   0.6 1 ${p}gx $ph ${p}bot] \
-      [list ${p}MB1   nmos 1   0.6 1 ${p}bot ${p}phb $vc] \
-      [list ${p}dumn1 nmos 1   0.6 1 vss vss vss] ]
-    set v [list \
-      [list ${p}dump0 pmos 1   0.5 1 vdd vdd vdd] \
-      [list ${p}MI1   pmos 1   0.5 1 ${p}phb $ph vdd] \
-      [list ${p}MDL1  pmos 0.5 0.5 1 ${p}sdb ${p}phb vdd] \
-      [list ${p}MDL3  pmos 1   0.5 1 $sd ${p}sdb vdd] \
-      [list ${p}dump1 pmos 1   0.5 1 vdd vdd vdd] ]
-    set t [list \
-      [list ${p}MT1   pmos 1   0.5 1 ${p}top $sg vdd] \
-      [list ${p}MT2   pmos 1   0.5 1 $sg ${p}gx ${p}top] \
-      [list ${p}MG1   pmos 0.5 0.5 1 ${p}gx $sg ${p}top] ]
-    return [list [list n vss $n] [list p vdd $v] [list p ${p}top $t]]
+    set n [region n vss {
+        dev ${p}dumn0 nmos 1   0.6 1 vss vss vss       ;# row end
+        dev ${p}MI2   nmos 0.5 0.6 1 ${p}phb $ph vss   ;# clock inverter, at the outer end where ph enters
+        dev ${p}MDL2  nmos 0.3 0.6 1 ${p}sdb ${p}phb vss ;# delay chain, in signal order
+        dev ${p}MDL4  nmos 0.5 0.6 1 $sd ${p}sdb $vl   ;#
+        dev ${p}MD2   nmos 1   0.6 1 $vl ${p}phb ${p}mid ;# sg pull-down stack, sharing mid
+        dev ${p}MD1   nmos 1   0.6 1 ${p}mid vdd $sg   ;#
+        dev ${p}MB2   nmos 1   0.6 1 vr $ph ${p}bot    ;# bottom-plate devices under the boot capacitor
+        dev ${p}MG3   nmos 1   0.6 1 ${p}gx $ph ${p}bot ;#
+        dev ${p}MB1   nmos 1   0.6 1 ${p}bot ${p}phb $vc ;#
+        dev ${p}dumn1 nmos 1   0.6 1 vss vss vss       ;# row end
+    }]
+    set v [region p vdd {
+        dev ${p}dump0 pmos 1   0.5 1 vdd vdd vdd       ;# well end
+        dev ${p}MI1   pmos 1   0.5 1 ${p}phb $ph vdd   ;# clock inverter (PMOS half)
+        dev ${p}MDL1  pmos 0.5 0.5 1 ${p}sdb ${p}phb vdd ;# delay chain (PMOS halves)
+        dev ${p}MDL3  pmos 1   0.5 1 $sd ${p}sdb vdd   ;#
+        dev ${p}dump1 pmos 1   0.5 1 vdd vdd vdd       ;# well end
+    }]
+    set t [region p ${p}top {
+        dev ${p}MT1   pmos 1   0.5 1 ${p}top $sg vdd   ;# top-plate devices in their own well on top
+        dev ${p}MT2   pmos 1   0.5 1 $sg ${p}gx ${p}top ;#
+        dev ${p}MG1   pmos 0.5 0.5 1 ${p}gx $sg ${p}top ;#
+    }]
+    return [list $n $v $t]
 }
 proc mirror_regions {regs} {
     set out {}
@@ -184,52 +185,51 @@ lappend rows [list boot 2 [concat $bootn $bootp] \
 
 # Row 3: the boot reference and the replica levels.  Each diode-connected
 # stack sits next to the device it biases; the four 25 um reservoir
-# capacitors lie in a row above the channel.
-lappend rows [list bref 3 {
-  {n vss {
-    {dumn6   nmos 1   2   1 vss vss vss}
-    {xref.MR3 nmos 3.2 2  1 vss xref.ne xref.ne}
-    {xref.MR2 nmos 3.2 2  1 xref.ne xref.nd xref.nd}
-    {xref.MR4 nmos 6   2  1 vr xref.nd vdd}
-    {xref.MR5 nmos 2   2  1 vr vbn vss}
-    {xref.MR6 nmos 1   0.6 1 vr pd33 vss}
-    {xref.ML2 nmos 3.2 2  1 xref.na xref.na vl}
-    {xref.ML3 nmos 2   2  1 vl vbn vss}
-    {xref.ML4 nmos 1   0.6 1 vl pd33 vss}
-    {xref.MP2 nmos 1   2  1 vp vbn vss}
-    {xref.MN1 nmos 2.3 2  1 vn vn vss}
-    {dumn7   nmos 1   2   1 vss vss vss}
-  }}
-  {p vdd {
-    {dump6   pmos 1   0.5 1 vdd vdd vdd}
-    {xref.MR1 pmos 2  2   1 xref.nd vbp vdd}
-    {xref.MLS pmos 8  0.5 1 vdd pd33 xref.nls}
-    {xref.ML1 pmos 5.6 1  1 xref.nls xref.na xref.na}
-    {xref.MP1 pmos 4  1   1 vp vp vdd}
-    {xref.MN2 pmos 1  2   1 vn vbp vdd}
-    {dump7   pmos 1   0.5 1 vdd vdd vdd}
-  }}
-} {vss xref.ne xref.nd xref.na xref.nls vbn vbp pd33 vr vl vp vn vdd}]
+# capacitors, equal units, lie in a row above the channel.
+lappend rows [list bref 3 [list [region n vss {
+    dev dumn6     nmos 1   2   1 vss vss vss   ;# row end, long like its neighbours
+    dev xref.MR3  nmos 3.2 2   1 vss xref.ne xref.ne ;# vr replica stack, diodes in series order
+    dev xref.MR2  nmos 3.2 2   1 xref.ne xref.nd xref.nd ;#
+    dev xref.MR4  nmos 6   2   1 vr xref.nd vdd ;# vr follower, beside the diode it copies
+    dev xref.MR5  nmos 2   2   1 vr vbn vss    ;# its bias
+    dev xref.MR6  nmos 1   0.6 1 vr pd33 vss   ;# its parking
+    dev xref.ML2  nmos 3.2 2   1 xref.na xref.na vl ;# vl diode
+    dev xref.ML3  nmos 2   2   1 vl vbn vss    ;# its bias
+    dev xref.ML4  nmos 1   0.6 1 vl pd33 vss   ;# its parking
+    dev xref.MP2  nmos 1   2   1 vp vbn vss    ;# vp bias
+    dev xref.MN1  nmos 2.3 2   1 vn vn vss     ;# vn replica diode
+    dev dumn7     nmos 1   2   1 vss vss vss   ;# row end
+}] [region p vdd {
+    dev dump6     pmos 1   0.5 1 vdd vdd vdd   ;# well end
+    dev xref.MR1  pmos 2   2   1 xref.nd vbp vdd ;# vr stack's bias
+    dev xref.MLS  pmos 8   0.5 1 vdd pd33 xref.nls ;# vl stack's enable
+    dev xref.ML1  pmos 5.6 1   1 xref.nls xref.na xref.na ;# vl stack's PMOS diode
+    dev xref.MP1  pmos 4   1   1 vp vp vdd     ;# vp replica diode
+    dev xref.MN2  pmos 1   2   1 vn vbp vdd    ;# vn bias
+    dev dump7     pmos 1   0.5 1 vdd vdd vdd   ;# well end
+}]] {vss xref.ne xref.nd xref.na xref.nls vbn vbp pd33 vr vl vp vn vdd}]
 
-# MIM capacitors: {name size top bottom row x-offset-in-row y-offset}.
-# The top plate (TopMetal1) is the first terminal, as in the schematic.
-# The memory capacitors lie over their own cells' memory devices, with the
-# grounded (NMOS) or vdd (PMOS) bottom plate between the gate track and
-# anything above.
+# MIM capacitors: {name size top bottom row anchor dx mirror}.  The top
+# plate (TopMetal1) is the first terminal, as in the schematic; it leaves on
+# the left (right when mirrored), the bottom plate on the other side.
 set caps {
-  {xn.C1  5.7 ngate vss   cells xn.M1   4.5}
-  {xn.CC  5   ncg   vss   cells xn.MA   0}
-  {xp.C1  4   vdd   pgate cells xp.M1  -3.0}
-  {xp.CC  6   vdd   pcg   cells xp.MA   0}
-  {bn.CB  15  bn.top bn.bot boot bn.MB2 0}
-  {bn.CK  3   bn.phb bn.gx  boot bn.MI1 0}
-  {bp.CB  15  bp.top bp.bot boot bp.MB2 0}
-  {bp.CK  3   bp.phb bp.gx  boot bp.MI1 0}
-  {xref.CR 25 vr vss bref top 0}
-  {xref.CL 25 vl vss bref top 1}
-  {xref.CP 25 vp vss bref top 2}
-  {xref.CN 25 vn vss bref top 3}
+  {xn.C1  5.7 ngate vss   cells xn.M1   4.5 0}
+  {xn.CC  5   ncg   vss   cells xn.MA   0   0}
+  {xp.C1  4   vdd   pgate cells xp.M1  -3.0 0}
+  {xp.CC  6   vdd   pcg   cells xp.MA   0   0}
+  {bn.CB  15  bn.top bn.bot boot bn.MB2 0   0}
+  {bn.CK  3   bn.phb bn.gx  boot bn.MI1 0   0}
+  {bp.CB  15  bp.top bp.bot boot bp.MB2 0   1}
+  {bp.CK  3   bp.phb bp.gx  boot bp.MI1 0   1}
+  {xref.CR 25 vr vss bref top 0 0}
+  {xref.CL 25 vl vss bref top 1 0}
+  {xref.CP 25 vp vss bref top 2 0}
+  {xref.CN 25 vn vss bref top 3 0}
 }
+# Why there: xn.C1 lies over the NMOS memory device with its grounded bottom
+# plate under the gate plate; xp.C1 over the PMOS memory device, vdd on top;
+# the compensation capacitors over their amplifiers; each boot capacitor
+# over its own bottom-plate switches, the two mirrored.
 
 # Nets that join rows run on Metal4 columns at the right, in this order
 # (supplies outermost, the memory cells' io next to the rows they join).
@@ -361,7 +361,7 @@ foreach row $rows {
 # plate (TopMetal1) on the left through TopVia1 to a Metal5 pad and Via4.
 set capx [expr {$rowx0 + 2.0}]
 foreach c $caps {
-    lassign $c cname s ct cb crow anchor k
+    lassign $c cname s ct cb crow anchor k mir
     if {$anchor eq "top"} {
         set rname bref
         set cx [expr {$rowx0 + 4.0 + $s / 2.0 + $k * ($s + 8.0)}]
@@ -374,14 +374,15 @@ foreach c $caps {
     box values [g5 [expr {$cx - $s / 2.0 - 0.6}]]um [g5 [expr {$cy - $s / 2.0 - 0.6}]]um \
                [g5 [expr {$cx - $s / 2.0 - 0.6}]]um [g5 [expr {$cy - $s / 2.0 - 0.6}]]um
     magic::gencell sg13g2::cap_cmim [string map {. _} $cname] w $s l $s
+    set sg [expr {$mir ? -1.0 : 1.0}]
     # bottom plate tab
-    set bx [expr {$cx + $s / 2.0 + 1.9}]
-    rect metal5 [expr {$cx + $s / 2.0 + 0.5}] [expr {$cy - 0.5}] [expr {$bx + 0.3}] [expr {$cy + 0.5}]
+    set bx [expr {$cx + $sg * ($s / 2.0 + 1.9)}]
+    rect metal5 [expr {$cx + $sg * ($s / 2.0 + 0.5)}] [expr {$cy - 0.5}] [expr {$bx + $sg * 0.3}] [expr {$cy + 0.5}]
     via 4 $bx $cy
     lappend term($rname,$cb) [list $bx $cy 4]
     # top plate tab
-    set tx [expr {$cx - $s / 2.0 - 2.3}]
-    rect metal6 [expr {$tx - 0.75}] [expr {$cy - 0.82}] [expr {$cx - $s / 2.0 + 0.2}] [expr {$cy + 0.82}]
+    set tx [expr {$cx - $sg * ($s / 2.0 + 2.3)}]
+    rect metal6 [expr {$tx - $sg * 0.75}] [expr {$cy - 0.82}] [expr {$cx - $sg * ($s / 2.0 - 0.2)}] [expr {$cy + 0.82}]
     rect metal5 [expr {$tx - 0.41}] [expr {$cy - 0.41}] [expr {$tx + 0.41}] [expr {$cy + 0.41}]
     rect via5 [expr {$tx - 0.31}] [expr {$cy - 0.31}] [expr {$tx + 0.31}] [expr {$cy + 0.31}]
     via 4 $tx $cy
