@@ -243,6 +243,9 @@ set devgap 1.2      ;# between device outlines in a region
 set reggap 3.0      ;# between regions (n-well to N+ and well to well)
 set tapw 1.0        ;# tap strips: 1 um of diffusion
 set trackpitch 0.7
+# supplies: wider tracks and columns
+proc netw {net} { return [expr {$net in {vss vdd} ? 0.6 : 0.2}] }
+proc colw {net} { return [expr {$net in {vss vdd} ? 1.2 : 0.2}] }
 set rowx0 2.0
 
 proc pitch {type l w} {
@@ -352,7 +355,9 @@ foreach row $rows {
     if {$x > $maxx} { set maxx $x }
     lappend rowinfo [list $rname $ych $tracks $gatelevel]
     set rowch($rname) $ych
-    set y [expr {$ych + [llength $tracks] * $trackpitch + 1.5}]
+    set chh 0.0
+    foreach net $tracks { set chh [expr {$chh + [netw $net] + 0.5}] }
+    set y [expr {$ych + $chh + 1.5}]
     if {$gatelevel ne ""} { set y [expr {$y + 3.0}] }
     set rowtop($rname) $y
 }
@@ -391,10 +396,15 @@ foreach c $caps {
 
 # Columns at the right
 set colx0 [expr {$maxx + 2.0}]
-set i 0
+set cx $colx0
 foreach net $columns {
-    set colx($net) [expr {$colx0 + $i * 0.8}]
-    incr i
+    set colx($net) [expr {$cx + [colw $net] / 2.0}]
+    set cx [expr {$cx + [colw $net] + 0.6}]
+}
+# a via array where a supply track meets its column
+proc colvia {net ty hw} {
+    set cw [expr {max([colw $net] / 2.0 - 0.1, 0.1)}]
+    rect via3 [expr {$::colx($net) - $cw}] [expr {$ty - $hw}] [expr {$::colx($net) + $cw}] [expr {$ty + $hw}]
 }
 
 # Channels: one Metal3 track per net, stubs on Metal2 (devices) or Metal4
@@ -456,7 +466,7 @@ foreach ri $rowinfo {
         }
         if {[info exists colx($shnet)]} {
             lappend xs $colx($shnet)
-            rect via3 [expr {$colx($shnet) - 0.1}] [expr {$y0 - 0.1}] [expr {$colx($shnet) + 0.1}] [expr {$y0 + 0.1}]
+            colvia $shnet $y0 0.7
             lappend colspan($shnet) $y0
         }
         set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
@@ -487,15 +497,16 @@ foreach ri $rowinfo {
             incr lev
         }
     }
-    set i 0
+    set ycur $trackbase
     foreach net $tracks {
         if {[info exists used($rname,$net)]} { continue }
-        set ty [expr {$trackbase + $i * $trackpitch}]
+        set hw [expr {[netw $net] / 2.0}]
+        set ty [expr {$ycur + $hw}]
         set pts {}
         set xs {}
         if {[info exists term($rname,$net)]} { set pts $term($rname,$net) }
         if {[llength $pts] == 0} { puts "warning: row $rname has no terminal on $net"; continue }
-        incr i
+        set ycur [expr {$ty + $hw + 0.5}]
         set used($rname,$net) 1
         foreach pt $pts {
             lassign $pt px py lay
@@ -519,15 +530,15 @@ foreach ri $rowinfo {
         }
         if {[info exists colx($net)]} {
             lappend xs $colx($net)
-            rect via3 [expr {$colx($net) - 0.1}] [expr {$ty - 0.1}] [expr {$colx($net) + 0.1}] [expr {$ty + 0.1}]
+            colvia $net $ty [expr {max($hw - 0.1, 0.1)}]
             lappend colspan($net) $ty
         }
         set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
         set xb [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $xa + 0.8)}]
-        rect metal3 $xa [expr {$ty - 0.1}] $xb [expr {$ty + 0.1}]
+        rect metal3 $xa [expr {$ty - $hw}] $xb [expr {$ty + $hw}]
         set lastspan [list [expr {$xa + 0.15}] [expr {$xb - 0.15}]]
         if {[lsearch $ports $net] >= 0 && ![info exists colx($net)] && ![info exists pinned($net)]} {
-            pin $net metal3 $xa [expr {$ty - 0.1}] $xb [expr {$ty + 0.1}]
+            pin $net metal3 $xa [expr {$ty - $hw}] $xb [expr {$ty + $hw}]
             set pinned($net) 1
         }
     }
@@ -559,11 +570,12 @@ foreach net [array names rowsof] {
 }
 foreach net $columns {
     if {![info exists colspan($net)]} { continue }
-    set ya [expr {[tcl::mathfunc::min {*}$colspan($net)] - 0.15}]
-    set yb [expr {[tcl::mathfunc::max {*}$colspan($net)] + 0.15}]
-    rect metal4 [expr {$colx($net) - 0.1}] $ya [expr {$colx($net) + 0.1}] $yb
+    set cw [expr {[colw $net] / 2.0}]
+    set ya [expr {[tcl::mathfunc::min {*}$colspan($net)] - 0.8}]
+    set yb [expr {[tcl::mathfunc::max {*}$colspan($net)] + 0.8}]
+    rect metal4 [expr {$colx($net) - $cw}] $ya [expr {$colx($net) + $cw}] $yb
     if {[lsearch $ports $net] >= 0} {
-        pin $net metal4 [expr {$colx($net) - 0.1}] $ya [expr {$colx($net) + 0.1}] $yb
+        pin $net metal4 [expr {$colx($net) - $cw}] $ya [expr {$colx($net) + $cw}] $yb
     }
 }
 
