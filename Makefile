@@ -45,11 +45,16 @@ func: all
 dcell: all
 	signoff sim signoff/huitra_dcell.toml dcell --corner tt
 
-# Layout of the double cell (not part of all): Magic draws it with the kit's
-# device generators; layout-check runs DRC and LVS on it through a
-# configuration with the layout key (LAYOUT_CONFIG).
+# Layout of the double cell (not part of all).  Magic draws it with the kit's
+# device generators.  layout-check runs the kit's DRC and LVS through signoff,
+# and the tie-distance rule (15 um), on a configuration in build/layout/: the
+# block's own with the layout key, compared against the schematic netlist
+# less its estimated wire loads (cap_cpara), which LVS refuses as ideal
+# elements and which the extraction replaces.  layout-png draws
+# doc/huitra_dcell_layout.png.
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CONFIG ?= signoff/huitra_dcell.toml
+PYTHON_EXE ?= python3
+LAYOUT_CONFIG ?= build/layout/huitra_dcell.toml
 
 gds: build/gds/huitra_dcell.gds
 
@@ -61,8 +66,24 @@ build/gds/huitra_dcell.gds: layout/huitra_dcell.tcl
 	! grep -E '^error|^Error' build/magic/huitra_dcell.log
 	test -s $@
 
-layout-check: netlists gds
-	signoff run $(LAYOUT_CONFIG) --only drc,lvs
+build/layout/huitra_dcell.spice: build/xschem/huitra_dcell.spice
+	@mkdir -p build/layout
+	grep -v ' cparasitic ' $< > $@
+
+build/layout/huitra_dcell.toml: signoff/huitra_dcell.toml
+	@mkdir -p build/layout
+	sed -e 's#^include = "signoff/.*#&\nname = "huitra_dcell-layout"#' \
+	    -e 's#^layout = .*#layout = "build/gds/{cell}.gds"#' \
+	    -e 's#^schematic = .*#schematic = "build/layout/{cell}.spice"#' $< > $@
+
+layout-check: netlists gds build/layout/huitra_dcell.spice build/layout/huitra_dcell.toml
+	$(PYTHON_EXE) layout/tap_check.py build/gds/huitra_dcell.gds 15
+	signoff run $(LAYOUT_CONFIG) --only drc
+	signoff run $(LAYOUT_CONFIG) --only lvs
+
+layout-png: gds
+	$(PYTHON_EXE) layout/layout_png.py build/gds/huitra_dcell.gds \
+	  $(KIT)/libs.tech/klayout/tech/sg13g2.lyp doc/huitra_dcell_layout.png
 
 clean:
 	rm -rf build spec
