@@ -102,7 +102,7 @@ lappend rows [list cells 0 [list [region n vss {
     dev xn.ML  pmos 2   2   1 ncg vbp vdd    ;# NMOS amplifier's load, a PMOS, kept out of the gate spans
     dev MKNC   pmos 0.5 0.5 1 ncg pd33b vdd  ;# NMOS amplifier's parking, beside its load
     dev dump1  pmos 1   0.5 1 vdd vdd vdd    ;# well end
-}]] {vss nxs pxs ncg pcg nio pio vbp vbn pd33 pd33b vdd nsg nsd psg psd} {vss {ngate pgate}}]
+}]] {vss nxs pxs ncg pcg nio pio vbp vbn pd33 pd33b vdd} {vss {ngate pgate}}]
 
 # Row 1: the io devices.  The NMOS and PMOS halves of each transmission gate
 # stand in the same order in both regions; the clock tracks lie above the
@@ -209,6 +209,12 @@ lappend rows [list bref 3 [list [region n vss {
     dev dump7     pmos 1   0.5 1 vdd vdd vdd   ;# well end
 }]] {vss xref.ne xref.nd xref.na xref.nls vbn vbp pd33 vr vl vp vn vdd}]
 
+# The sampling switches and their dummies take their gates (nsg, nsd, psg,
+# psd: boot-driven clocks) from below, to a channel under the row that holds
+# only those four, so no clock runs beside a memory gate above the row.
+set gatedown {xn.MS xn.MDM xp.MS xp.MDM}
+set bottomtracks(cells) {nsd nsg psg psd}
+
 # MIM capacitors: {name size top bottom row anchor dx mirror}.  The top
 # plate (TopMetal1) is the first terminal, as in the schematic; it leaves on
 # the left (right when mirrored), the bottom plate on the other side.
@@ -276,6 +282,13 @@ foreach row $rows {
             if {$h > $maxh} { set maxh $h }
         }
     }
+    if {[info exists bottomtracks($rname)]} {
+        set ybch [expr {$y + 0.5}]
+        set chh 0.0
+        foreach net $bottomtracks($rname) { set chh [expr {$chh + [netw $net] + 0.5}] }
+        lappend rowinfo [list $rname/b $ybch $bottomtracks($rname) {}]
+        set y [expr {$ybch + $chh + 1.0}]
+    }
     set ytap0 $y
     set ydev [expr {$y + $tapw + 1.0}]
     set ydtop [expr {$ydev + $maxh}]
@@ -289,24 +302,40 @@ foreach row $rows {
         set x [expr {$x + 1.0}]
         foreach d $devs {
             lassign $d name type w l nf D G S
+            set down [expr {$name in $::gatedown}]
+            set gc [expr {$down ? {topc 0 botc 1} : {topc 1 botc 0}}]
             box values [g5 $x]um [g5 $ydev]um [g5 $x]um [g5 $ydev]um
             set inst [magic::gencell sg13g2::sg13_hv_$type \
                       [string map {. _} $name] w $w l $l nf $nf m 1 \
-                      viasrc 0 viadrn 0 viagate 0 botc 0]
+                      viasrc 0 viadrn 0 viagate 0 {*}$gc]
             select cell [string map {. _} $name]
             lassign [box values] bx0 by0 bx1 by1
             select clear
             incr devcount
             set cx [expr {($bx0 + $bx1) / 2.0}]
-            # device centre: the outline's top is the poly end (NMOS, 0.37 um
-            # over the diffusion) or the n-well edge (PMOS, 0.62 um); the
-            # generator draws no bottom gate contact here
-            set cy [expr {$by1 - $w / 2.0 - ($type eq "nmos" ? 0.37 : 0.62)}]
+            # device centre: the outline ends at the poly end over the gate
+            # contact (NMOS, 0.37 um beyond the diffusion) or at the n-well
+            # edge (PMOS, 0.62 um); one gate contact only, top or bottom
+            set ext [expr {$type eq "nmos" ? 0.37 : 0.62}]
+            if {$down} {
+                set cy [expr {$by0 + $w / 2.0 + $ext}]
+            } else {
+                set cy [expr {$by1 - $w / 2.0 - $ext}]
+            }
+            set db [expr {$cy - $w / 2.0}]
             set p [pitch $type $l $w]
             set dt [expr {$cy + $w / 2.0}]
             for {set k 0} {$k <= 2 * $nf} {incr k} {
                 set tx [expr {$cx + ($k - $nf) * $p}]
-                if {$k % 2 == 1} {
+                set key $rname
+                if {$k % 2 == 1 && $down} {
+                    set net $G
+                    # gate from below: drop the poly contact's Metal1 to a via
+                    rect metal1 [expr {$tx - 0.13}] [expr {$db - 0.62}] \
+                                [expr {$tx + 0.13}] [expr {$db - 0.14}]
+                    set ty [expr {$db - 0.47}]
+                    set key $rname/b
+                } elseif {$k % 2 == 1} {
                     set net $G
                     # gate: lift the poly contact's Metal1 to take a via
                     rect metal1 [expr {$tx - 0.13}] [expr {$dt + 0.14}] \
@@ -314,7 +343,8 @@ foreach row $rows {
                     set ty [expr {$dt + 0.47}]
                 } else {
                     set net [expr {$k % 4 == 0 ? $D : $S}]
-                    set ty [expr {$w < 0.3 ? $cy - 0.02 : $cy}]
+                    # a narrow device's pad keeps clear of its gate contact
+                    set ty [expr {$w < 0.3 ? $cy + ($down ? 0.02 : -0.02) : $cy}]
                     rect metal1 [expr {$tx - 0.21}] [expr {$ty - 0.11}] \
                                 [expr {$tx + 0.21}] [expr {$ty + 0.11}]
                 }
@@ -322,7 +352,7 @@ foreach row $rows {
                           [expr {$tx + 0.1}] [expr {$ty + 0.1}]
                 rect metal2 [expr {$tx - 0.1}] [expr {$ty - 0.15}] \
                             [expr {$tx + 0.1}] [expr {$ty + 0.15}]
-                lappend term($rname,$net) [list $tx $ty 2]
+                lappend term($key,$net) [list $tx $ty 2]
             }
             set devx($name) $cx
             set devy($name) $cy
@@ -520,7 +550,7 @@ foreach ri $rowinfo {
                 m4seg $px [expr {$yh - 0.15}] [expr {$ty + 0.15}] $net
                 rect via3 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
             } elseif {$lay == 2} {
-                rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] [expr {$ty + 0.15}]
+                rect metal2 [expr {$px - 0.1}] [expr {min($py, $ty - 0.15)}] [expr {$px + 0.1}] [expr {max($py, $ty + 0.15)}]
                 rect via2 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
             } else {
                 m4seg $px [expr {min($py, $ty) - 0.15}] [expr {max($py, $ty) + 0.15}] $net
