@@ -212,8 +212,8 @@ lappend rows [list bref 3 [list [region n vss {
 # The sampling switches and their dummies take their gates (nsg, nsd, psg,
 # psd: boot-driven clocks) from below, to a channel under the row that holds
 # only those four, so no clock runs beside a memory gate above the row.
-set gatedown {xn.MS xn.MDM xp.MS xp.MDM}
-set bottomtracks(cells) {nsd nsg psg psd}
+set gatedown {xn.MS xn.MDM xp.MS xp.MDM MKNG MKPG}
+set bottomtracks(cells) {pd33 nsd nsg psg psd pd33b}
 
 # MIM capacitors: {name size top bottom row anchor dx mirror}.  The top
 # plate (TopMetal1) is the first terminal, as in the schematic; it leaves on
