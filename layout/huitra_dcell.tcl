@@ -181,7 +181,7 @@ proc mirror_regions {regs} {
 set bootn [boot_regions bn. pae vl vss nsg nsd]
 set bootp [mirror_regions [boot_regions bp. pbe vss vl psg psd]]
 lappend rows [list boot 2 [concat $bootn $bootp] \
-  {vss bn.bot bn.top bn.gx vss vr vl bn.phb bn.sdb bn.mid pae nsg nsd pbe psg psd bp.mid bp.sdb bp.phb vss bp.gx bp.top bp.bot vdd}]
+  {vss bn.bot bn.top bn.gx vss vr vl bn.phb bn.sdb bn.mid pae pbe bp.mid bp.sdb bp.phb vss bp.gx bp.top bp.bot vdd pd33 nsd nsg psg psd pd33b}]
 
 # Row 3: the boot reference and the replica levels.  Each diode-connected
 # stack sits next to the device it biases; the four 25 um reservoir
@@ -213,7 +213,15 @@ lappend rows [list bref 3 [list [region n vss {
 # psd: boot-driven clocks) from below, to a channel under the row that holds
 # only those four, so no clock runs beside a memory gate above the row.
 set gatedown {xn.MS xn.MDM xp.MS xp.MDM MKNG MKPG}
-set bottomtracks(cells) {pd33 nsd nsg psg psd pd33b}
+# They land in the boot row's channel, which lies right under the memory
+# row, so the boot outputs reach the switches in a few microns.
+set downto(cells) boot
+
+# Rows from the bottom: the boot drives, the memory cells right above them
+# (switch gates straight down into the boot channel), the io devices above
+# the memory cells (nio and pio over a short Metal4 column each), then the
+# boot reference with its capacitors on top, whose levels are static.
+set rows [list [lindex $rows 2] [lindex $rows 0] [lindex $rows 1] [lindex $rows 3]]
 
 # MIM capacitors: {name size top bottom row anchor dx mirror}.  The top
 # plate (TopMetal1) is the first terminal, as in the schematic; it leaves on
@@ -239,7 +247,11 @@ set caps {
 
 # Nets that join rows run on Metal4 columns at the right, in this order
 # (supplies outermost, the memory cells' io next to the rows they join).
-set columns {vss vdd nio pio nsg nsd psg psd pd33 pd33b vbp vbn vr vl vp vn}
+set columns {vss vdd nio pio psd pd33 pd33b vbp vbn vr vl vp vn}
+# Columns drawn where their nets' terminals are, not at the edge:
+# {net anchor dx}.  nio rises from the NMOS switch's io terminal, pio from
+# the PMOS switch's, psd from the PMOS dummy's gate.
+set localcols {{nio xn.MS 0.49} {pio xp.MS -0.49} {psd xp.MDM 0}}
 set ports {in out pa pab pae pb pbb pbe pd33 vbp vbn vdd vss}
 
 # ---------------------------------------------------------------------------
@@ -281,13 +293,6 @@ foreach row $rows {
             set h [expr {$s + 1.2}]
             if {$h > $maxh} { set maxh $h }
         }
-    }
-    if {[info exists bottomtracks($rname)]} {
-        set ybch [expr {$y + 0.5}]
-        set chh 0.0
-        foreach net $bottomtracks($rname) { set chh [expr {$chh + [netw $net] + 0.5}] }
-        lappend rowinfo [list $rname/b $ybch $bottomtracks($rname) {}]
-        set y [expr {$ybch + $chh + 1.0}]
     }
     set ytap0 $y
     set ydev [expr {$y + $tapw + 1.0}]
@@ -334,7 +339,7 @@ foreach row $rows {
                     rect metal1 [expr {$tx - 0.13}] [expr {$db - 0.62}] \
                                 [expr {$tx + 0.13}] [expr {$db - 0.14}]
                     set ty [expr {$db - 0.47}]
-                    set key $rname/b
+                    set key $::downto($rname)
                 } elseif {$k % 2 == 1} {
                     set net $G
                     # gate: lift the poly contact's Metal1 to take a via
@@ -427,7 +432,13 @@ foreach c $caps {
 # Columns at the right
 set colx0 [expr {$maxx + 2.0}]
 set cx $colx0
+foreach lc $localcols {
+    lassign $lc net anchor dx
+    set colx($net) [expr {$devx($anchor) + $dx}]
+    set local($net) 1
+}
 foreach net $columns {
+    if {[info exists local($net)]} { continue }
     set colx($net) [expr {$cx + [colw $net] / 2.0}]
     set cx [expr {$cx + [colw $net] + 0.6}]
 }
@@ -573,17 +584,6 @@ foreach ri $rowinfo {
         }
     }
 }
-# Metal4 stubs of different nets must clear each other
-foreach a $m4segs {
-    foreach b $m4segs {
-        lassign $a xa ya0 ya1 na
-        lassign $b xb yb0 yb1 nb
-        if {$na eq $nb || $xa > $xb} { continue }
-        if {abs($xa - $xb) < 0.41 && $ya0 < $yb1 + 0.21 && $yb0 < $ya1 + 0.21} {
-            puts "error: Metal4 stubs of $na and $nb clash at x $xa $xb"
-        }
-    }
-}
 foreach key [array names term] {
     lassign [split $key ,] rname net
     if {![info exists used($rname,$net)]} { puts "error: row $rname: net $net has no track" }
@@ -603,12 +603,27 @@ foreach net $columns {
     set cw [expr {[colw $net] / 2.0}]
     set ya [expr {[tcl::mathfunc::min {*}$colspan($net)] - 0.8}]
     set yb [expr {[tcl::mathfunc::max {*}$colspan($net)] + 0.8}]
-    rect metal4 [expr {$colx($net) - $cw}] $ya [expr {$colx($net) + $cw}] $yb
+    if {[info exists local($net)]} {
+        m4seg $colx($net) $ya $yb $net
+    } else {
+        rect metal4 [expr {$colx($net) - $cw}] $ya [expr {$colx($net) + $cw}] $yb
+    }
     if {[lsearch $ports $net] >= 0} {
         pin $net metal4 [expr {$colx($net) - $cw}] $ya [expr {$colx($net) + $cw}] $yb
     }
 }
 
+# Metal4 stubs of different nets must clear each other
+foreach a $m4segs {
+    foreach b $m4segs {
+        lassign $a xa ya0 ya1 na
+        lassign $b xb yb0 yb1 nb
+        if {$na eq $nb || $xa > $xb} { continue }
+        if {abs($xa - $xb) < 0.41 && $ya0 < $yb1 + 0.21 && $yb0 < $ya1 + 0.21} {
+            puts "error: Metal4 stubs of $na and $nb clash at x $xa $xb"
+        }
+    }
+}
 puts "huitra_dcell: $devcount transistors drawn"
 select top cell
 puts "huitra_dcell: bounding box [box values]"
