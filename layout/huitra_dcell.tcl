@@ -82,8 +82,8 @@ lappend rows [list cells 0 [list [region n vss {
     dev dumn0  nmos 1    0.6 1 vss vss vss   ;# row end
     dev MKPC   nmos 0.3  0.6 1 pcg pd33 vss  ;# PMOS amplifier's parking: beside its load
     dev xp.ML  nmos 1    2   1 pcg vbn vss   ;# PMOS amplifier's load, an NMOS, kept out of the gate spans
-    dev xn.MA  nmos 10   0.6 2 ncg nxs vss   ;# NMOS amplifier input, two fingers, next to the cascode source it senses
-    dev xn.M2  nmos 12   1.5 4 nio ncg nxs   ;# NMOS cascode 48u/1.5u as four 12u fingers
+    dev xn.MA  nmos 5    0.6 4 vss nxs ncg   ;# NMOS amplifier input 20u/0.6u, four fingers, output ncg on the shared strips, next to the cascode source it senses
+    dev xn.M2  nmos 6    1.5 8 nxs ncg nio   ;# NMOS cascode 48u/1.5u as eight 6u fingers, nio on the four shared strips only
     dev MKNX   nmos 0.3  0.6 1 nxs pd33 vss  ;# parks nxs, between cascode and memory device on that net
     dev xn.M1  nmos 4    2   2 nxs ngate vss ;# NMOS memory device 8u/2u, two fingers, source in the middle
     dev MKNG   nmos 0.3  0.6 1 vss pd33 ngate ;# parks ngate; its drain sits on the gate span
@@ -95,10 +95,10 @@ lappend rows [list cells 0 [list [region n vss {
 }] [region p vdd {
     dev dump0  pmos 1   0.5 1 vdd vdd vdd    ;# well end
     dev MKPG   pmos 0.5 0.5 1 pgate pd33b vdd ;# parks pgate, on the gate span, mirror of MKNG
-    dev xp.M1  pmos 7   1   2 vdd pgate pxs  ;# PMOS memory device 14u/1u, two fingers, mirror of xn.M1
+    dev xp.M1  pmos 3.5 1   4 vdd pgate pxs  ;# PMOS memory device 14u/1u, four fingers as tall as xn.M1's
     dev MKPX   pmos 0.5 0.5 1 pxs pd33b vdd  ;# parks pxs, mirror of MKNX
-    dev xp.M2  pmos 8   0.6 4 pio pcg pxs    ;# PMOS cascode 32u/0.6u as four 8u fingers
-    dev xp.MA  pmos 12  0.5 2 pcg pxs vdd    ;# PMOS amplifier input 24u/0.5u, two fingers
+    dev xp.M2  pmos 4   0.6 8 pxs pcg pio    ;# PMOS cascode 32u/0.6u as eight 4u fingers, pio on the shared strips only
+    dev xp.MA  pmos 6   0.5 4 vdd pxs pcg    ;# PMOS amplifier input 24u/0.5u, four fingers, output pcg on the shared strips
     dev xn.ML  pmos 2   2   1 ncg vbp vdd    ;# NMOS amplifier's load, a PMOS, kept out of the gate spans
     dev MKNC   pmos 0.5 0.5 1 ncg pd33b vdd  ;# NMOS amplifier's parking, beside its load
     dev dump1  pmos 1   0.5 1 vdd vdd vdd    ;# well end
@@ -126,8 +126,8 @@ lappend rows [list io 1 [list [region n vss {
     dev MIP   pmos 4   0.5 1 in pab nio     ;# input switch (PMOS half), same order as the NMOS halves
     dev MTP   pmos 4   0.5 1 nio pbb pio    ;# transfer switch (PMOS half)
     dev MOP   pmos 4   0.5 1 pio pab out    ;# output switch (PMOS half)
-    dev MPC2  pmos 8   0.5 2 nio qb pcm     ;# precharge pair, nio side
-    dev MPC1  pmos 8   0.5 2 vp pa pcm      ;# precharge pair, vp side, sharing pcm in the middle
+    dev MPC2  pmos 4   0.5 4 pcm qb nio     ;# precharge pair 16u/0.5u, four fingers, nio on the shared strips
+    dev MPC1  pmos 4   0.5 4 vp pa pcm      ;# its other half, next to it on pcm
     dev MQP   pmos 0.5 0.5 1 qb psd vdd     ;# qb pull-up
     dev MQK   pmos 0.5 0.5 1 qb pd33b vdd   ;# qb parking
     dev dump5 pmos 1   0.5 1 vdd vdd vdd    ;# well end
@@ -216,6 +216,9 @@ set gatedown {xn.MS xn.MDM xp.MS xp.MDM MKNG MKPG}
 # They land in the boot row's channel, which lies right under the memory
 # row, so the boot outputs reach the switches in a few microns.
 set downto(cells) boot
+# the memory row sits 0.5 um right of the boot row so that no stub rising
+# from a boot device meets one coming down from a switch
+set rowshift(cells) 0.5
 
 # Rows from the bottom: the boot drives, the memory cells right above them
 # (switch gates straight down into the boot channel), the io devices above
@@ -231,15 +234,17 @@ set caps {
   {xn.CC  5   ncg   vss   cells xn.MA   0   0}
   {xp.C1  4   vdd   pgate cells xp.M1  -3.0 0}
   {xp.CC  6   vdd   pcg   cells xp.MA   0   0}
-  {bn.CB  15  bn.top bn.bot boot bn.MB2 0   0}
+  {bn.CB  15  bn.top bn.bot boot/ch bn.MB2 0   0}
   {bn.CK  3   bn.phb bn.gx  boot bn.MI1 0   0}
-  {bp.CB  15  bp.top bp.bot boot bp.MB2 0   1}
+  {bp.CB  15  bp.top bp.bot boot/ch bp.MB2 0   1}
   {bp.CK  3   bp.phb bp.gx  boot bp.MI1 0   1}
   {xref.CR 25 vr vss bref top 0 0}
   {xref.CL 25 vl vss bref top 1 0}
   {xref.CP 25 vp vss bref top 2 0}
   {xref.CN 25 vn vss bref top 3 0}
 }
+# Row "boot/ch": over the row's channel rather than the row, which keeps
+# the boot row (1 um devices) low and its stubs short.
 # Why there: xn.C1 lies over the NMOS memory device with its grounded bottom
 # plate under the gate plate; xp.C1 over the PMOS memory device, vdd on top;
 # the compensation capacitors over their amplifiers; each boot capacitor
@@ -300,7 +305,7 @@ foreach row $rows {
     set rowmid($rname) [expr {$ydev + $maxh / 2.0}]
     set ytap1 [expr {$ydtop + 0.8}]
     set ych [expr {$ytap1 + $tapw + 1.0}]
-    set x $rowx0
+    set x [expr {$rowx0 + ([info exists rowshift($rname)] ? $rowshift($rname) : 0.0)}]
     foreach reg $regions {
         lassign $reg kind bulk devs
         set rx0 $x
@@ -406,6 +411,10 @@ foreach c $caps {
         set rname bref
         set cx [expr {$rowx0 + 4.0 + $s / 2.0 + $k * ($s + 8.0)}]
         set cy [expr {$rowtop(bref) + 1.0 + $s / 2.0 + 0.6}]
+    } elseif {[string match */ch $crow]} {
+        set rname [lindex [split $crow /] 0]
+        set cx [expr {$devx($anchor) + $k}]
+        set cy [expr {$rowch($rname) + $s / 2.0 + 1.5}]
     } else {
         set rname $crow
         set cx [expr {$devx($anchor) + $k}]
@@ -459,6 +468,12 @@ proc m4seg {x ya yb net} {
     lappend ::m4segs [list $x $ya $yb $net]
     rect metal4 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $yb
 }
+set m2segs {}
+proc m2seg {x ya yb net} {
+    if {$ya > $yb} { lassign [list $yb $ya] ya yb }
+    lappend ::m2segs [list $x $ya $yb $net]
+    rect metal2 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $yb
+}
 proc inspans {x spans} {
     foreach sp $spans {
         if {$x >= [lindex $sp 0] - 0.32 && $x <= [lindex $sp 1] + 0.32} { return 1 }
@@ -479,7 +494,7 @@ foreach ri $rowinfo {
                 lassign $pt px py lay
                 lappend xs $px
                 if {$lay == 2} {
-                    rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] $y0
+                    m2seg $px $py $y0 $g
                 } else {
                     m4seg $px [expr {min($py, $y0) - 0.15}] [expr {max($py, $y0) + 0.15}] $g
                     lappend cuts $px
@@ -498,7 +513,7 @@ foreach ri $rowinfo {
             lassign $pt px py lay
             lappend xs $px
             if {$lay == 2} {
-                rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] [expr {$y0 - 0.55}]
+                m2seg $px $py [expr {$y0 - 0.55}] $shnet
                 rect via2 [expr {$px - 0.1}] [expr {$y0 - 0.8}] [expr {$px + 0.1}] [expr {$y0 - 0.6}]
             } else {
                 m4seg $px [expr {min($py, $y0) - 0.15}] [expr {max($py, $y0) + 0.15}] $shnet
@@ -554,14 +569,14 @@ foreach ri $rowinfo {
             lappend xs $px
             if {$lay == 2 && [inspans $px $spans]} {
                 set yh $hop([format %.3f $px])
-                rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] [expr {$yh + 0.15}]
+                m2seg $px $py [expr {$yh + 0.15}] $net
                 rect via2 [expr {$px - 0.1}] [expr {$yh - 0.1}] [expr {$px + 0.1}] [expr {$yh + 0.1}]
                 rect metal3 [expr {$px - 0.15}] [expr {$yh - 0.25}] [expr {$px + 0.15}] [expr {$yh + 0.25}]
                 rect via3 [expr {$px - 0.1}] [expr {$yh - 0.1}] [expr {$px + 0.1}] [expr {$yh + 0.1}]
                 m4seg $px [expr {$yh - 0.15}] [expr {$ty + 0.15}] $net
                 rect via3 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
             } elseif {$lay == 2} {
-                rect metal2 [expr {$px - 0.1}] [expr {min($py, $ty - 0.15)}] [expr {$px + 0.1}] [expr {max($py, $ty + 0.15)}]
+                m2seg $px [expr {min($py, $ty - 0.15)}] [expr {max($py, $ty + 0.15)}] $net
                 rect via2 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
             } else {
                 m4seg $px [expr {min($py, $ty) - 0.15}] [expr {max($py, $ty) + 0.15}] $net
@@ -613,7 +628,17 @@ foreach net $columns {
     }
 }
 
-# Metal4 stubs of different nets must clear each other
+# Metal2 and Metal4 stubs of different nets must clear each other
+foreach a $m2segs {
+    foreach b $m2segs {
+        lassign $a xa ya0 ya1 na
+        lassign $b xb yb0 yb1 nb
+        if {$na eq $nb || $xa > $xb} { continue }
+        if {abs($xa - $xb) < 0.41 && $ya0 < $yb1 + 0.21 && $yb0 < $ya1 + 0.21} {
+            puts "error: Metal2 stubs of $na and $nb clash at x $xa $xb y $ya0 $yb0"
+        }
+    }
+}
 foreach a $m4segs {
     foreach b $m4segs {
         lassign $a xa ya0 ya1 na
