@@ -89,6 +89,7 @@ lappend rows [list cells 0 [list [region n vss {
     dev MKNG   nmos 0.3  0.6 1 vss pd33 ngate ;# parks ngate; its drain sits on the gate span
     dev xn.MDM nmos 0.26 0.6 1 ngate nsd ngate ;# charge-injection dummy on the outer side of the switch
     dev xn.MS  nmos 1    0.6 1 ngate nsg nio ;# NMOS cell's sampling switch, at the centre, gate outside the gate span
+    dev dumnc  nmos 1    0.6 1 vss vss vss   ;# grounded dummy between the switches: same neighbour for both, nio kept from pio
     dev xp.MS  nmos 1    0.6 1 pio psg pgate ;# PMOS cell's sampling switch, same orientation, mirrored terminals
     dev xp.MDM nmos 0.58 0.6 1 pgate psd pgate ;# its dummy on the outer side, as xn.MDM
     dev dumn1  nmos 1    0.6 1 vss vss vss   ;# row end
@@ -102,7 +103,7 @@ lappend rows [list cells 0 [list [region n vss {
     dev xn.ML  pmos 2   2   1 ncg vbp vdd    ;# NMOS amplifier's load, a PMOS, kept out of the gate spans
     dev MKNC   pmos 0.5 0.5 1 ncg pd33b vdd  ;# NMOS amplifier's parking, beside its load
     dev dump1  pmos 1   0.5 1 vdd vdd vdd    ;# well end
-}]] {vss nxs pxs ncg pcg nio pio vbp vbn pd33 pd33b vdd} {vss {ngate pgate}}]
+}]] {vss nxs ncg vbp pxs pcg vbn nio vdd pio pd33 pd33b} {vss {ngate pgate}}]
 
 # Row 1: the io devices.  The NMOS and PMOS halves of each transmission gate
 # stand in the same order in both regions; the clock tracks lie above the
@@ -131,7 +132,7 @@ lappend rows [list io 1 [list [region n vss {
     dev MQP   pmos 0.5 0.5 1 qb psd vdd     ;# qb pull-up
     dev MQK   pmos 0.5 0.5 1 qb pd33b vdd   ;# qb parking
     dev dump5 pmos 1   0.5 1 vdd vdd vdd    ;# well end
-}]] {vss in clamp out pio nio vss pa pab pb pbb qb dc1 dc2 vn pcm vp psd pd33 pd33b vdd}]
+}]] {vss in clamp out pio vss nio vn vp pa pab pb pbb qb dc1 dc2 pcm psd pd33 pd33b vdd}]
 
 # Row 2: the two boot drives, identical and mirrored about the row's centre:
 # the NMOS cell's (xbn, clock pae) at the left, the PMOS cell's (xbp, clock
@@ -335,9 +336,23 @@ foreach row $rows {
             set db [expr {$cy - $w / 2.0}]
             set p [pitch $type $l $w]
             set dt [expr {$cy + $w / 2.0}]
+            # fingers' gates joined by a Metal1 bar over their contacts; one
+            # stub leaves from the middle finger, so the gate does not run
+            # beside every drain and source up to the channel
+            set kg [expr {$nf % 2 == 1 ? $nf : $nf - 1}]
+            if {$nf > 1} {
+                set gx0 [expr {$cx + (1 - $nf) * $p - 0.13}]
+                set gx1 [expr {$cx + ($nf - 1) * $p + 0.13}]
+                if {$down} {
+                    rect metal1 $gx0 [expr {$db - 0.62}] $gx1 [expr {$db - 0.14}]
+                } else {
+                    rect metal1 $gx0 [expr {$dt + 0.14}] $gx1 [expr {$dt + 0.62}]
+                }
+            }
             for {set k 0} {$k <= 2 * $nf} {incr k} {
                 set tx [expr {$cx + ($k - $nf) * $p}]
                 set key $rname
+                if {$k % 2 == 1 && $k != $kg} { continue }
                 if {$k % 2 == 1 && $down} {
                     set net $G
                     # gate from below: drop the poly contact's Metal1 to a via
