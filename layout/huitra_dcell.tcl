@@ -408,6 +408,7 @@ foreach row $rows {
         set x [expr {$rx1 + $::reggap}]
     }
     if {$x > $maxx} { set maxx $x }
+    puts "row $rname: x to [format %.1f $x], y [format %.1f $ytap0] to [format %.1f [expr {$ych}]] (channel from there)"
     lappend rowinfo [list $rname $ych $tracks $gatelevel]
     set rowch($rname) $ych
     set chh 0.0

@@ -112,3 +112,21 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 **Fragile operating point.** With 26 um square reference capacitors the operating point failed (gmin and source stepping, transient op) while 25 and 27 um converged; capacitors do not enter the operating point, so this is a convergence accident. 25 um is used. The `single` run at tt and 2.97 V then found no operating point at 75 uA; 1e15 Ohm from every node to ground (`rshunt`, 2 fA at 2 V) fixed it and left the tt figures unchanged to the last digit.
 
 **Symbol pins of the wrong direction.** The reference block's symbol gave `in` and `out` pins against `iopin` ports, and xschem exited with status 10 although it wrote the netlist, so make stopped. The pins are `inout` as in the other blocks.
+
+## Layout
+
+**Generator vias and contacts under minimum area.** The kit's MOS generator with its default source, drain and gate vias left Metal2 pads under 0.144 um2 (M2.d), and its bottom gate contact on 0.5 um PMOS gates a Metal1 pad under 0.09 um2 (M1.d). The double cell asks for no generator vias (`viasrc 0 viadrn 0 viagate 0`), one gate contact per device, and draws its own pads.
+
+**Device centre taken from an outline that lost a contact.** With one gate contact the generator's outline is no longer symmetric about the diffusion, so the source and drain pads of the 0.26 to 0.5 um devices landed 0.07 um under the gate contact (M1.b). The centre is now taken from the side that keeps the contact (poly end 0.37 um beyond the NMOS diffusion, n-well 0.62 um beyond the PMOS one).
+
+**N-well ties in thick oxide need 0.62 um of well.** NW.e1 wants 0.62 um of n-well around an N+ tie inside ThickGateOx, against 0.24 um for thin oxide; 0.5 um gave 48 errors. The wells now reach 0.7 um past the tie strips.
+
+**A stale .mag and a silent Tcl error.** Magic reloaded an old `huitra_dcell.mag` whose generated subcells had no files and wrote an empty GDS ("Failure to read entire subtree"), and it exits 0 when the script stops on a Tcl error, so make kept the previous GDS. `make gds` now empties build/magic, deletes the GDS first and fails on an error line in the log; the script saves no .mag.
+
+**Shield strip cut in two by a capacitor's drop.** Where a memory capacitor's Metal4 lead lands on the gate's Metal2 track, the grounded Metal3 strip over the gate was cut across its whole height. The memory row's substrate ties then reached the vss column only through the substrate; netgen still matched, signoff's LVS did not ("reaches the rest of its net only through the well or substrate"). The strip is now 1.8 um tall with a 1 um window around the lead, whole above and below it.
+
+**Zero-width vias where a track meets a column.** The via array size was the track's half width less the enclosure, which is zero for a 0.2 um signal track: DRC was clean and LVS found 19 nets open. Each via is at least 0.2 um now.
+
+**Wire loads far above the schematic's estimates.** The first floorplan (NMOS cell, PMOS cell, io, boot drives, reference from the bottom, every net between rows on a column at the right edge) extracted 76 and 80 fF of wiring on `nsg` and `psg` (estimated 3 fF, against a 340 fF boot capacitor), 72 and 65 fF on `nio` and `pio` (estimated 5 fF), and 4.4 fF from `nsd` and 2.6 fF from `nsg` onto the NMOS memory gate, from the switch and dummy gate leads running beside the gate's leads. Moving the boot row under the memory row with the switch gates leaving downwards into its channel, short local columns for `nio`, `pio` and `psd`, fingers at most 7 um tall, one gate lead per multi-finger device and quiet tracks between the cascode gates and between the io tracks gave 24 and 33 fF (`nsg`, `psg`), 39 and 36 fF (`nio`, `pio`), and under 0.2 fF from any clock onto either memory gate (`signoff extract` on the layout configuration, commit of this entry). The io and switch-gate loads are still several times the estimates: open.
+
+**A sed anchor too loose.** Adding `name` after the configuration's `include` line also hit the `include` under `[spice]`, and signoff refused the file ("unknown setting spice.name"). The pattern is anchored on `include = "signoff/`.
