@@ -182,7 +182,7 @@ proc mirror_regions {regs} {
 set bootn [boot_regions bn. pae vl vss nsg nsd]
 set bootp [mirror_regions [boot_regions bp. pbe vss vl psg psd]]
 lappend rows [list boot 2 [concat $bootn $bootp] \
-  {vss bn.bot bn.top bn.gx vss vr vl bn.phb bn.sdb bn.mid pae pbe bp.mid bp.sdb bp.phb vss bp.gx bp.top bp.bot vdd pd33 nsd nsg psg psd pd33b}]
+  {vss {bn.bot bp.bot} {bn.top bp.top} {bn.gx bp.gx} vss vr vl {bn.phb bp.phb} {bn.sdb bp.sdb} {bn.mid bp.mid} {pae pbe} vdd pd33 {nsd psd} vss {nsg psg} pd33b}]
 
 # Row 3: the boot reference and the replica levels.  Each diode-connected
 # stack sits next to the device it biases; the four 25 um reservoir
@@ -217,9 +217,11 @@ set gatedown {xn.MS xn.MDM xp.MS xp.MDM MKNG MKPG}
 # They land in the boot row's channel, which lies right under the memory
 # row, so the boot outputs reach the switches in a few microns.
 set downto(cells) boot
-# the memory row sits 0.5 um right of the boot row so that no stub rising
-# from a boot device meets one coming down from a switch
-set rowshift(cells) 0.5
+# the memory row is shifted so that its two switches stand centred over the
+# two mirrored boot drives (0.3 um to the right, where no lead from a boot
+# device meets one coming down from the memory row): nsg and psg run equal
+# lengths
+set rowshift(cells) 15.28
 
 # Rows from the bottom: the boot drives, the memory cells right above them
 # (switch gates straight down into the boot channel), the io devices above
@@ -301,6 +303,7 @@ foreach row $rows {
         }
     }
     set ytap0 $y
+    set rowbase($rname) $y
     set ydev [expr {$y + $tapw + 1.0}]
     set ydtop [expr {$ydev + $maxh}]
     set rowmid($rname) [expr {$ydev + $maxh / 2.0}]
@@ -412,7 +415,11 @@ foreach row $rows {
     lappend rowinfo [list $rname $ych $tracks $gatelevel]
     set rowch($rname) $ych
     set chh 0.0
-    foreach net $tracks { set chh [expr {$chh + [netw $net] + 0.5}] }
+    foreach entry $tracks {
+        set we 0.2
+        foreach net $entry { set we [expr {max($we, [netw $net])}] }
+        set chh [expr {$chh + $we + 0.5}]
+    }
     set y [expr {$ych + $chh + 1.5}]
     if {$gatelevel ne ""} { set y [expr {$y + 3.0}] }
     set rowtop($rname) $y
@@ -430,12 +437,25 @@ foreach c $caps {
     } elseif {[string match */ch $crow]} {
         set rname [lindex [split $crow /] 0]
         set cx [expr {$devx($anchor) + $k}]
-        set cy [expr {$rowch($rname) + $s / 2.0 + 1.5}]
+        set cy [expr {($rowbase($rname) + $rowtop($rname)) / 2.0}]
     } else {
         set rname $crow
         set cx [expr {$devx($anchor) + $k}]
         set cy $rowmid($rname)
     }
+    # plates and tabs of two capacitors must stay 2 um apart
+    set el [expr {$mir ? 2.3 : 3.1}]
+    set er [expr {$mir ? 3.1 : 2.3}]
+    set ext [list [expr {$cx - $s / 2.0 - $el}] [expr {$cy - $s / 2.0 - 0.6}] \
+                  [expr {$cx + $s / 2.0 + $er}] [expr {$cy + $s / 2.0 + 0.6}]]
+    foreach {on oe} [array get capext] {
+        lassign $oe ox0 oy0 ox1 oy1
+        lassign $ext nx0 ny0 nx1 ny1
+        if {$nx0 < $ox1 + 2.0 && $ox0 < $nx1 + 2.0 && $ny0 < $oy1 + 2.0 && $oy0 < $ny1 + 2.0} {
+            puts "error: capacitors $on and $cname overlap"
+        }
+    }
+    set capext($cname) $ext
     box values [g5 [expr {$cx - $s / 2.0 - 0.6}]]um [g5 [expr {$cy - $s / 2.0 - 0.6}]]um \
                [g5 [expr {$cx - $s / 2.0 - 0.6}]]um [g5 [expr {$cy - $s / 2.0 - 0.6}]]um
     magic::gencell sg13g2::cap_cmim [string map {. _} $cname] w $s l $s
@@ -570,48 +590,74 @@ foreach ri $rowinfo {
         }
     }
     set ycur $trackbase
-    foreach net $tracks {
-        if {[info exists used($rname,$net)]} { continue }
-        set hw [expr {[netw $net] / 2.0}]
-        set ty [expr {$ycur + $hw}]
-        set pts {}
-        set xs {}
-        if {[info exists term($rname,$net)]} { set pts $term($rname,$net) }
-        if {[llength $pts] == 0} { puts "warning: row $rname has no terminal on $net"; continue }
-        set ycur [expr {$ty + $hw + 0.5}]
-        set used($rname,$net) 1
-        foreach pt $pts {
-            lassign $pt px py lay
-            lappend xs $px
-            if {$lay == 2 && [inspans $px $spans]} {
-                set yh $hop([format %.3f $px])
-                m2seg $px $py [expr {$yh + 0.15}] $net
-                rect via2 [expr {$px - 0.1}] [expr {$yh - 0.1}] [expr {$px + 0.1}] [expr {$yh + 0.1}]
-                rect metal3 [expr {$px - 0.15}] [expr {$yh - 0.25}] [expr {$px + 0.15}] [expr {$yh + 0.25}]
-                rect via3 [expr {$px - 0.1}] [expr {$yh - 0.1}] [expr {$px + 0.1}] [expr {$yh + 0.1}]
-                m4seg $px [expr {$yh - 0.15}] [expr {$ty + 0.15}] $net
-                rect via3 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
-            } elseif {$lay == 2} {
-                m2seg $px [expr {min($py, $ty - 0.15)}] [expr {max($py, $ty + 0.15)}] $net
-                rect via2 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
+    set lastspan {}
+    # A track entry is one net, or several nets side by side at one height
+    # (the mirrored boot drives' nets); a net met a second time is a shield
+    # track over the span of the track below it, tied to its column.
+    foreach entry $tracks {
+        set hwe 0.1
+        foreach net $entry { set hwe [expr {max($hwe, [netw $net] / 2.0)}] }
+        set ty [expr {$ycur + $hwe}]
+        set drawn 0
+        set espans {}
+        foreach net $entry {
+            set hw [expr {[netw $net] / 2.0}]
+            set pts {}
+            set xs {}
+            if {[info exists used($rname,$net)]} {
+                if {[llength $lastspan] == 0} { continue }
+                lappend xs {*}$lastspan
             } else {
-                m4seg $px [expr {min($py, $ty) - 0.15}] [expr {max($py, $ty) + 0.15}] $net
-                rect via3 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
-                rect metal3 [expr {$px - 0.15}] [expr {$ty - 0.1}] [expr {$px + 0.15}] [expr {$ty + 0.1}]
+                if {[info exists term($rname,$net)]} { set pts $term($rname,$net) }
+                if {[llength $pts] == 0} { puts "warning: row $rname has no terminal on $net"; continue }
+            }
+            set drawn 1
+            set used($rname,$net) 1
+            foreach pt $pts {
+                lassign $pt px py lay
+                lappend xs $px
+                if {$lay == 2 && [inspans $px $spans]} {
+                    set yh $hop([format %.3f $px])
+                    m2seg $px $py [expr {$yh + 0.15}] $net
+                    rect via2 [expr {$px - 0.1}] [expr {$yh - 0.1}] [expr {$px + 0.1}] [expr {$yh + 0.1}]
+                    rect metal3 [expr {$px - 0.15}] [expr {$yh - 0.25}] [expr {$px + 0.15}] [expr {$yh + 0.25}]
+                    rect via3 [expr {$px - 0.1}] [expr {$yh - 0.1}] [expr {$px + 0.1}] [expr {$yh + 0.1}]
+                    m4seg $px [expr {$yh - 0.15}] [expr {$ty + 0.15}] $net
+                    rect via3 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
+                } elseif {$lay == 2} {
+                    m2seg $px [expr {min($py, $ty - 0.15)}] [expr {max($py, $ty + 0.15)}] $net
+                    rect via2 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
+                } else {
+                    m4seg $px [expr {min($py, $ty) - 0.15}] [expr {max($py, $ty) + 0.15}] $net
+                    rect via3 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
+                    rect metal3 [expr {$px - 0.15}] [expr {$ty - 0.1}] [expr {$px + 0.15}] [expr {$ty + 0.1}]
+                }
+            }
+            if {[info exists colx($net)]} {
+                lappend xs $colx($net)
+                colvia $net $ty [expr {max($hw - 0.1, 0.1)}]
+                lappend colspan($net) $ty
+            }
+            set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+            set xb [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $xa + 0.8)}]
+            rect metal3 $xa [expr {$ty - $hw}] $xb [expr {$ty + $hw}]
+            foreach sp $espans {
+                if {$xa < [lindex $sp 1] + 0.3 && [lindex $sp 0] < $xb + 0.3} {
+                    puts "error: row $rname: tracks of $entry overlap"
+                }
+            }
+            lappend espans [list $xa $xb]
+            if {[lsearch $ports $net] >= 0 && ![info exists colx($net)] && ![info exists pinned($net)]} {
+                pin $net metal3 $xa [expr {$ty - $hw}] $xb [expr {$ty + $hw}]
+                set pinned($net) 1
             }
         }
-        if {[info exists colx($net)]} {
-            lappend xs $colx($net)
-            colvia $net $ty [expr {max($hw - 0.1, 0.1)}]
-            lappend colspan($net) $ty
-        }
-        set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
-        set xb [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $xa + 0.8)}]
-        rect metal3 $xa [expr {$ty - $hw}] $xb [expr {$ty + $hw}]
-        set lastspan [list [expr {$xa + 0.15}] [expr {$xb - 0.15}]]
-        if {[lsearch $ports $net] >= 0 && ![info exists colx($net)] && ![info exists pinned($net)]} {
-            pin $net metal3 $xa [expr {$ty - $hw}] $xb [expr {$ty + $hw}]
-            set pinned($net) 1
+        if {$drawn} {
+            set ycur [expr {$ty + $hwe + 0.5}]
+            set lastspan {}
+            foreach sp $espans {
+                lappend lastspan [expr {[lindex $sp 0] + 0.15}] [expr {[lindex $sp 1] - 0.15}]
+            }
         }
     }
 }
@@ -665,6 +711,7 @@ foreach a $m4segs {
         }
     }
 }
+puts "centres: boot [format %.2f [expr {($devx(bn.MG1) + $devx(bp.MG1)) / 2.0}]] switches [format %.2f [expr {($devx(xn.MS) + $devx(xp.MS)) / 2.0}]]"
 puts "huitra_dcell: $devcount transistors drawn"
 select top cell
 puts "huitra_dcell: bounding box [box values]"
