@@ -78,10 +78,13 @@ set rows {}
 # stand side by side at the centre.  Each memory gate's span lies on one
 # side of the centre, so the two gates never cross.  Fingers are at most
 # 12 um tall: every N+ area is within 7 um of a tap strip.
-lappend rows [list cells 0 [list [region n vss {
+lappend rows [list cells 0 [list [region p vdd {
+    dev dumpa  pmos 1   0.5 1 vdd vdd vdd    ;# well end
+    dev MKNC   pmos 0.5 0.5 1 ncg pd33b vdd  ;# NMOS amplifier's parking, beside its load
+    dev xn.ML  pmos 2   2   1 vdd vbp ncg    ;# NMOS amplifier's load, a PMOS, in a well of its own at the NMOS cell's end: ncg stays short
+    dev dumpb  pmos 1   0.5 1 vdd vdd vdd    ;# well end
+}] [region n vss {
     dev dumn0  nmos 1    0.6 1 vss vss vss   ;# row end
-    dev MKPC   nmos 0.3  0.6 1 pcg pd33 vss  ;# PMOS amplifier's parking: beside its load
-    dev xp.ML  nmos 1    2   1 pcg vbn vss   ;# PMOS amplifier's load, an NMOS, kept out of the gate spans
     dev xn.MA  nmos 5    0.6 4 vss nxs ncg   ;# NMOS amplifier input 20u/0.6u, four fingers, output ncg on the shared strips, next to the cascode source it senses
     dev xn.M2  nmos 6    1.5 8 nxs ncg nio   ;# NMOS cascode 48u/1.5u as eight 6u fingers, nio on the four shared strips only
     dev MKNX   nmos 0.3  0.6 1 nxs pd33 vss  ;# parks nxs, between cascode and memory device on that net
@@ -100,9 +103,12 @@ lappend rows [list cells 0 [list [region n vss {
     dev MKPX   pmos 0.5 0.5 1 pxs pd33b vdd  ;# parks pxs, mirror of MKNX
     dev xp.M2  pmos 4   0.6 8 pxs pcg pio    ;# PMOS cascode 32u/0.6u as eight 4u fingers, pio on the shared strips only
     dev xp.MA  pmos 6   0.5 4 vdd pxs pcg    ;# PMOS amplifier input 24u/0.5u, four fingers, output pcg on the shared strips
-    dev xn.ML  pmos 2   2   1 ncg vbp vdd    ;# NMOS amplifier's load, a PMOS, kept out of the gate spans
-    dev MKNC   pmos 0.5 0.5 1 ncg pd33b vdd  ;# NMOS amplifier's parking, beside its load
     dev dump1  pmos 1   0.5 1 vdd vdd vdd    ;# well end
+}] [region n vss {
+    dev dumna  nmos 1    2   1 vss vss vss   ;# row end
+    dev xp.ML  nmos 1    2   1 pcg vbn vss   ;# PMOS amplifier's load, an NMOS, at the PMOS cell's end: mirror of xn.ML
+    dev MKPC   nmos 0.3  0.6 1 pcg pd33 vss  ;# PMOS amplifier's parking, beside its load
+    dev dumnb  nmos 1    0.6 1 vss vss vss   ;# row end
 }]] {vss nxs ncg vbp pxs pcg vbn nio vdd pio pd33 pd33b} {vss {ngate pgate}}]
 
 # Row 1: the io devices.  The NMOS and PMOS halves of each transmission gate
@@ -221,7 +227,7 @@ set downto(cells) boot
 # two mirrored boot drives (0.3 um to the right, where no lead from a boot
 # device meets one coming down from the memory row): nsg and psg run equal
 # lengths
-set rowshift(cells) 15.28
+set rowshift(cells) 1.86
 
 # Rows from the bottom: the boot drives, the memory cells right above them
 # (switch gates straight down into the boot channel), the io devices above
