@@ -116,27 +116,27 @@ lappend rows [list cells 0 [list [region p vdd {
 # io tracks.
 lappend rows [list io 1 [list [region n vss {
     dev dumn4 nmos 1   0.6 1 vss vss vss    ;# row end
-    dev MKI2  nmos 0.3 0.6 1 pd33b pd33 vss ;# pd33 inverter, at the end, away from io
+    dev MKI2  nmos 0.3 0.6 1 pd33b pd33 vss ;# pd33 inverter, at the far end, away from io
+    dev MQN   nmos 0.5 0.6 1 vss pa qb      ;# qb pull-down, beside the stack it gates
+    dev MDC3  nmos 4   0.6 1 vn pab dc2     ;# discharge stack in series order, vn end outermost
+    dev MDC2  nmos 4   0.6 1 dc2 qb dc1     ;#
     dev MCR   nmos 4   2   2 clamp clamp vss ;# input clamp level, two fingers
     dev MCS   nmos 2   0.6 1 clamp pab in   ;# clamp switch, next to the input switch on in
-    dev MIN   nmos 2   0.6 1 in pa nio      ;# input switch (NMOS half)
-    dev MTN   nmos 2   0.6 1 nio pb pio     ;# transfer switch (NMOS half)
-    dev MON   nmos 2   0.6 1 pio pa out     ;# output switch (NMOS half)
-    dev MDC1  nmos 4   0.6 1 nio pbb dc1    ;# discharge stack, in series order
-    dev MDC2  nmos 4   0.6 1 dc1 qb dc2     ;#
-    dev MDC3  nmos 4   0.6 1 dc2 pab vn     ;#
-    dev MQN   nmos 0.5 0.6 1 qb pa vss      ;# qb pull-down, beside the stack it gates
+    dev MIN   nmos 2   0.6 1 in pa nio      ;# input switch (NMOS half); from here to the well the nio devices stand together
+    dev MDC1  nmos 4   0.6 1 nio pbb dc1    ;# discharge stack's nio end
+    dev MTN   nmos 2   0.6 1 nio pb pio     ;# transfer switch (NMOS half), next to the well edge and its PMOS half
+    dev MON   nmos 2   0.6 1 pio pa out     ;# output switch (NMOS half), facing its PMOS half across the well edge
     dev dumn5 nmos 1   0.6 1 vss vss vss    ;# row end
 }] [region p vdd {
     dev dump4 pmos 1   0.5 1 vdd vdd vdd    ;# well end
-    dev MKI1  pmos 0.5 0.5 1 pd33b pd33 vdd ;# pd33 inverter (PMOS half)
-    dev MIP   pmos 4   0.5 1 in pab nio     ;# input switch (PMOS half), same order as the NMOS halves
-    dev MTP   pmos 4   0.5 1 nio pbb pio    ;# transfer switch (PMOS half)
-    dev MOP   pmos 4   0.5 1 pio pab out    ;# output switch (PMOS half)
+    dev MOP   pmos 4   0.5 1 out pab pio    ;# output switch (PMOS half), mirror of MON across the well edge
+    dev MTP   pmos 4   0.5 1 pio pbb nio    ;# transfer switch (PMOS half), mirror of MTN
     dev MPC2  pmos 4   0.5 4 pcm qb nio     ;# precharge pair 16u/0.5u, four fingers, nio on the shared strips
-    dev MPC1  pmos 4   0.5 4 vp pa pcm      ;# its other half, next to it on pcm
+    dev MIP   pmos 4   0.5 1 nio pab in     ;# input switch (PMOS half)
+    dev MPC1  pmos 4   0.5 4 vp pa pcm      ;# precharge pair's vp half
     dev MQP   pmos 0.5 0.5 1 qb psd vdd     ;# qb pull-up
     dev MQK   pmos 0.5 0.5 1 qb pd33b vdd   ;# qb parking
+    dev MKI1  pmos 0.5 0.5 1 pd33b pd33 vdd ;# pd33 inverter (PMOS half), at the far end
     dev dump5 pmos 1   0.5 1 vdd vdd vdd    ;# well end
 }]] {vss in clamp out pio vss nio vn vp pa pab pb pbb qb dc1 dc2 pcm psd pd33 pd33b vdd}]
 
@@ -228,6 +228,9 @@ set downto(cells) boot
 # device meets one coming down from the memory row): nsg and psg run equal
 # lengths
 set rowshift(cells) 1.86
+# the io row is shifted so that its well edge, where the nio and pio devices
+# stand, lies under the memory row's switches and their columns
+set rowshift(io) 27.26
 
 # Rows from the bottom: the boot drives, the memory cells right above them
 # (switch gates straight down into the boot channel), the io devices above
@@ -717,6 +720,7 @@ foreach a $m4segs {
         }
     }
 }
+puts "io well edge [format %.2f [expr {($devx(MON) + $devx(MOP)) / 2.0}]]"
 puts "centres: boot [format %.2f [expr {($devx(bn.MG1) + $devx(bp.MG1)) / 2.0}]] switches [format %.2f [expr {($devx(xn.MS) + $devx(xp.MS)) / 2.0}]]"
 puts "huitra_dcell: $devcount transistors drawn"
 select top cell
