@@ -88,6 +88,7 @@ lappend rows [list cells 0 [list [region p vdd {
     dev xn.MA  nmos 5    0.6 4 vss nxs ncg   ;# NMOS amplifier input 20u/0.6u, four fingers, output ncg on the shared strips, next to the cascode source it senses
     dev xn.M2  nmos 6    1.5 8 nxs ncg nio   ;# NMOS cascode 48u/1.5u as eight 6u fingers, nio on the four shared strips only
     dev MKNX   nmos 0.3  0.6 1 nxs pd33 vss  ;# parks nxs, between cascode and memory device on that net
+    dev xref.MN1 nmos 2.3 2  1 vss vn vn     ;# vn replica diode (NMOS level), beside the NMOS memory device whose level it copies, same length and orientation
     dev xn.M1  nmos 4    2   2 nxs ngate vss ;# NMOS memory device 8u/2u, two fingers, source in the middle
     dev MKNG   nmos 0.3  0.6 1 vss pd33 ngate ;# parks ngate; its drain sits on the gate span
     dev xn.MDM nmos 0.26 0.6 1 ngate nsd ngate ;# charge-injection dummy on the outer side of the switch
@@ -100,6 +101,7 @@ lappend rows [list cells 0 [list [region p vdd {
     dev dump0  pmos 1   0.5 1 vdd vdd vdd    ;# well end
     dev MKPG   pmos 0.5 0.5 1 pgate pd33b vdd ;# parks pgate, on the gate span, mirror of MKNG
     dev xp.M1  pmos 3.5 1   4 vdd pgate pxs  ;# PMOS memory device 14u/1u, four fingers as tall as xn.M1's
+    dev xref.MP1 pmos 4 1   1 vdd vp vp      ;# vp replica diode (PMOS level), beside the PMOS memory device it copies, mirror of xref.MN1
     dev MKPX   pmos 0.5 0.5 1 pxs pd33b vdd  ;# parks pxs, mirror of MKNX
     dev xp.M2  pmos 4   0.6 8 pxs pcg pio    ;# PMOS cascode 32u/0.6u as eight 4u fingers, pio on the shared strips only
     dev xp.MA  pmos 6   0.5 4 vdd pxs pcg    ;# PMOS amplifier input 24u/0.5u, four fingers, output pcg on the shared strips
@@ -109,7 +111,7 @@ lappend rows [list cells 0 [list [region p vdd {
     dev xp.ML  nmos 1    2   1 pcg vbn vss   ;# PMOS amplifier's load, an NMOS, at the PMOS cell's end: mirror of xn.ML
     dev MKPC   nmos 0.3  0.6 1 pcg pd33 vss  ;# PMOS amplifier's parking, beside its load
     dev dumnb  nmos 1    0.6 1 vss vss vss   ;# row end
-}]] {vss nxs ncg vbp pxs pcg vbn nio vdd pio pd33 pd33b} {vss {ngate pgate}}]
+}]] {vss nxs ncg vbp vn pxs pcg vbn vp nio vdd pio pd33 pd33b} {vss {ngate pgate}}]
 
 # Row 1: the io devices.  The NMOS and PMOS halves of each transmission gate
 # stand in the same order in both regions; the clock tracks lie above the
@@ -204,14 +206,12 @@ lappend rows [list bref 3 [list [region n vss {
     dev xref.ML3  nmos 2   2   1 vl vbn vss    ;# its bias
     dev xref.ML4  nmos 1   0.6 1 vl pd33 vss   ;# its parking
     dev xref.MP2  nmos 1   2   1 vp vbn vss    ;# vp bias
-    dev xref.MN1  nmos 2.3 2   1 vn vn vss     ;# vn replica diode
     dev dumn7     nmos 1   2   1 vss vss vss   ;# row end
 }] [region p vdd {
     dev dump6     pmos 1   0.5 1 vdd vdd vdd   ;# well end
     dev xref.MR1  pmos 2   2   1 xref.nd vbp vdd ;# vr stack's bias
     dev xref.MLS  pmos 8   0.5 1 vdd pd33 xref.nls ;# vl stack's enable
     dev xref.ML1  pmos 5.6 1   1 xref.nls xref.na xref.na ;# vl stack's PMOS diode
-    dev xref.MP1  pmos 4   1   1 vp vp vdd     ;# vp replica diode
     dev xref.MN2  pmos 1   2   1 vn vbp vdd    ;# vn bias
     dev dump7     pmos 1   0.5 1 vdd vdd vdd   ;# well end
 }]] {vss xref.ne xref.nd xref.na xref.nls vbn vbp pd33 vr vl vp vn vdd}]
@@ -227,7 +227,7 @@ set downto(cells) boot
 # two mirrored boot drives (0.3 um to the right, where no lead from a boot
 # device meets one coming down from the memory row): nsg and psg run equal
 # lengths
-set rowshift(cells) 1.86
+set rowshift(cells) -2.02
 # the io row is shifted so that its well edge, where the nio and pio devices
 # stand, lies under the memory row's switches and their columns
 set rowshift(io) 27.26
