@@ -2,19 +2,25 @@
 # memory cell, their sampling switches, the two boot drives, the boot
 # reference, parking, precharge and discharge devices, MIM capacitors).
 #
-# Run from the project's root:
+# `make gds` runs it in build/magic/:
 #   magic -dnull -noconsole -rcfile $KIT/libs.tech/magic/ihp-sg13g2.magicrc layout/huitra_dcell.tcl
-# Writes build/gds/huitra_dcell.gds.
+# and it writes build/gds/huitra_dcell.gds.
 #
 # Every device is drawn by the kit's own generators (sg13g2::sg13_hv_nmos,
 # sg13g2::sg13_hv_pmos, sg13g2::cap_cmim).  The wiring is drawn by hand in
-# the floorplan below: each row of devices has a tap strip under and over it
-# and a wiring channel above it.  Every device terminal rises on Metal2 to the
-# Metal3 track of its net in that channel; the order of the tracks in each
-# channel is written out by hand (memory gates lowest, between ground shields,
-# clocks away from them).  Nets that join several rows run on Metal4 columns
-# at the right edge, in a hand-written order.  MIM capacitors sit over their
-# own rows (Metal5 and TopMetal1) and drop to their tracks on Metal4.
+# the floorplan below.  Rows from the bottom: the two boot drives, the two
+# memory cells, the io devices, the boot reference with its capacitors.
+# Each row has a tap strip under and over its devices and a wiring channel
+# above them.  Every device terminal rises on Metal2 to the Metal3 track of
+# its net in that channel, in a track order written out by hand; the memory
+# gates run on Metal2 under a grounded Metal3 strip at the foot of the memory
+# row's channel, and other leads that pass over them climb to Metal4 first.
+# The switches' gates (boot clocks) leave the memory row downwards into the
+# boot row's channel.  Nets that join rows run on Metal4 columns, at the
+# right edge or (nio, pio, psd) where their terminals are.  MIM capacitors
+# (Metal5 and TopMetal1) sit over their own devices and drop to their tracks
+# on Metal4.  The script stops with "error:" lines when two leads of
+# different nets would meet, a net has no track, or two capacitors overlap.
 #
 # Units are microns.  Width w of a device entry is one finger's width; the
 # schematic's total width is w times nf.

@@ -82,6 +82,8 @@ and the tests (the measurement scripts' own tests, then the whole sign-off run):
 
 CI runs `.ci/run`, which installs the Debian packages the build uses and then calls `make test`.
 
+The double cell's first layout is drawn by Magic with the kit's device generators (`make gds`, build/gds/huitra_dcell.gds); `make layout-check` runs the tie-distance rule, then the kit's DRC and LVS through signoff on a configuration in build/layout/ that compares it with the schematic less its estimated wire loads; `make layout-png` redraws doc/huitra_dcell_layout.png. None of them is part of `make all` or `make test`.
+
 ## Layout of the repository
 
 | Folder | Holds |
@@ -91,5 +93,6 @@ CI runs `.ci/run`, which installs the Debian packages the build uses and then ca
 | `rtl/` | `huitra_seq.sv`, its synthesis script and the gate-netlist to SPICE converter |
 | `benches/` | the sign-off decks, their post scripts (`post/`), the shared measurements (`lib/`) and the designers' block benches (`blocks/`) |
 | `signoff/` | `huitra.toml`, the locked `huitra.limits.toml` and `pending` |
+| `layout/` | `huitra_dcell.tcl`, the Magic script that draws the double cell, and the layout checks and picture scripts |
 | `doc/` | datasheet, design review, design failures |
 | `tests/` | tests of the measurement scripts, with their inputs in `cases/` |
