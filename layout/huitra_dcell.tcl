@@ -200,7 +200,7 @@ lappend rows [list boot 2 [concat $bootn $bootp] \
 
 # Row 3: the boot reference and the replica levels.  Each diode-connected
 # stack sits next to the device it biases; the four 25 um reservoir
-# capacitors, equal units, lie in a row above the channel.
+# capacitors, equal units, lie over this row and the io row.
 lappend rows [list bref 3 [list [region n vss {
     dev dumn6     nmos 1   2   1 vss vss vss   ;# row end, long like its neighbours
     dev xref.MR3  nmos 3.2 2   1 vss xref.ne xref.ne ;# vr replica stack, diodes in series order
@@ -256,11 +256,16 @@ set caps {
   {bn.CK  3   bn.phb bn.gx  boot bn.MI1 0   0}
   {bp.CB  15  bp.top bp.bot boot/ch bp.MB2 0   1}
   {bp.CK  3   bp.phb bp.gx  boot bp.MI1 0   1}
-  {xref.CR 25 vr vss bref top 0 0}
-  {xref.CL 25 vl vss bref top 1 0}
-  {xref.CP 25 vp vss bref top 2 0}
-  {xref.CN 25 vn vss bref top 3 0}
+  {xref.CR 25 vr vss bref @bref 18.2  0 0.8}
+  {xref.CL 25 vl vss bref @bref 51.8  0 0.8}
+  {xref.CP 25 vp vss io   @io   45.5  0 -1.0}
+  {xref.CN 25 vn vss io   @io   84    0 -1.0}
 }
+# Anchor "@ROW": over the whole of that row and its channel, at the x given,
+# raised by the last field; the four 25 um reservoir capacitors of the boot
+# reference lie so over the io row (vp, vn, which the precharge and discharge
+# devices there draw on) and over the reference row (vr, vl), with their
+# grounded bottom plates between the rows' wiring and their top plates.
 # Row "boot/ch": over the row's channel rather than the row, which keeps
 # the boot row (1 um devices) low and its stubs short.
 # Why there: xn.C1 lies over the NMOS memory device with its grounded bottom
@@ -312,7 +317,7 @@ foreach row $rows {
     }
     foreach c $caps {
         lassign $c cname s ct cb crow
-        if {$crow eq $rname && [lindex $c 5] ne "top"} {
+        if {$crow eq $rname && ![string match @* [lindex $c 5]]} {
             set h [expr {$s + 1.2}]
             if {$h > $maxh} { set maxh $h }
         }
@@ -438,17 +443,19 @@ foreach row $rows {
     set y [expr {$ych + $chh + 1.5}]
     if {$gatelevel ne ""} { set y [expr {$y + 3.0}] }
     set rowtop($rname) $y
+    puts "row $rname: from [format %.2f $rowbase($rname)] to [format %.2f $y]"
 }
 
 # Capacitors.  Bottom plate (Metal5) leaves on the right through Via4, the top
 # plate (TopMetal1) on the left through TopVia1 to a Metal5 pad and Via4.
 set capx [expr {$rowx0 + 2.0}]
 foreach c $caps {
-    lassign $c cname s ct cb crow anchor k mir
-    if {$anchor eq "top"} {
-        set rname bref
-        set cx [expr {$rowx0 + 4.0 + $s / 2.0 + $k * ($s + 8.0)}]
-        set cy [expr {$rowtop(bref) + 1.0 + $s / 2.0 + 0.6}]
+    lassign $c cname s ct cb crow anchor k mir dy
+    if {[string match @* $anchor]} {
+        set over [string range $anchor 1 end]
+        set rname $crow
+        set cx $k
+        set cy [expr {($rowbase($over) + $rowtop($over)) / 2.0 + $dy}]
     } elseif {[string match */ch $crow]} {
         set rname [lindex [split $crow /] 0]
         set cx [expr {$devx($anchor) + $k}]
