@@ -10,4 +10,7 @@ if lyp:
     view.load_layer_props(lyp)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 640, 680)
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 720
+height = int(width * box.height() / box.width()) + 20
+view.save_image(png, width, height)
