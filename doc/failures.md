@@ -127,6 +127,6 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 **Zero-width vias where a track meets a column.** The via array size was the track's half width less the enclosure, which is zero for a 0.2 um signal track: DRC was clean and LVS found 19 nets open. Each via is at least 0.2 um now.
 
-**Wire loads far above the schematic's estimates.** The first floorplan (memory cells, io, boot drives, reference from the bottom, every net between rows on a column at the right edge; `signoff extract` on the layout configuration at f51e5b6) extracted 76 and 80 fF of wiring on `nsg` and `psg` (estimated 3 fF, against a 340 fF boot capacitor), 72 and 65 fF on `nio` and `pio` (estimated 5 fF), and 4.4 fF from `nsd` and 2.6 fF from `nsg` onto the NMOS memory gate, from the switch and dummy gate leads running beside the gate's leads. Moving the boot row under the memory row with the switch gates leaving downwards into its channel, short local columns for `nio`, `pio` and `psd`, fingers at most 7 um tall, one gate lead per multi-finger device and quiet tracks between the cascode gates and between the io tracks gave 24 and 33 fF (`nsg`, `psg`), 39 and 36 fF (`nio`, `pio`), and under 0.2 fF from any clock onto either memory gate (same extraction at 5c92123). The io and switch-gate loads are still several times the estimates: open.
+**Wire loads far above the schematic's estimates.** The first floorplan (memory cells, io, boot drives, reference from the bottom, every net between rows on a column at the right edge; `signoff extract` on the layout configuration at f51e5b6) extracted 76 and 80 fF of wiring on `nsg` and `psg` (estimated 3 fF, against a 340 fF boot capacitor), 72 and 65 fF on `nio` and `pio` (estimated 5 fF), and 4.4 fF from `nsd` and 2.6 fF from `nsg` onto the NMOS memory gate, from the switch and dummy gate leads running beside the gate's leads. Moving the boot row under the memory row with the switch gates leaving downwards into its channel, short local columns for `nio`, `pio` and `psd`, fingers at most 7 um tall, one gate lead per multi-finger device and quiet tracks between the cascode gates and between the io tracks gave 24 and 33 fF (`nsg`, `psg`), 39 and 36 fF (`nio`, `pio`), and under 0.2 fF from any clock onto either memory gate (same extraction at 5c92123). With the two boot drives' nets at equal heights in their channel, each amplifier's load at its own cell's end and the io devices gathered under the switches (c5fef7c): `nsg` 23.2, `psg` 24.6, `nio` 41.6, `pio` 35.5, `ncg` 31.7, `pcg` 28.4, `ngate` 10.9 and `pgate` 13.6 fF of wiring, the memory gates' largest coupling to a clock 0.12 fF (`pgate` to `psd`). The io, switch-gate and cascode-gate loads are still several times the schematic's estimates (2 to 5 fF): open until the double cell is simulated on its extracted netlist.
 
 **A sed anchor too loose.** Adding `name` after the configuration's `include` line also hit the `include` under `[spice]`, and signoff refused the file ("unknown setting spice.name"). The pattern is anchored on `include = "signoff/`.
