@@ -29,6 +29,9 @@ set outgds [file normalize ../gds/huitra_dcell.gds]
 file mkdir [file dirname $outgds]
 
 drc off
+# repeatable output: generated cell names from a fixed seed, fixed GDS dates
+random seed 1
+catch {gds datestamp 1}
 snap internal
 load huitra_dcell -silent
 select top cell
