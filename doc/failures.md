@@ -130,3 +130,5 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 **Wire loads far above the schematic's estimates.** The first floorplan (memory cells, io, boot drives, reference from the bottom, every net between rows on a column at the right edge; `signoff extract` on the layout configuration at f51e5b6) extracted 76 and 80 fF of wiring on `nsg` and `psg` (estimated 3 fF, against a 340 fF boot capacitor), 72 and 65 fF on `nio` and `pio` (estimated 5 fF), and 4.4 fF from `nsd` and 2.6 fF from `nsg` onto the NMOS memory gate, from the switch and dummy gate leads running beside the gate's leads. Moving the boot row under the memory row with the switch gates leaving downwards into its channel, short local columns for `nio`, `pio` and `psd`, fingers at most 7 um tall, one gate lead per multi-finger device and quiet tracks between the cascode gates and between the io tracks gave 24 and 33 fF (`nsg`, `psg`), 39 and 36 fF (`nio`, `pio`), and under 0.2 fF from any clock onto either memory gate (same extraction at 5c92123). With the two boot drives' nets at equal heights in their channel, each amplifier's load at its own cell's end and the io devices gathered under the switches (c5fef7c): `nsg` 23.2, `psg` 24.6, `nio` 41.6, `pio` 35.5, `ncg` 31.7, `pcg` 28.4, `ngate` 10.9 and `pgate` 13.6 fF of wiring, the memory gates' largest coupling to a clock 0.12 fF (`pgate` to `psd`). The io, switch-gate and cascode-gate loads are still several times the schematic's estimates (2 to 5 fF): open until the double cell is simulated on its extracted netlist.
 
 **A sed anchor too loose.** Adding `name` after the configuration's `include` line also hit the `include` under `[spice]`, and signoff refused the file ("unknown setting spice.name"). The pattern is anchored on `include = "signoff/`.
+
+**The extracted double cell misses its memory error fifteenfold.** `signoff sim build/layout/huitra_dcell.toml dcell --corner tt` on the extraction of c5fef7c gives 3.83% (row: at most 0.25%; -12.8% at 25 uA, -6.7% at 75 uA); the same bench on the schematic less its wire loads (`--schematic`) gives 0.50%. The extracted netlist with all wiring capacitance removed (ngspice on signoff's own deck) gives 1.68%, and the bias current falls from 226 to 189 uA (the schematic's 191 uA): the rest of the gap comes from the models' layout switch (`pre_layout=0` drops the overlap and fringe terms that the extraction stands in for) and the split fingers. Dropping the wiring capacitance of one group at a time moves the error to 3.56% (`ncg`, `pcg`), 3.97% (`nxs`, `pxs`), 7.62% (memory gates), 10.8% (`nio`, `pio`, `in`, `out`) and 7.35% (switch gates and boot nodes): the cancellation rests on balances of a fraction of a femtofarad that the schematic set with its estimated loads. Open: the dummy switches and memory capacitors must be trimmed again on the extracted cell.
