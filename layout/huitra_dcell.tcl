@@ -86,7 +86,8 @@ set rows {}
 # Row 0: both memory cells, mirrored about their sampling switches, which
 # stand side by side at the centre.  Each memory gate's span lies on one
 # side of the centre, so the two gates never cross.  Fingers are at most
-# 12 um tall: every N+ area is within 7 um of a tap strip.
+# 7 um tall and every region has tap strips under and over it: no N+ or P+
+# area lies more than 6 um from its tie (layout/tap_check.py).
 lappend rows [list cells 0 [list [region p vdd {
     dev dumpa  pmos 1   0.5 1 vdd vdd vdd    ;# well end
     dev MKNC   pmos 0.5 0.5 1 ncg pd33b vdd  ;# NMOS amplifier's parking, beside its load
@@ -101,7 +102,7 @@ lappend rows [list cells 0 [list [region p vdd {
     dev xn.M1  nmos 4    2   2 nxs ngate vss ;# NMOS memory device 8u/2u, two fingers, source in the middle
     dev MKNG   nmos 0.3  0.6 1 vss pd33 ngate ;# parks ngate; its drain sits on the gate span
     dev xn.MDM nmos 0.26 0.6 1 ngate nsd ngate ;# charge-injection dummy on the outer side of the switch
-    dev xn.MS  nmos 1    0.6 1 ngate nsg nio ;# NMOS cell's sampling switch, at the centre, gate outside the gate span
+    dev xn.MS  nmos 1    0.6 1 ngate nsg nio ;# NMOS cell's sampling switch, at the centre; its gate (nsg) leaves downwards
     dev dumnc  nmos 1    0.6 1 vss vss vss   ;# grounded dummy between the switches: same neighbour for both, nio kept from pio
     dev xp.MS  nmos 1    0.6 1 pio psg pgate ;# PMOS cell's sampling switch, same orientation, mirrored terminals
     dev xp.MDM nmos 0.58 0.6 1 pgate psd pgate ;# its dummy on the outer side, as xn.MDM
