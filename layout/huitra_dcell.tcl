@@ -227,11 +227,11 @@ lappend rows [list bref 3 [list [region n vss {
 }]] {vss xref.ne xref.nd xref.na xref.nls vbn vbp pd33 vr vl vp vn vdd}]
 
 # The sampling switches and their dummies take their gates (nsg, nsd, psg,
-# psd: boot-driven clocks) from below, to a channel under the row that holds
-# only those four, so no clock runs beside a memory gate above the row.
+# psd: boot-driven clocks), and the memory gates' parking devices theirs
+# (pd33, pd33b), from below, so no lead runs beside a memory gate's leads
+# above the row.  They land in the boot row's channel, which lies right
+# under the memory row: the boot outputs reach the switches in a few microns.
 set gatedown {xn.MS xn.MDM xp.MS xp.MDM MKNG MKPG}
-# They land in the boot row's channel, which lies right under the memory
-# row, so the boot outputs reach the switches in a few microns.
 set downto(cells) boot
 # the memory row is shifted so that its two switches stand centred over the
 # two mirrored boot drives (0.3 um to the right, where no lead from a boot
@@ -245,10 +245,10 @@ set rowshift(io) 27.26
 # Rows from the bottom: the boot drives, the memory cells right above them
 # (switch gates straight down into the boot channel), the io devices above
 # the memory cells (nio and pio over a short Metal4 column each), then the
-# boot reference with its capacitors on top, whose levels are static.
+# boot reference, whose levels are static.
 set rows [list [lindex $rows 2] [lindex $rows 0] [lindex $rows 1] [lindex $rows 3]]
 
-# MIM capacitors: {name size top bottom row anchor dx mirror}.  The top
+# MIM capacitors: {name size top bottom row anchor dx mirror ?dy?}.  The top
 # plate (TopMetal1) is the first terminal, as in the schematic; it leaves on
 # the left (right when mirrored), the bottom plate on the other side.
 set caps {
@@ -277,8 +277,8 @@ set caps {
 # the compensation capacitors over their amplifiers; each boot capacitor
 # over its own bottom-plate switches, the two mirrored.
 
-# Nets that join rows run on Metal4 columns at the right, in this order
-# (supplies outermost, the memory cells' io next to the rows they join).
+# Nets that join rows run on Metal4 columns at the right edge, in this order
+# from the left (supplies first, 1.2 um wide), unless drawn locally below.
 set columns {vss vdd nio pio psd pd33 pd33b vbp vbn vr vl vp vn}
 # Columns drawn where their nets' terminals are, not at the edge:
 # {net anchor dx}.  nio rises from the NMOS switch's io terminal, pio from
@@ -292,7 +292,6 @@ set ports {in out pa pab pae pb pbb pbe pd33 vbp vbn vdd vss}
 set devgap 1.2      ;# between device outlines in a region
 set reggap 3.0      ;# between regions (n-well to N+ and well to well)
 set tapw 1.0        ;# tap strips: 1 um of diffusion
-set trackpitch 0.7
 # supplies: wider tracks and columns
 proc netw {net} { return [expr {$net in {vss vdd} ? 0.6 : 0.2}] }
 proc colw {net} { return [expr {$net in {vss vdd} ? 1.2 : 0.2}] }
@@ -452,7 +451,6 @@ foreach row $rows {
 
 # Capacitors.  Bottom plate (Metal5) leaves on the right through Via4, the top
 # plate (TopMetal1) on the left through TopVia1 to a Metal5 pad and Via4.
-set capx [expr {$rowx0 + 2.0}]
 foreach c $caps {
     lassign $c cname s ct cb crow anchor k mir dy
     if {[string match @* $anchor]} {
