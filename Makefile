@@ -46,12 +46,12 @@ dcell: all
 	signoff sim signoff/huitra_dcell.toml dcell --corner tt
 
 # Layout of the double cell (not part of all).  Magic draws it with the kit's
-# device generators.  layout-check runs the kit's DRC and LVS through signoff,
-# and the tie-distance rule (15 um), on a configuration in build/layout/: the
-# block's own with the layout key, compared against the schematic netlist
-# less its estimated wire loads (cap_cpara), which LVS refuses as ideal
-# elements and which the extraction replaces.  layout-png draws
-# doc/huitra_dcell_layout.png.
+# device generators.  layout-check runs the tie-distance rule (15 um), the
+# kit's antenna rules, and the kit's DRC and LVS through signoff on a
+# configuration in build/layout/: the block's own with the layout key,
+# compared against the schematic netlist less its estimated wire loads
+# (cap_cpara), which LVS refuses as ideal elements and which the extraction
+# replaces.  layout-png draws doc/huitra_dcell_layout.png.
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 LAYOUT_CONFIG ?= build/layout/huitra_dcell.toml
@@ -78,6 +78,10 @@ build/layout/huitra_dcell.toml: signoff/huitra_dcell.toml
 
 layout-check: netlists gds build/layout/huitra_dcell.spice build/layout/huitra_dcell.toml
 	$(PYTHON_EXE) layout/tap_check.py build/gds/huitra_dcell.gds 15
+	cd $(KIT)/libs.tech/klayout/tech/drc && python3 run_drc.py --path=$(CURDIR)/build/gds/huitra_dcell.gds \
+	  --topcell=huitra_dcell --antenna_only --mp=1 --run_dir=$(CURDIR)/build/layout/antenna \
+	  > $(CURDIR)/build/layout/antenna.log 2>&1 || { tail -5 $(CURDIR)/build/layout/antenna.log; exit 1; }
+	@echo "antenna rules (kit deck): no violation"
 	signoff run $(LAYOUT_CONFIG) --only drc
 	signoff run $(LAYOUT_CONFIG) --only lvs
 

@@ -82,7 +82,7 @@ and the tests (the measurement scripts' own tests, then the whole sign-off run):
 
 CI runs `.ci/run`, which installs the Debian packages the build uses and then calls `make test`.
 
-The double cell's first layout is drawn by Magic with the kit's device generators (`make gds`, build/gds/huitra_dcell.gds); `make layout-check` runs the tie-distance rule, then the kit's DRC and LVS through signoff on a configuration in build/layout/ that compares it with the schematic less its estimated wire loads; `make layout-png` redraws doc/huitra_dcell_layout.png. None of them is part of `make all` or `make test`.
+The double cell's first layout is drawn by Magic with the kit's device generators (`make gds`, build/gds/huitra_dcell.gds); `make layout-check` runs the tie-distance rule and the kit's antenna rules, then the kit's DRC and LVS through signoff on a configuration in build/layout/ that compares it with the schematic less its estimated wire loads; `make layout-png` redraws doc/huitra_dcell_layout.png. None of them is part of `make all` or `make test`.
 
 ## Layout of the repository
 
