@@ -162,5 +162,7 @@ if fails > 0
   echo "Error: $&fails measures failed"
   quit 1
 end
+* CPU time (analysis time) and time points of the run, for the cost table
+rusage time tranpoints
 .endc
 .end

@@ -17,5 +17,7 @@ tran 0.1n 732n
 set wr_singlescale
 set wr_vecnames
 wrdata func.txt vimeas#branch vomeas#branch v(xdut.pae) v(lpae) v(ready)
+* CPU time (analysis time) and time points of the run, for the cost table
+rusage time tranpoints
 .endc
 .end

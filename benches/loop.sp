@@ -183,5 +183,7 @@ else
   echo "pm_ncell_deg = $pm_n"
   echo "pm_pcell_deg = $pm_p"
 end
+* CPU time (analysis time) and time points of the run, for the cost table
+rusage time tranpoints
 .endc
 .end

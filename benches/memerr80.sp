@@ -11,5 +11,7 @@ tran 0.05n 275n
 set wr_singlescale
 set wr_vecnames
 wrdata memerr80.txt vimeas#branch vomeas#branch vdd33#branch v(xdut.pae) v(lpae) v(ready)
+* CPU time (analysis time) and time points of the run, for the cost table
+rusage time tranpoints
 .endc
 .end

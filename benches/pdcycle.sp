@@ -12,5 +12,7 @@ tran 0.1n 810n
 set wr_singlescale
 set wr_vecnames
 wrdata pdcycle.txt vimeas#branch vomeas#branch v(xdut.pae) v(lpae) v(ready) v(pd) v(in) v(xdut.xcore.ngate) v(xdut.xcore.pgate) v(xdut.xcore.nio) v(xdut.xcore.pio)
+* CPU time (analysis time) and time points of the run, for the cost table
+rusage time tranpoints
 .endc
 .end

@@ -19,5 +19,7 @@ echo "idd33_pd_ua = $&i33u"
 echo "idd12_pd_ua = $&i12u"
 echo "ipd_ua = $&ipd"
 echo "in_headroom_v = $&headroom"
+* CPU time (analysis time) and time points of the run, for the cost table
+rusage time tranpoints
 .endc
 .end

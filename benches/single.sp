@@ -207,5 +207,7 @@ end
 if fails > 0
   echo "Error: $&fails measures failed"
 end
+* CPU time (analysis time) and time points of the run, for the cost table
+rusage time tranpoints
 .endc
 .end

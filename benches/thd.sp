@@ -11,5 +11,7 @@ tran 0.1n 3.68u
 set wr_singlescale
 set wr_vecnames
 wrdata thd.txt vimeas#branch vomeas#branch v(xdut.pae) v(lpae) v(ready)
+* CPU time (analysis time) and time points of the run, for the cost table
+rusage time tranpoints
 .endc
 .end

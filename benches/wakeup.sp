@@ -23,5 +23,7 @@ tran 0.1n 550n
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt vimeas#branch vomeas#branch v(xdut.pae) v(lpae) v(ready) v(pd) v(in) v(xdut.s3) v(xdut2.s3)
+* CPU time (analysis time) and time points of the run, for the cost table
+rusage time tranpoints
 .endc
 .end
