@@ -2,7 +2,7 @@
 
 Huitra is a switched-current sample-memory hard macro for IHP SG13G2. It stores an input current of 25 to 75 uA and returns it one clock period later (25 ns at 40 MS/s), as the unit delay of a switched-current FIR filter. The memory is a double cell: an NMOS regulated-cascode cell samples the input and hands the sample to a PMOS regulated-cascode cell, which drives the output. Both cells sample through identical bootstrapped NMOS switches, so the clock feedthrough of the first cell lowers the stored current and that of the second raises it, and the two errors cancel (A High-Performance SI Memory Cell, Sections II and III).
 
-This is the first cut: every block exists on transistors and the whole macro stores and returns a pattern at every corner, but the memory error (0.9 to 5.1% at 50 uA, 2.3 to 6.2% over a 25 to 75 uA pattern) is still far above the specification's 0.25%. The results table says which rows are met.
+This is the second cut. Every block exists on transistors, the core is parked by `pd33` in power-down and every bench starts from the operating point, and the double cell is drawn in Magic. The memory error is still above the specification's 0.25% at every corner but one (0.07 to 0.72% at 50 uA on the schematic), because each cell alone errs by about 4.7% and the two errors do not cancel closely enough; the error of a sample also still depends on the one before it. The results table says which rows are met; signoff/pending lists every row that is not, with its reason.
 
 ## Block diagram
 
@@ -32,41 +32,21 @@ This is the first cut: every block exists on transistors and the whole macro sto
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated as transistors with the kit's models, the sequencer as kit standard cells. All of them were made by one whole sign-off run, `signoff run signoff/huitra.toml` called by `.ci/run` on a clean clone of commit 950fd13 on 2026-12-23 (74 minutes on 8 cores, verdict SIGNOFF OPEN), and read from its report and post-script logs. A row counts as met only when it holds at all five corners.
+Every figure below comes from the schematic, simulated as transistors with the kit's models, the sequencer as kit standard cells; none comes from the extracted layout or from a model yet (the layout key of `huitra_dcell` is still empty: signoff/pending, dcell_layout). All of them were made by one whole sign-off run, RESULTS_RUN, and the tables were printed from that run's report and logs by `tclsh doc/results.tcl build/signoff/huitra signoff/huitra.limits.toml signoff/huitra.toml` (generated text, not edited by hand). "pass" and "fail" are signoff's verdicts on the row at all its corners; "listed" means the row stands in signoff/pending; mismatch_sigma is taken over 24 fixed-seed draws at tt.
 
-| Row (bench) | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | State |
-|---|---|---|---|---|---|---|---|
-| memory_error (memerr), % | at most 0.25 | 0.91 | 2.03 | 3.85 | 5.07 | 2.17 | missed |
-| thd (thd), dBc | at most -50 | -29.9 | -38.3 | -23.8 | -24.9 | -36.9 | missed |
-| mismatch_sigma (memerr, 24 draws at tt), % | at most 0.2 | 0.45 (mean 1.11) | | | | | missed |
-| pm_ncell (loop), deg | at least 55 | 63.9 | 65.9 | 62.2 | 65.1 | 62.7 | met |
-| pm_pcell (loop), deg | at least 55 | 61.2 | 63.2 | 56.4 | 61.9 | 60.9 | met |
-| supply_current (memerr), uA | at most 800 at tt | 265 | | | | | met |
-| powerdown_current (pdown), uA | at most 10 at ff_hot | 1.46 | 1.28 | 2.01 | 1.39 | 1.61 | met |
-| wakeup_time (wakeup), ns | at most 500 | 309 | 326 | 325 | 326 | 325 | met |
-| function_typical (func), % | at most 1 at tt | 2.34 | | | | | missed |
-| function (func), % | at most 1 | 2.34 | 2.87 | 4.14 | 6.18 | 4.42 | missed |
-| model_agreement | at most 0.05 % | | | | | | not built |
-| logic_bench, logic_reset | 0 | | | | | | not built |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | | | | | | not built |
-| thd_stretch (thd), dBc | at most -58 | as thd | | | | | stretch, missed |
-| memory_error_80 (memerr80), % | at most 0.25 | 5.26 | 7.59 | 5.34 | 56.9 | 12.3 | stretch, missed |
-| single_cell_error (single), % | reported | 3.74 | 1.63 | 7.38 | 2.53 | 5.21 | reported |
+RESULTS_TABLE
 
-The project's own rows, from the review of the plan, in the same run:
+The double cell's own configuration (`signoff run signoff/huitra_dcell.toml`, same run), whose row is judged on the extracted cell and is printed meanwhile on the schematic:
 
-| Row (bench) | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
-|---|---|---|---|---|---|---|
-| wakeup_every_sample (wakeup), % | at most 0.25 | 0.055 | 0.106 | 0.137 | 0.128 | 0.075 |
-| wakeup_same_edge (wakeup), ns | at most 1 | 0.085 | 0.076 | 0.091 | 0.084 | 0.088 |
-| input_headroom_wakeup (wakeup), V | at least 0 | 2.09 | 1.66 | 2.46 | 1.65 | 2.46 |
-| input_headroom_powerdown (pdown), V | at least 0 | 2.13 | 1.73 | 2.52 | 1.70 | 2.51 |
+DCELL_TABLE
 
-CPU time of one run at tt on one core, from single-bench runs (`signoff sim signoff/huitra.toml BENCH --corner tt --samples 0`) made before the whole run: memerr 7.0 min (with a 720 ns window, now 600 ns), memerr80 11.3 min (560 ns window, now 340 ns), func 8.5 min, wakeup 17.1 min (two whole macros, 700 ns window, now 600 ns), thd more than 40 min (that run was stopped by the limit of 40 minutes, which is now 100), pdown 1.5 min, loop 2.4 s, single 3.1 s. The whole run with five corners and 24 mismatch draws took 74 minutes on 8 cores, 44 minutes over the 30 that the plan aims at (see doc/datasheet.md, Simulation cost).
+## Simulation cost
 
-Since then the core is parked in power-down and every macro deck starts from the operating point with `pd` high (KLU solver, no `uic`), the bias wait is 20 clk periods, `ready` rises three sample periods after the ring starts, and the load's phases, power-down and bias are copies of the macro's own nets. Measured at tt on this machine (shared, so wall and CPU times vary by about 10%): `memerr` 6.9 CPU-minutes with its 550 ns window, against 8.7 for the first cut rerun beside it; the load copies alone saved 5% (410 against 433 s) and moved the error by 0.007%. `func` 11.5 min, `pdcycle` 9.2 min, `pdown` 1.1 min.
+CPU time of each bench at tt in the same run, as ngspice reports its analysis time (each deck prints it with `rusage`); the whole run ran the benches at five corners and `memerr` 24 more times for mismatch, eight runs at a time on 8 cores:
 
-Block benches run through signoff with their own configuration, which takes its corners from the locked limits file: `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`, and the crossings with `--at temp=-20 --at vdd=3.63` (on sf_hot) or `--at temp=85 --at vdd=2.97` (on fs_cold).
+CPU_TABLE
+
+CPU_SUMMARY
 
 ## Getting started
 
@@ -82,17 +62,19 @@ and the tests (the measurement scripts' own tests, then the whole sign-off run):
 
 CI runs `.ci/run`, which installs the Debian packages the build uses and then calls `make test`.
 
+The designers' block benches run through signoff with a configuration of their own, which takes its corners from the locked limits file: `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`, and the crossings with `--at temp=-20 --at vdd=3.63 --at vdd12=1.08` on sf_hot or `--at temp=85 --at vdd=2.97 --at vdd12=1.32` on fs_cold. The double cell alone, the bench on which the core is designed: `make dcell`.
+
 The double cell's first layout is drawn by Magic with the kit's device generators (`make gds`, build/gds/huitra_dcell.gds); `make layout-check` runs the tie-distance rule and the kit's antenna rules, then the kit's DRC and LVS through signoff on a configuration in build/layout/ that compares it with the schematic less its estimated wire loads; `make layout-png` redraws doc/huitra_dcell_layout.png. None of them is part of `make all` or `make test`.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
-| `xschem/` | one `.sch` and `.sym` per analog block; `gen/` holds the scripts that wrote them from device lists |
+| `xschem/` | one `.sch` and `.sym` per analog block, the sources of the netlists |
 | `spice/` | `huitra.spice`, the macro |
 | `rtl/` | `huitra_seq.sv`, its synthesis script and the gate-netlist to SPICE converter |
 | `benches/` | the sign-off decks, their post scripts (`post/`), the shared measurements (`lib/`) and the designers' block benches (`blocks/`) |
-| `signoff/` | `huitra.toml`, the locked `huitra.limits.toml` and `pending` |
+| `signoff/` | `huitra.toml` and `huitra_dcell.toml`, the locked `huitra.limits.toml` and `huitra_dcell.limits.toml`, and `pending` |
 | `layout/` | `huitra_dcell.tcl`, the Magic script that draws the double cell, and the layout checks and picture scripts |
-| `doc/` | datasheet, design review, design failures |
-| `tests/` | tests of the measurement scripts, with their inputs in `cases/` |
+| `doc/` | datasheet, design review, design failures, the layout picture, and `results.tcl`, which prints the README's results tables from a sign-off run |
+| `tests/` | tests of the measurement scripts, with their inputs in `cases/`, and the planted faults in `faults/` |
