@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Huitra was reviewed before design work, and a second review of the plan followed. Each finding is a failing case worked through the plan. The table keeps the case, its severity, the fix and the test or run that shows it, with its state today: shown, not yet shown, or failing with its figure. Figures come from the whole sign-off run named in the README (schematic, 2026-12-23) unless the row names a block bench, which is run with ``signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`` (crossings with ``--at temp=... --at vdd=...``); the block benches' figures were reported by their runs at the corners named.
+The plan of Huitra was reviewed before design work, and a second review of the plan followed. Each finding is a failing case worked through the plan. The table keeps the case, its severity, the fix and the test or run that shows it, with its state today: shown, not yet shown, or failing with its figure. Figures name their run: the whole sign-off run named in the README, "whole run 3f33405" (``.ci/run`` on a clean clone of commit 3f33405, whose cold corners found no operating point), "cold runs 412716a" (``signoff sim signoff/huitra.toml BENCH --corner C --samples 0`` at ss_cold and fs_cold on 412716a, with the shunt that fixed them), the crossing runs on 83f277c (``--at temp=... --at vdd=... --at vdd12=...``), or a block bench, run with ``signoff sim benches/blocks/blocks.toml BENCH --corner CORNER``.
 
 First review
 ------------
@@ -27,7 +27,7 @@ First review
      - likely
      - Timing with no idle cell (tracking in slots 3 and 1, transfer in slot 2, clamp on ``in`` whenever ``pa`` is low); settling from the real step.
      - ``func``, with full-scale steps both ways.
-     - failing: 2.34% at tt. The error of a sample depends on the one before by up to 1.6%, because the PMOS cell has not settled from the charge shared at the start of slot 2 (``benches/blocks/dcell_func.sp`` at half the clock rate shows no such dependence)
+     - failing: ``func`` 1.43% at tt, 2.56 ff_hot, 9.88 sf_hot (whole run 3f33405), 0.99 ss_cold, 0.76 fs_cold (cold runs 412716a); the worst samples are 25 uA after 75 uA (9.7 and 9.9% at sf_hot against 0.5 to 0.7% for the other 25 uA samples), so the error still depends on the sample before
    * - R3
      - Both cells' output-conductance errors add over a 1.3 to 1.9 V swing.
      - certain
@@ -50,8 +50,8 @@ First review
      - The PMOS cell's feedthrough drifts with the supply.
      - likely
      - Identical bootstrapped drives in both cells.
-     - ``memerr`` at tt with 2.97 V and 3.63 V, outside CI.
-     - not yet shown (listed in signoff/pending as crossing_runs)
+     - ``memerr`` at tt with 2.97 V and 3.63 V, outside CI (``signoff sim signoff/huitra.toml memerr --corner tt --at vdd=2.97 --samples 0``, commit 83f277c).
+     - failing: 0.367% at 2.97 V, 0.510% at 3.3 V (whole run 3f33405), 0.558% at 3.63 V: the error moves by 0.19% over the supply range, against the plan's 0.10% for the two cells' difference (listed in signoff/pending as crossing_runs)
    * - R7
      - A running clock took most of the power-down current.
      - likely
@@ -63,7 +63,7 @@ First review
      - certain
      - The crossings sf at -20 C (1.08 V, 3.63 V) and fs at 85 C (1.32 V, 2.97 V) are run outside CI.
      - ``benches/blocks/ls_delay.sp`` and ``phases_timing.sp`` at both crossings: shifter delay at most 1.07 ns, gaps at least 0.43 ns, early falls at least 0.49 ns.
-     - shown on the shifter and phase benches; ``func`` at the crossings not yet run
+     - shown on the shifter and phase benches; ``func`` at the crossings fails: 1.59% at sf_hot, -20 C, 3.63 V, 1.08 V and 6.10% at fs_cold, 85 C, 2.97 V, 1.32 V (commit 83f277c), again worst on 25 uA after 75 uA (listed in signoff/pending as crossing_runs)
    * - R9
      - Chained macros on an asynchronous ``pd`` could start one slot apart.
      - likely
