@@ -1,4 +1,5 @@
-Huitra dcell: the double cell alone, 50 uA error and memory gate dips at 25, 50 and 75 uA
+Huitra dcell: the double cell alone, 50 uA error and memory gate dips at 25, 50 and 75 uA,
+* and the errors after a full-scale step each way (25 uA after 75 uA is func's worst case)
 .option reltol=1e-4 method=gear
 * KLU: Sparse 1.3 finds no operating point for the parked core with its phases
 .option klu
@@ -28,8 +29,9 @@ iref 0 irefn 20u
 rref irefn 0 10meg
 xbias irefn 0 vdd vbp vbn vdd 0 huitra_bias
 
-* source 1 MOhm || 200 fF: 50 uA for periods 0 to 4, 25 uA for 5 to 7, 75 uA for 8 to 10
-iin 0 src pwl(0 50u 127n 50u 127.2n 25u 202n 25u 202.2n 75u)
+* source 1 MOhm || 200 fF: 50 uA for periods 0 to 4, 25 uA for 5 to 7, 75 uA for 8 to 10,
+* 25 uA for 11 (a full-scale step down, func's worst case; period 8 is the step up)
+iin 0 src pwl(0 50u 127n 50u 127.2n 25u 202n 25u 202.2n 75u 277n 75u 277.2n 25u)
 rsrc src 0 1meg
 csrc src 0 200f
 vmi src in 0
@@ -52,16 +54,17 @@ xsink outl outl 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 
 .control
 set noaskquit
+set num_threads=1
 save i(vmi) i(vmo) i(vdd) v(vdd) v(pae) v(pb) v(pa) v(xd.ngate) v(xd.pgate)
-tran 20p 277n
+tran 20p 323n
 let vh = 0.5*v(vdd)[0]
 let fails = 0
 
 * sample k is read 1 ns before pae falls in period k, and comes back
 * 1 ns before pae falls one period later
-let tfall = vector(11)
+let tfall = vector(13)
 let k = 0
-while k < 11
+while k < 13
   let tf = -1
   let kk = k + 1
   meas tran tf when v(pae)=vh fall=$&kk
@@ -74,13 +77,17 @@ while k < 11
 end
 
 * error of the sample taken in period k and delivered in period k+1
-let errs = vector(3)
-let which = vector(3)
+* (3: 50 uA, 6: 25 uA after 25, 9: 75 uA after 75, 8: 75 uA after 25,
+* 11: 25 uA after 75)
+let errs = vector(5)
+let which = vector(5)
 let which[0] = 3
 let which[1] = 6
 let which[2] = 9
+let which[3] = 8
+let which[4] = 11
 let n = 0
-while n < 3
+while n < 5
   let k = which[n]
   let t1 = tfall[k] - 1n
   let t2 = tfall[k+1] - 1n
@@ -141,6 +148,10 @@ echo "error_signed_pct = $&a"
 echo "error_pct = $&error_pct"
 echo "error_25ua_pct = $&b"
 echo "error_75ua_pct = $&c"
+let d = errs[3]
+let e = errs[4]
+echo "error_75ua_after_25ua_pct = $&d"
+echo "error_25ua_after_75ua_pct = $&e"
 let d25 = dipn[0]
 let d50 = dipn[1]
 let d75 = dipn[2]
