@@ -381,3 +381,22 @@ C {lab_pin.sym} 1720 -110 0 1 {name=l333 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1720 -140 0 1 {name=l334 sig_type=std_logic lab=vss}
 T {MDC3 4u/0.6u: open once pa rises;
 the stack brings nio to vn in the gap after slot 2} 1760 -160 0 0 0.15 0.15 {}
+T {Hold of pio in the gap before slot 2: with the output switch open, the PMOS cell's held current ran pio up
+(to 2.74 V with 75 uA at tt, near vdd at ff_hot), took its cascode out of saturation and left pxs and pcg
+off their levels, so slot 2 started from a state that depended on the previous sample (25 uA after 75 uA
+read -1.51% at tt, +9.9% at sf_hot). MPP1 and MPP2 hold pio at vp in the same window as MPC1 and MPC2.} 2200 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -380 0 0 {name=MPP1 l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -410 0 1 {name=l401 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 2280 -380 0 0 {name=l402 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 2320 -350 0 1 {name=l403 sig_type=std_logic lab=ppm}
+C {lab_pin.sym} 2320 -380 0 1 {name=l404 sig_type=std_logic lab=vdd}
+T {MPP1 16u/0.5u: as MPC1; takes up to 75 uA
+of held current from pio within the gap (4u left
+-0.97% at tt for 25 uA after 75 uA)} 2360 -400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -260 0 0 {name=MPP2 l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -290 0 1 {name=l405 sig_type=std_logic lab=ppm}
+C {lab_pin.sym} 2280 -260 0 0 {name=l406 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2320 -230 0 1 {name=l407 sig_type=std_logic lab=pio}
+C {lab_pin.sym} 2320 -260 0 1 {name=l408 sig_type=std_logic lab=vdd}
+T {MPP2 16u/0.5u: in series, released by qb with
+MPC2 (held to the rise of pb it lost most of the gain)} 2360 -280 0 0 0.15 0.15 {}

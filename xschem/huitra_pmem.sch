@@ -36,10 +36,17 @@ N -100 200 120 200 {lab=io}
 N 120 200 520 200 {lab=io}
 N 120 130 120 200 {lab=io}
 N -100 100 80 100 {lab=sg}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MS l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 100 0 1 {name=l5 sig_type=std_logic lab=vss}
-T {sampling switch, the same
-device as the NMOS cell's} 140 130 0 0 0.15 0.15 {}
+T {sampling switch 1u/0.45u: the NMOS cell's
+width, but the shortest length: with io near
+2.3 to 2.8 V and its body on vss it has only
+about 0.5 V of overdrive, and at 0.6u the memory
+loop still rang at the end of slot 2 at 25 uA
+(ff_hot); 0.45u has 0.75 of the on-resistance
+and of the channel charge. Never the full supply
+across its oxide (on: Vgs about 1.5 to 1.7 V;
+off: io at most vdd against vl).} 140 130 0 0 0.15 0.15 {}
 N 120 70 120 0 {lab=gate}
 N 120 0 270 0 {lab=gate}
 N 270 0 310 0 {lab=gate}
@@ -53,12 +60,13 @@ N -100 60 230 60 {lab=sd}
 N 270 0 270 30 {lab=gate}
 N 270 90 310 90 {lab=gate}
 N 310 90 310 0 {lab=gate}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 60 0 0 {name=MDM l=0.6u w=0.58u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 60 0 0 {name=MDM l=0.6u w=0.48u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 60 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {dummy: 0.58u leaves
-the cell about +4%, equal
-and opposite to the NMOS
-cell's error (overlap only)} 180 -80 0 0 0.15 0.15 {}
+T {dummy: 0.48u (0.58u with the
+0.6u switch) for the switch's
+smaller charge: the double cell's
+50 uA error back near +0.16% at tt
+(overlap only)} 180 -80 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 380 -30 0 0 {name=C1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 380 -60 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {memory cap 24 fF,
