@@ -46,6 +46,38 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 **Precharge level from a copy of the NMOS memory device.** To make `vp` follow the current (the PMOS dip at 25 uA is 173 mV at ss_cold and 200 mV at fs_cold, at 75 uA 180 mV at sf_hot, all from `vp` sitting at the 35 uA level), `vp` was taken from a PMOS replica diode (1.4u/1u) fed by a 1/10 copy of the NMOS memory device on its gate. At ss_cold the 75 uA dip fell to 26 mV but the 25 uA one stayed at 183 mV, the copy's gate capacitance changed the NMOS cell's own error and the 50 uA error went to 0.56% (ss_cold) and -0.95% (sf_hot), and the operating point failed at tt and fs_cold. Not adopted.
 
+**The previous-sample dependence of the 25 uA sample.** `dcell` now also prints the error of a 75 uA sample after 25 uA and of a 25 uA sample after 75 uA (period 11 of the pattern, func's worst case). On 8b2766d (the circuit of c5009f5) the 25 uA sample after 75 uA reads -1.51% at tt against +0.17% after 25 uA; func at tt reads -1.434% and -1.431% on its two 25-after-75 samples (worst 1.434%), so the dcell figure tracks func within 0.08%. At the other corners (25 after 75 against 25 after 25): ss_cold -1.09 / -0.06%, ff_hot 2.34 / 2.34%, sf_hot 9.86 / 0.53%, fs_cold -0.46 / -0.62%. Cause, from the waveforms at tt: in the 0.4 ns between the fall of `pa` and the rise of `pb` the output switch is open and nothing takes the PMOS cell's held current, so pio (about 30 fF) runs up on it: to 2.74 V with 75 uA held, 1.53 V with 25 uA. With 75 uA the PMOS cascode is left with 30 mV from drain to source and pxs rises to 2.77 V, so slot 2 starts with the cascode out of saturation and the regulating amplifier off its level; the memory gate then swings from 2.06 to 2.42 V, rings with a period near 6 ns and is still 3.2 mV above the 25-after-25 trajectory when `pbe` falls (2.3366 against 2.3334 V, gm about 0.13 mS at 25 uA). The loop itself is not what is slow at tt: a block bench of the PMOS cell in its slot-2 state (NMOS cell holding 25 uA, switch gate held at 4.0 V, isolation switch on, a 50 uA step of the held current, so the same 272 mV gate step with no hand-over) settles to -0.8 mV at 6 ns and 0.19 mV at 6.5 ns with 12 mV of overshoot. At ff_hot it is: the same bench gives 33 mV of overshoot and -5.2 mV at 6.5 ns, because the switch sees pio at 2.76 V with its body on vss (about 0.5 V of overdrive at 4.26 V on its gate); the 2.3% error of every 25 uA sample at ff_hot is that ringing caught at `pbe` (the two 25 uA samples end alike only because both ring to the same point). On that bench a switch gate 0.4 V higher gives -0.003 mV and a 2 um switch -0.14 mV; 60 fF more on pio gives -1.2 mV; a 3 um square memory capacitor -3.3 mV; 4 um square compensation in the PMOS amplifier -3.3 mV; a 48 um cascode -8.2 mV. The attempts below were netlist edits of 8b2766d on a scratch copy (the dcell deck with the inner nodes saved); attempts 1 and 9 together are kept (last entry), the others are not.
+
+**Precharge of pio from `vp` in the gap (attempt 1).** A second 16u/0.5u PMOS pair from `vp` to pio, gated by `pa` and `qb` like MPC1 and MPC2, so that pio is held at the PMOS replica level from the fall of `pa` until just after `pbe` rises. dcell, scratch netlist on 8b2766d (25 after 75 / 25 after 25, 50 uA error, PMOS dips 25/50/75 uA): tt -1.51/0.17 -> 0.13/0.79%, 0.215 -> -0.071%, dips 134/41/114 -> 132/53/76 mV; sf_hot 9.86/0.53 -> 1.71/0.05%, 0.320 -> -0.104%, dips 66/82/180 -> 89/58/134 mV; ff_hot 2.34/2.34 -> 4.96/3.99%, -0.644 -> -0.646%, dips 131/42/85 -> 187/88/56 mV. It removes most of the dependence where the loop is fast enough and makes ff_hot worse, where the loop rings (above) and any change of the hand-over state moves where the ringing is caught; the pio precharge also loads `vp`, which sags by up to 180 mV and is pumped by the held current (its level before the next hand-over then depends on the sample: 2.19 V after a hand-over in which the PMOS cell had held 25 uA, 2.24 V after one in which it had held 75 uA, tt). A 4u pair: tt -0.97/0.22%, ff_hot 3.32/2.73%. With the `vp` diode widened to 5.6u (the 25 uA level, so that the sagging `vp` lands near mid-range): tt -0.05/0.57%, dips 94/56/107 mV, ff_hot 4.58/3.49%. Not adopted.
+
+**pio held at `vp` in both gaps (attempt 2).** The same pair gated by `pa` and `pb` (both gaps, released at the rise of `pb` rather than after `pbe`): tt -0.78/0.49%, 0.134%. The gap after slot 2 was not the cause, and ending the precharge before the PMOS switch closes loses most of attempt 1's gain. Not adopted.
+
+**Longer precharge into slot 2 (attempt 3).** Attempt 1 with `qb` rising later (MQP 0.5u/1u, then 0.5u/2u), so that nio and pio are held at `vp` for longer while the PMOS switch is closed: tt 50 uA -1.36% and -2.55%, 25 after 75 -3.3% and -6.8%. The gate is pulled towards `vp` and the loop has less of the slot left to reach its level. Not adopted.
+
+**More capacitance on io (attempt 4).** On top of attempt 1, 20 or 50 fF on pio (or 50 fF on nio) to damp the memory loop: tt 25 after 75 / 25 after 25 0.30/0.75% (20 fF), -0.20/-0.13% (50 fF, the dependence down to 0.08%), but the PMOS dip at 25 uA 167 and 243 mV (50 fF on nio: 246 mV). With the 5.6u `vp` diode and 40 fF: tt -0.06/0.09% but 50 uA -0.277% and dip 159 mV, ff_hot 0.09/-2.05%, dip 206 mV. 50 fF on pio alone, without the pio precharge: tt -0.29/0.30%, dip 338 mV. The capacitance damps the loop, but io is precharged below the 25 uA level (`vp` sags) and the extra charge-sharing deepens the dip. Not adopted.
+
+**pio tied to nio in the gap (attempt 5).** An 8u/0.5u PMOS pair from pio to nio gated by `pa` and `qb`, so that the PMOS cell's held current helps lift nio instead of floating pio, with the 5.6u `vp` diode: tt -> 0.13/0.40%, 0.113%, dips 142/54/127 mV; ff_hot 2.79/0.15%, 0.011%, dips 156/62/106 mV; sf_hot 0.88/-1.38%, -0.056%, dips 79/106/208 mV; ss_cold -1.30/-0.00%, 0.017%, dips 154/43/165 mV. Better 50 uA errors everywhere, but the dependence is worse at ss_cold and ff_hot and the PMOS dips grow past 150 mV at ff_hot, sf_hot and ss_cold. Not adopted.
+
+**More overdrive or a wider switch in the PMOS cell (attempt 6).** The PMOS boot's bottom plate on an ideal 1.3 V instead of `vr` (0.96 V at tt), 0.38 V more on `psg`: tt 25 after 75 / 25 after 25 3.12/3.85%, 50 uA 3.36%: the dependence falls to 0.74% but the PMOS cell's charge rises by about 3% of the sample. A 2 um switch: tt 12.55/13.28%, 50 uA 10.95%; ff_hot 9.05/10.19%. Both need the PMOS dummy trimmed again at every corner (and a stiff reference above `vr` for the boot), which was not done here.
+
+**Faster PMOS amplifier (attempt 7).** On top of attempt 1, its compensation capacitor 4 um square instead of 6: tt -0.64/-0.07%, 0.030%; a small change, and the regulating loop's margin was not checked. Not adopted.
+
+**Output switch held on until the isolation switch closes (attempt 8).** The output transmission gate driven by `pbb`/`pb` instead of `pa`/`pab`, so that pio always has a path (into the next cell's clamp in the gaps) and never floats: tt 25 after 75 / 25 after 25 -0.87/0.39%, 50 uA 0.148%, PMOS dips 210/105/43 mV; ff_hot 4.15/3.30%, -0.768%, dips 183/90/48 mV. pio then starts slot 2 at the output level, far below the PMOS level, and the dependence stays (1.26% at tt): the floating pio is one carrier of the previous sample, the gate and the cascode gate `pcg` (about 150 mV between the 75 and 25 uA levels, moved by a 10 uA amplifier) are the others. Not adopted.
+
+**Shorter PMOS-cell switch (attempt 9).** The PMOS cell's switch 1u/0.45u instead of 1u/0.6u (0.75 of the on-resistance and of the channel charge; it never has the full supply across its oxide). On the slot-2 block bench at ff_hot the 25 uA step then ends at -0.12 mV (6.5 ns) with 12 mV of overshoot, against -5.2 mV and 33 mV. In the double cell alone it shifts every error by about -0.8% (tt) and leaves the dependence: tt 25 after 75 / 25 after 25 -1.97/-1.37%, ff_hot -2.50/-1.12%, because pio still floats in the gap. With attempt 1 (pio held at `vp`, 4.8u-5.6u `vp` diode) and the PMOS dummy narrowed from 0.58u to 0.48u (the dummy now has less switch charge to cancel) the errors are centred again (next entry).
+
+**Kept: pio held in the gap, a shorter PMOS-cell switch and a stiffer `vp` (908f57d).** Attempts 1 and 9 together: MPP1 and MPP2 (16u/0.5u) hold pio at `vp` in the window of MPC1 and MPC2, the PMOS cell's switch is 1u/0.45u and its dummy 0.48u, and `vp` comes from a 4.8u/1u replica (the 29 uA level) on 35 um square (1.84 pF). The larger capacitor was needed because the sag of `vp` grows with the supply: with 0.94 pF the 25 uA PMOS dip was 179 mV at ff_hot (io reaches the switch below the 25 uA level) while the 75 uA dip was 181 mV at sf_hot; with 1.84 pF a 4u diode gave 166 mV at ff_hot and 5.6u 144 mV at 75 uA at tt, and 4.8u sits between. `dcell` (signoff, 908f57d; before, 8b2766d), 50 uA error / 25 uA after 25 / 25 after 75 / 75 after 75 / 75 after 25 (%), PMOS dips 25/50/75, NMOS dips 25/50/75 (mV):
+
+| corner | 50 uA | 25 after 25 | 25 after 75 | 75 | 75 after 25 | PMOS dips | NMOS dips |
+|---|---|---|---|---|---|---|---|
+| tt | 0.162 (0.215) | -0.106 (0.166) | -0.408 (-1.508) | 0.595 (0.695) | 0.572 (0.663) | 89/63/125 (134/41/114) | 11/48/57 (11/44/53) |
+| ss_cold | -0.052 (0.261) | -0.353 (-0.058) | -0.736 (-1.087) | 0.314 (0.618) | 0.318 (0.608) | 93/51/153 (174/31/127) | 11/65/53 (8/61/49) |
+| ff_hot | -0.279 (-0.644) | 0.889 (2.335) | 0.375 (2.339) | 0.266 (0.273) | 0.199 (0.098) | 140/59/96 (131/42/85) | 15/35/51 (16/30/48) |
+| sf_hot | -0.309 (-0.320) | -0.038 (0.533) | 0.060 (9.858) | 0.320 (0.656) | 0.347 (0.600) | 55/85/181 (66/82/180) | 8/52/41 (8/49/39) |
+| fs_cold | 0.514 (0.432) | -0.063 (-0.619) | 0.046 (-0.461) | 0.790 (0.760) | 0.781 (0.753) | 124/61/85 (200/73/57) | 14/41/53 (14/36/48) |
+
+`func` at tt: worst 0.608% (before 1.434%), its two 25-after-75 samples -0.360 and -0.368% (dcell -0.408%); the worst sample is now a 75 uA one (0.61%), and every sample of the pattern lies between -0.37 and +0.61%. What is still open: the 50 uA error is above the locked 0.25% at ff_hot, sf_hot and fs_cold (fs_cold 0.51%, 0.08% worse than before; a dummy trim moves all five corners together, and their spread of 0.82% is the corner spread of the cells' own errors, see "Both cells' own errors no longer near zero"); the PMOS dip at 75 uA is 153 mV at ss_cold and 181 mV at sf_hot, and at ff_hot the 25 uA dip rose from 131 to 140 mV; the NMOS dips rose by 3 to 5 mV. The worst dip of every corner is still no larger than before except at ff_hot (+9 mV) and sf_hot (+1 mV). `func` at the other corners was not run.
+
 ## Phase generator and level shifter
 
 **Slow shifter edge.** The first latch (PMOS 0.3u/2u against NMOS 4u) pulled up slowly, so the falling output took 2.4 ns at tt and 3.1 ns at fs with 85 C, 1.32 V and 2.97 V. Slot 2 shrank to 6.2 ns. The latch PMOS is now 0.5 um long, the pull-downs 8 um wide, and the output inverters have a low threshold, so the worst delay is 1.21 ns (ss_cold).
@@ -86,6 +118,8 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 **Slow transient step.** A 10 ps step cap made the sequencer's bench take 560 s; 0.1 ns gave 79 s with the same figures within 0.1 ps and 1%. The macro benches use a 0.1 ns cap.
 
 **Step cap of 0.5 ns on the macro benches.** Raising the cap from 0.1 to 0.5 ns (`tran 0.1n 550n 0 0.5n`) cut `memerr` at tt from 14,919 to 12,552 time points, but its CPU time stayed at 273 s (272.85 against 272.91 s, d040f89), because the clock edges, not the cap, set the step on most points (80% of `func`'s steps at tt are shorter than 0.1 ns) and the fewer points did not make the run cheaper; the error moved from 0.931 to 0.706%, most of the 0.25% limit. On `thd` at tt the same cap gave -46.43 against -51.80 dBc (limit -50) for 2107 against 2233 CPU-seconds; the delivered samples moved by up to 0.11 uA, most where the input changes fastest. The cap stays at 0.1 ns: at 0.05 ns (525 ns run) `memerr` gave 0.947% against 0.931% for 288 against 274 CPU-seconds, so 0.1 ns reads the error within about 0.02 to 0.03% of its converged value.
+
+**Scratch deck at the wrong supply.** A scratch copy of the `dcell` deck was made from the tt run's `run.sp` with only its first lines (models, temperature, `.param vdd`) swapped for another corner's. signoff writes `.param vdd` and `.param vdd12` again after `.endc`, and the later definition wins, so those runs were at the other corner's models and temperature with 3.3 V and 1.2 V (ff_hot read -0.13% at 50 uA against -0.64%). A scratch deck takes every line of its corner's `run.sp`, or has the trailing `.param` lines removed; it is checked against one signoff run at that corner before its figures are used.
 
 ## Sampling switches and their drive
 
