@@ -391,12 +391,14 @@ C {lab_pin.sym} 2280 -380 0 0 {name=l402 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 2320 -350 0 1 {name=l403 sig_type=std_logic lab=ppm}
 C {lab_pin.sym} 2320 -380 0 1 {name=l404 sig_type=std_logic lab=vdd}
 T {MPP1 16u/0.5u: as MPC1; takes up to 75 uA
-of held current from pio within the gap (4u left
--0.97% at tt for 25 uA after 75 uA)} 2360 -400 0 0 0.15 0.15 {}
+of held current from pio within the gap (4u, on the
+0.6u-switch cell, left -0.97% at tt for 25 uA after
+75 uA; doc/failures.md, attempt 1)} 2360 -400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -260 0 0 {name=MPP2 l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -290 0 1 {name=l405 sig_type=std_logic lab=ppm}
 C {lab_pin.sym} 2280 -260 0 0 {name=l406 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 2320 -230 0 1 {name=l407 sig_type=std_logic lab=pio}
 C {lab_pin.sym} 2320 -260 0 1 {name=l408 sig_type=std_logic lab=vdd}
 T {MPP2 16u/0.5u: in series, released by qb with
-MPC2 (held to the rise of pb it lost most of the gain)} 2360 -280 0 0 0.15 0.15 {}
+MPC2 (held only to the rise of pb it lost most of
+the gain; doc/failures.md, attempt 2)} 2360 -280 0 0 0.15 0.15 {}
