@@ -1,6 +1,6 @@
 # huitra_dcell: layout of the double cell (NMOS then PMOS regulated-cascode
 # memory cell, their sampling switches, the two boot drives, the boot
-# reference, parking, precharge and discharge devices, MIM capacitors).
+# reference, parking, precharge, hold and discharge devices, MIM capacitors).
 #
 # `make gds` runs it in build/magic/:
 #   magic -dnull -noconsole -rcfile $KIT/libs.tech/magic/ihp-sg13g2.magicrc layout/huitra_dcell.tcl
@@ -18,9 +18,10 @@
 # The switches' gates (boot clocks) leave the memory row downwards into the
 # boot row's channel.  Nets that join rows run on Metal4 columns, at the
 # right edge or (nio, pio, psd) where their terminals are.  MIM capacitors
-# (Metal5 and TopMetal1) sit over their own devices and drop to their tracks
-# on Metal4.  The script stops with "error:" lines when two leads of
-# different nets would meet, a net has no track, or two capacitors overlap.
+# (Metal5 and TopMetal1) sit over their own devices or channels and drop to
+# their tracks on Metal4.  The script stops with "error:" lines when two
+# leads of different nets would meet, a net has no track, two capacitors
+# overlap, or the generator drew a capacitor smaller than asked.
 #
 # Units are microns.  Width w of a device entry is one finger's width; the
 # schematic's total width is w times nf.
@@ -104,14 +105,14 @@ lappend rows [list cells 0 [list [region p vdd {
     dev xn.MDM nmos 0.26 0.6 1 ngate nsd ngate ;# charge-injection dummy on the outer side of the switch
     dev xn.MS  nmos 1    0.6 1 ngate nsg nio ;# NMOS cell's sampling switch, at the centre; its gate (nsg) leaves downwards
     dev dumnc  nmos 1    0.6 1 vss vss vss   ;# grounded dummy between the switches: same neighbour for both, nio kept from pio
-    dev xp.MS  nmos 1    0.6 1 pio psg pgate ;# PMOS cell's sampling switch, same orientation, mirrored terminals
-    dev xp.MDM nmos 0.58 0.6 1 pgate psd pgate ;# its dummy on the outer side, as xn.MDM
+    dev xp.MS  nmos 1    0.45 1 pio psg pgate ;# PMOS cell's sampling switch, 1u/0.45u (shorter than xn.MS), same orientation, mirrored terminals
+    dev xp.MDM nmos 0.48 0.6 1 pgate psd pgate ;# its dummy on the outer side, as xn.MDM
     dev dumn1  nmos 1    0.6 1 vss vss vss   ;# row end
 }] [region p vdd {
     dev dump0  pmos 1   0.5 1 vdd vdd vdd    ;# well end
     dev MKPG   pmos 0.5 0.5 1 pgate pd33b vdd ;# parks pgate, on the gate span, mirror of MKNG
     dev xp.M1  pmos 3.5 1   4 vdd pgate pxs  ;# PMOS memory device 14u/1u, four fingers as tall as xn.M1's
-    dev xref.MP1 pmos 4 1   1 vdd vp vp      ;# vp replica diode (PMOS level), beside the PMOS memory device it copies, mirror of xref.MN1
+    dev xref.MP1 pmos 4.8 1 1 vdd vp vp      ;# vp replica diode (PMOS level), beside the PMOS memory device it copies, mirror of xref.MN1
     dev MKPX   pmos 0.5 0.5 1 pxs pd33b vdd  ;# parks pxs, mirror of MKNX
     dev xp.M2  pmos 4   0.6 8 pxs pcg pio    ;# PMOS cascode 32u/0.6u as eight 4u fingers, pio on the shared strips only
     dev xp.MA  pmos 6   0.5 4 vdd pxs pcg    ;# PMOS amplifier input 24u/0.5u, four fingers, output pcg on the shared strips
@@ -125,7 +126,9 @@ lappend rows [list cells 0 [list [region p vdd {
 
 # Row 1: the io devices.  The NMOS and PMOS halves of each transmission gate
 # stand in the same order in both regions; the clock tracks lie above the
-# io tracks.
+# io tracks.  The pio hold pair (MPP2, MPP1) does for pio what the precharge
+# pair does for nio; it stands between the transfer switch and the
+# precharge pair, so pio's track ends at MPP2, a few microns past MTP.
 lappend rows [list io 1 [list [region n vss {
     dev dumn4 nmos 1   0.6 1 vss vss vss    ;# row end
     dev MKI2  nmos 0.3 0.6 1 pd33b pd33 vss ;# pd33 inverter, at the far end, away from io
@@ -143,6 +146,8 @@ lappend rows [list io 1 [list [region n vss {
     dev dump4 pmos 1   0.5 1 vdd vdd vdd    ;# well end
     dev MOP   pmos 4   0.5 1 out pab pio    ;# output switch (PMOS half), mirror of MON across the well edge
     dev MTP   pmos 4   0.5 1 pio pbb nio    ;# transfer switch (PMOS half), mirror of MTN
+    dev MPP2  pmos 4   0.5 4 ppm qb pio     ;# pio hold pair 16u/0.5u, as MPC2 on nio: four fingers, pio on the shared strips, next to MTP's pio
+    dev MPP1  pmos 4   0.5 4 vp pa ppm      ;# its vp half, as MPC1
     dev MPC2  pmos 4   0.5 4 pcm qb nio     ;# precharge pair 16u/0.5u, four fingers, nio on the shared strips
     dev MIP   pmos 4   0.5 1 nio pab in     ;# input switch (PMOS half)
     dev MPC1  pmos 4   0.5 4 vp pa pcm      ;# precharge pair's vp half
@@ -150,7 +155,7 @@ lappend rows [list io 1 [list [region n vss {
     dev MQK   pmos 0.5 0.5 1 qb pd33b vdd   ;# qb parking
     dev MKI1  pmos 0.5 0.5 1 pd33b pd33 vdd ;# pd33 inverter (PMOS half), at the far end
     dev dump5 pmos 1   0.5 1 vdd vdd vdd    ;# well end
-}]] {vss in clamp out pio vss nio vn vp pa pab pb pbb qb dc1 dc2 pcm psd pd33 pd33b vdd}]
+}]] {vss in clamp out pio vss nio vn vp pa pab pb pbb qb dc1 dc2 pcm ppm psd pd33 pd33b vdd}]
 
 # Row 2: the two boot drives, identical and mirrored about the row's centre:
 # the NMOS cell's (xbn, clock pae) at the left, the PMOS cell's (xbp, clock
@@ -203,8 +208,8 @@ lappend rows [list boot 2 [concat $bootn $bootp] \
   {vss {bn.bot bp.bot} {bn.top bp.top} {bn.gx bp.gx} vss vr vl {bn.phb bp.phb} {bn.sdb bp.sdb} {bn.mid bp.mid} {pae pbe} vdd pd33 {nsd psd} vss {nsg psg} pd33b}]
 
 # Row 3: the boot reference and the replica levels.  Each diode-connected
-# stack sits next to the device it biases; the four 25 um reservoir
-# capacitors, equal units, lie over this row and the io row.
+# stack sits next to the device it biases; the reservoir capacitors lie
+# over this row (vr, vl) and the io row (vn; vp at its right end, raised).
 lappend rows [list bref 3 [list [region n vss {
     dev dumn6     nmos 1   2   1 vss vss vss   ;# row end, long like its neighbours
     dev xref.MR3  nmos 3.2 2   1 vss xref.ne xref.ne ;# vr replica stack, diodes in series order
@@ -237,7 +242,7 @@ set downto(cells) boot
 # two mirrored boot drives (0.3 um to the right, where no lead from a boot
 # device meets one coming down from the memory row): nsg and psg run equal
 # lengths
-set rowshift(cells) -2.02
+set rowshift(cells) -1.98
 # the io row is shifted so that its well edge, where the nio and pio devices
 # stand, lies under the memory row's switches and their columns
 set rowshift(io) 27.26
@@ -262,14 +267,21 @@ set caps {
   {bp.CK  3   bp.phb bp.gx  boot bp.MI1 0   1}
   {xref.CR 25 vr vss bref @bref 18.2  0 0.8}
   {xref.CL 25 vl vss bref @bref 51.8  0 0.8}
-  {xref.CP 25 vp vss io   @io   45.5  0 -1.0}
-  {xref.CN 25 vn vss io   @io   84    0 -1.0}
+  {xref.CN 25 vn vss io   @io   45.5  0 -1.0}
+  {xref.CP 35 vp vss io   @io   95    1 22.0}
 }
-# Anchor "@ROW": over the whole of that row and its channel, at the x given,
-# raised by the last field; the four 25 um reservoir capacitors of the boot
-# reference lie so over the io row (vp, vn, which the precharge and discharge
-# devices there draw on) and over the reference row (vr, vl), with their
-# grounded bottom plates between the rows' wiring and their top plates.
+# Anchor "@ROW": over that row and its channel, centred at the x given,
+# raised by the last field.  The boot reference's reservoir capacitors lie
+# so, each with its grounded bottom plate between the rows' wiring and its
+# top plate: vr and vl (25 um) over the reference row; vn (25 um) over the
+# io row's NMOS half, where the discharge stack ends on vn; vp (35 um,
+# 1.84 pF, since it holds pio as well as nio) at the io row's right end, in
+# line with the hold and precharge pairs that draw on it.  At 35 um it is
+# taller than the io row (28 um) and wider than the gap between CN and CL,
+# so it is raised 22 um, over the io channel's upper tracks (clear of nio
+# and pio, which lie low in it) and the free space past the reference row's
+# end; mirrored, its top plate leaves on the right, inside the span of vp's
+# track.
 # Row "boot/ch": over the row's channel rather than the row, which keeps
 # the boot row (1 um devices) low and its stubs short.
 # Why there: xn.C1 lies over the NMOS memory device with its grounded bottom
@@ -482,7 +494,15 @@ foreach c $caps {
     set capext($cname) $ext
     box values [g5 [expr {$cx - $s / 2.0 - 0.6}]]um [g5 [expr {$cy - $s / 2.0 - 0.6}]]um \
                [g5 [expr {$cx - $s / 2.0 - 0.6}]]um [g5 [expr {$cy - $s / 2.0 - 0.6}]]um
-    magic::gencell sg13g2::cap_cmim [string map {. _} $cname] w $s l $s
+    # the generator stops at 30 um unless told otherwise (and says so only on
+    # stderr); the process allows 5625 um2 per device (MIM.g), 75 um square
+    magic::gencell sg13g2::cap_cmim [string map {. _} $cname] w $s l $s wmax 75 lmax 75
+    select cell [string map {. _} $cname]
+    lassign [box values] bx0 by0 bx1 by1
+    select clear
+    if {abs($bx1 - $bx0 - $s - 1.2) > 0.01 || abs($by1 - $by0 - $s - 1.2) > 0.01} {
+        puts "error: capacitor $cname drawn [format %.2f [expr {$bx1 - $bx0 - 1.2}]] um wide, not $s"
+    }
     set sg [expr {$mir ? -1.0 : 1.0}]
     # bottom plate tab
     set bx [expr {$cx + $sg * ($s / 2.0 + 1.9)}]

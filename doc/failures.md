@@ -168,3 +168,5 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 **A sed anchor too loose.** Adding `name` after the configuration's `include` line also hit the `include` under `[spice]`, and signoff refused the file ("unknown setting spice.name"). The pattern is anchored on `include = "signoff/`.
 
 **The extracted double cell misses its memory error fifteenfold.** `signoff sim build/layout/huitra_dcell.toml dcell --corner tt` on the extraction of c5fef7c gives 3.83% (row: at most 0.25%; -12.8% at 25 uA, -6.7% at 75 uA); the same bench on the schematic less its wire loads (`--schematic`) gives 0.50%. The extracted netlist with all wiring capacitance removed (ngspice on signoff's own deck) gives 1.68%, and the bias current falls from 226 to 189 uA (the schematic's 191 uA): the rest of the gap comes from the models' layout switch (`pre_layout=0` drops the overlap and fringe terms that the extraction stands in for) and the split fingers. Dropping the wiring capacitance of one group at a time moves the error to 3.56% (`ncg`, `pcg`), 3.97% (`nxs`, `pxs`), 7.62% (memory gates), 10.8% (`nio`, `pio`, `in`, `out`) and 7.35% (switch gates and boot nodes): the cancellation rests on balances of a fraction of a femtofarad that the schematic set with its estimated loads. Open: the dummy switches and memory capacitors must be trimmed again on the extracted cell.
+
+**A MIM capacitor drawn smaller than asked.** The kit's Magic generator stops `cap_cmim` at 30 um a side (its default `wmax` and `lmax`) and says so only on stderr, which `make gds` does not read: the 35 um vp reservoir came out 30 um square, its bottom-plate tab, placed for 35 um, missed the plate, and LVS found the plate open ("port vss lacks 1 cap_cmim bottom plate"). The process allows 5625 um2 a device (MIM.g); the script now passes `wmax 75 lmax 75` and stops with an error when a capacitor's outline is not the size asked.
