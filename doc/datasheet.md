@@ -58,7 +58,7 @@ The figures of the specification's rows, at every corner, are in the README's re
 | PMOS cell headroom, ss_cold, 75 uA | 0.39 V to spare of 2.97 V | `pcell_rout`, commit 1e7cd56 |
 | `pa` and `pae` between slots 3 and 1 | 1.00 of the supply (lowest 0.99999) at five corners and both crossings | `phases_timing`, commit d040f89 |
 | Level shifter delay | at most 1.21 ns (ss_cold, falling) | `ls_delay`, commit d040f89 |
-| Layout of the double cell | 154 x 106 um (16,333 um2), 104 transistors (25 of them dummies), 12 MIM capacitors; substrate ties within 5.75 um of every N+ area | `make gds`, `make layout-check` |
+| Layout of the double cell | 154 x 107 um (16,425 um2), 106 transistors (25 of them dummies), 12 MIM capacitors; substrate ties within 5.75 um of every N+ area; drawn in doc/huitra_dcell_layout.png | `make gds`, `make layout-check`, `make layout-png`, commit 23ca02c |
 
 The noise has not been estimated yet; it will be an estimate from `.noise`, since ngspice has no periodic noise analysis (signoff/pending, noise_estimate).
 
