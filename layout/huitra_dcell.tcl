@@ -146,7 +146,7 @@ lappend rows [list io 1 [list [region n vss {
     dev dump4 pmos 1   0.5 1 vdd vdd vdd    ;# well end
     dev MOP   pmos 4   0.5 1 out pab pio    ;# output switch (PMOS half), mirror of MON across the well edge
     dev MTP   pmos 4   0.5 1 pio pbb nio    ;# transfer switch (PMOS half), mirror of MTN
-    dev MPP2  pmos 4   0.5 4 ppm qb pio     ;# pio hold pair 16u/0.5u, as MPC2 on nio: four fingers, pio on the shared strips, next to MTP's pio
+    dev MPP2  pmos 4   0.5 4 ppm qb pio     ;# pio hold pair 16u/0.5u, as MPC2 on nio: four fingers, pio on the shared strips, next to MTP
     dev MPP1  pmos 4   0.5 4 vp pa ppm      ;# its vp half, as MPC1
     dev MPC2  pmos 4   0.5 4 pcm qb nio     ;# precharge pair 16u/0.5u, four fingers, nio on the shared strips
     dev MIP   pmos 4   0.5 1 nio pab in     ;# input switch (PMOS half)
@@ -275,13 +275,14 @@ set caps {
 # so, each with its grounded bottom plate between the rows' wiring and its
 # top plate: vr and vl (25 um) over the reference row; vn (25 um) over the
 # io row's NMOS half, where the discharge stack ends on vn; vp (35 um,
-# 1.84 pF, since it holds pio as well as nio) at the io row's right end, in
+# 1.84 pF: vp now holds pio as well as nio) at the io row's right end, in
 # line with the hold and precharge pairs that draw on it.  At 35 um it is
-# taller than the io row (28 um) and wider than the gap between CN and CL,
-# so it is raised 22 um, over the io channel's upper tracks (clear of nio
-# and pio, which lie low in it) and the free space past the reference row's
-# end; mirrored, its top plate leaves on the right, inside the span of vp's
-# track.
+# taller than the io row (28 um): centred on that row it would reach over
+# the memory row's channel below and into CR and CL above, so it stands
+# past the reference row's end, raised 22 um, over the io channel's upper
+# tracks (clear of nio and pio, which lie low in it) and the free space
+# beside the reference row; mirrored, its top plate leaves on the right,
+# inside the span of vp's track.
 # Row "boot/ch": over the row's channel rather than the row, which keeps
 # the boot row (1 um devices) low and its stubs short.
 # Why there: xn.C1 lies over the NMOS memory device with its grounded bottom
