@@ -64,7 +64,7 @@ The noise has not been estimated yet; it will be an estimate from `.noise`, sinc
 
 ## Known limits of this cut
 
-Each cell alone still errs by about 4.7% (against the plan's 1%), and the two errors cancel only to 0.2 to 0.6% over the corners on the schematic, so the memory error, THD and function rows are missed (README, signoff/pending). The error of a sample depends on the one before: the PMOS memory gate still dips up to 200 mV at the hand-over, over the 150 mV budget. The extracted double cell errs by 3.83% at tt: its wiring adds 23 to 42 fF to the io nodes, switch gates and cascode gates, where the schematic estimated 2 to 5 fF, and the cancellation rests on balances under a femtofarad, so the core must be trimmed again on its extraction before the macro can be signed on it. The NMOS cell's output resistance at ff_hot is set by impact ionisation in its cascode, not by the loop. The design review (doc/design_review.rst) lists each finding with its state.
+Each cell alone still errs by about 4.7% (against the plan's 1%), and the two errors cancel only to 0.2 to 0.6% over the corners on the schematic, so the memory error, THD and function rows are missed (README, signoff/pending). The error of a sample depends on the one before: the PMOS memory gate still dips up to 200 mV at the hand-over, over the 150 mV budget. The first drawing of the double cell (layout commit c5fef7c, the schematic of c5009f5) erred by 3.83% at tt on its extraction: its wiring added 23 to 42 fF to the io nodes, switch gates and cascode gates, where the schematic estimated 2 to 5 fF, and the cancellation rests on balances under a femtofarad, so the core must be trimmed again on its extraction before the macro can be signed on it. The cell redrawn for the present schematic (23ca02c) has not been simulated extracted yet. The NMOS cell's output resistance at ff_hot is set by impact ionisation in its cascode, not by the loop. The design review (doc/design_review.rst) lists each finding with its state.
 
 ## Simulation cost
 
