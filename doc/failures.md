@@ -76,7 +76,7 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 | sf_hot | -0.309 (-0.320) | -0.038 (0.533) | 0.060 (9.858) | 0.320 (0.656) | 0.347 (0.600) | 55/85/181 (66/82/180) | 8/52/41 (8/49/39) |
 | fs_cold | 0.514 (0.432) | -0.063 (-0.619) | 0.046 (-0.461) | 0.790 (0.760) | 0.781 (0.753) | 124/61/85 (200/73/57) | 14/41/53 (14/36/48) |
 
-`func` at tt: worst 0.608% (before 1.434%), its two 25-after-75 samples -0.360 and -0.368% (dcell -0.408%); the worst sample is now a 75 uA one (0.61%), and every sample of the pattern lies between -0.37 and +0.61%. What is still open: the 50 uA error is above the locked 0.25% at ff_hot, sf_hot and fs_cold (fs_cold 0.51%, 0.08% worse than before; a dummy trim moves all five corners together, and their spread of 0.82% is the corner spread of the cells' own errors, see "Both cells' own errors no longer near zero"); the PMOS dip at 75 uA is 153 mV at ss_cold and 181 mV at sf_hot, and at ff_hot the 25 uA dip rose from 131 to 140 mV; the NMOS dips rose by 3 to 5 mV. The worst dip of every corner is still no larger than before except at ff_hot (+9 mV) and sf_hot (+1 mV). Other benches at tt, on 908f57d against 8b2766d: `memerr` (nominal run, its mismatch draws not run) 0.441% against 0.510% with 265.7 against 260.3 uA from 3.3 V; `single` NMOS cell -4.74% (unchanged), PMOS cell +4.76% (+4.63%); `loop` margins within 0.2 degrees of before at all five corners (pm_ncell 61.2 to 66.3, pm_pcell 73.1 to 76.0 degrees). `func` at sf_hot: worst 0.414% against 9.877% before (its 25-after-75 samples 0.116 and 0.120% against 9.73 and 9.88%). `thd`, `wakeup`, the crossings and `func` at ss_cold and fs_cold were not run.
+`func` at tt: worst 0.608% (before 1.434%), its two 25-after-75 samples -0.360 and -0.368% (dcell -0.408%); the worst sample is now a 75 uA one (0.61%), and every sample of the pattern lies between -0.37 and +0.61%. What is still open: the 50 uA error is above the locked 0.25% at ff_hot, sf_hot and fs_cold (fs_cold 0.51%, 0.08% worse than before; a dummy trim moves all five corners together, and their spread of 0.82% is the corner spread of the cells' own errors, see "Both cells' own errors no longer near zero"); the PMOS dip at 75 uA is 153 mV at ss_cold and 181 mV at sf_hot, and at ff_hot the 25 uA dip rose from 131 to 140 mV; the NMOS dips rose by 3 to 5 mV. The worst dip of every corner is still no larger than before except at ff_hot (+9 mV) and sf_hot (+1 mV). Other benches at tt, on 908f57d against 8b2766d: `memerr` (nominal run, its mismatch draws not run) 0.441% against 0.510% with 265.7 against 260.3 uA from 3.3 V; `single` NMOS cell -4.74% (unchanged), PMOS cell +4.76% (+4.63%); `loop` margins within 0.2 degrees of before at all five corners (pm_ncell 61.2 to 66.3, pm_pcell 73.1 to 76.0 degrees). `func` at sf_hot: worst 0.414% against 9.877% before (its 25-after-75 samples 0.116 and 0.120% against 9.73 and 9.88%). At ff_hot: worst 0.635% against 2.561% (25-after-75 samples 0.544 and 0.525% against 2.55 and 2.56%). `thd`, `wakeup`, the crossings and `func` at ss_cold and fs_cold were not run.
 
 ## Phase generator and level shifter
 
