@@ -1,5 +1,8 @@
 Huitra sampling switches: least overdrive under the bootstrapped drive
 .option reltol=1e-4 method=gear
+* KLU and a 10 TOhm shunt on every node, as in the macro fixture: the
+* operating point of two running double cells fails without them at tt
+.option klu rshunt=1e13
 .include $ROOT/build/xschem/huitra_dcell.spice
 
 Vdd vdd 0 {vdd}

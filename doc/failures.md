@@ -99,7 +99,7 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 **Whole-macro operating point.** With the core in power-down, the memory gates, the boot capacitors and the cascode nodes float, and ngspice found no operating point for the whole macro (gmin and source stepping and the transient fallback all failed, with NaN on every node). The core alone and the macro without the core both converged. The benches now power up from zero (`uic`): the pd flop is reset for the first nanosecond, pd clears the sequencer, and every window starts at `ready` hundreds of nanoseconds later. Parking the floating nodes with `pd33` inside `huitra_dcell` was done, and the operating point still failed the same way with Sparse 1.3, although the parked core (with the real phases, shifters and bias) and the digital part each converge alone, and the whole macro with the sequencer's outputs cut off from the analog part still failed. So the failure is the solver's, not a floating node: with `.option klu` the whole macro converges in dynamic gmin stepping (so does `rshunt=1e12`, which was not taken because it adds a resistor at every node). The fixture sets KLU, and every macro deck starts from the operating point without `uic`.
 
-**Operating point lost at the cold corners.** The first whole run with the parked core (every deck from the operating point, no `uic`) found no operating point at ss_cold and fs_cold (-20 C) in any macro deck: gmin stepping, source stepping and the transient operating point all ended on a singular matrix, reported at internal nodes of off devices in the load's reference and switches. At -20 C the leakages that define the parked nodes are too small for the solver; the macro without its load converged, and parking `out` with one more switch did not help, nor did more iterations and steps (itl1 1000, 50 gmin and source steps). A shunt of 10 TOhm from every node to ground (`rshunt=1e13` in the fixture) converges at both corners; 1,000 TOhm does not (op runs on the ss_cold and fs_cold memerr decks, commit 3f33405). The shunt draws at most 0.36 pA from a node; with ten times as much shunt (1 TOhm) `memerr` at tt moved from 0.5097 to 0.5100% and its supply current not at all (the tt deck of the whole run on 3f33405, rerun by hand with the shunt).
+**Operating point lost at the cold corners.** The first whole run with the parked core (every deck from the operating point, no `uic`) found no operating point at ss_cold and fs_cold (-20 C) in any macro deck: gmin stepping, source stepping and the transient operating point all ended on a singular matrix, reported at internal nodes of off devices in the load's reference and switches. At -20 C the leakages that define the parked nodes are too small for the solver; the macro without its load converged, and parking `out` with one more switch did not help, nor did more iterations and steps (itl1 1000, 50 gmin and source steps). A shunt of 10 TOhm from every node to ground (`rshunt=1e13` in the fixture) converges at both corners; 1,000 TOhm does not (op runs on the ss_cold and fs_cold memerr decks, commit 3f33405). The shunt draws at most 0.36 pA from a node; with ten times as much shunt (1 TOhm) `memerr` at tt moved from 0.5097 to 0.5100% and its supply current not at all (the tt deck of the whole run on 3f33405, rerun by hand with the shunt). The `boot_overdrive` block bench (two running double cells from ideal phases) lost its operating point at tt once the pio hold pair was in (merge 5016309) and found it again with KLU and the same shunt.
 
 **Samples read on the switch edge.** The first cut read each current where `pae` crossed half the supply. The switch that is opening, and the phase generator about 0.5 ns earlier, kick `in` and `out` there, and the 50 uA memory error read 10.8% at tt. The samples are now read 1 ns before `pae` falls through half the supply, which gave 0.068% for the same run.
 
