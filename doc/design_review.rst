@@ -20,8 +20,8 @@ First review
      - The PMOS cell's NMOS sampling switch has negative overdrive at 25 uA, ss_cold, 2.97 V, and the NMOS cell's runs short at 75 uA.
      - certain
      - Both sampling switches are NMOS devices with identical bootstrapped drives (``huitra_boot``), overdrive budget 0.35 V.
-     - ``benches/blocks/boot_overdrive.sp``: least overdrive 1.73 V (NMOS cell) and 1.50 V (PMOS cell) at tt over 25 to 75 uA.
-     - shown at tt; the other corners not yet run
+     - ``boot_overdrive`` (block bench, two running double cells, commit cb08d8a), least overdrive over 25 and 75 uA: NMOS cell's switch 1.00 V tt, 0.89 ss_cold, 1.20 ff_hot, 0.74 sf_hot, 1.17 fs_cold; PMOS cell's switch (now 1u/0.45u against the NMOS cell's 1u/0.6u) 0.37 V tt, 0.33 ss_cold, 0.49 ff_hot, 0.58 sf_hot, 0.41 fs_cold, each at 25 uA. Without KLU and the shunt the same deck found no operating point at tt and read 0.73 V at ss_cold, so the PMOS figure depends on the state the deck starts from; not yet explained.
+     - failing: the PMOS cell's switch has 0.33 V at ss_cold, 25 uA, against the 0.35 V budget; the two switches are no longer the same device (V9 below)
    * - R2
      - The NMOS cell collapses in its idle slot, and settling was budgeted from too small a step.
      - likely
@@ -50,8 +50,8 @@ First review
      - The PMOS cell's feedthrough drifts with the supply.
      - likely
      - Identical bootstrapped drives in both cells.
-     - ``memerr`` at tt with 2.97 V and 3.63 V, outside CI (``signoff sim signoff/huitra.toml memerr --corner tt --at vdd=2.97 --samples 0``, commit 83f277c).
-     - failing: 0.367% at 2.97 V, 0.510% at 3.3 V (whole run 3f33405), 0.558% at 3.63 V: the error moves by 0.19% over the supply range, against the plan's 0.10% for the two cells' difference (listed in signoff/pending as crossing_runs)
+     - ``memerr`` at tt with 2.97 V and 3.63 V, outside CI (``signoff sim signoff/huitra.toml memerr --corner tt --at vdd=2.97 --samples 0``, commit cb08d8a).
+     - failing: 0.154% at 2.97 V, 0.441% at 3.3 V, 0.668% at 3.63 V: the error moves by 0.51% over the supply range (0.19% before the PMOS cell's switch was shortened, commit 83f277c), against the plan's 0.10% for the two cells' difference (listed in signoff/pending as crossing_runs)
    * - R7
      - A running clock took most of the power-down current.
      - likely
@@ -63,7 +63,7 @@ First review
      - certain
      - The crossings sf at -20 C (1.08 V, 3.63 V) and fs at 85 C (1.32 V, 2.97 V) are run outside CI.
      - ``benches/blocks/ls_delay.sp`` and ``phases_timing.sp`` at both crossings: shifter delay at most 1.07 ns, gaps at least 0.43 ns, early falls at least 0.49 ns.
-     - shown on the shifter and phase benches; ``func`` at the crossings fails: 1.59% at sf_hot, -20 C, 3.63 V, 1.08 V and 6.10% at fs_cold, 85 C, 2.97 V, 1.32 V (commit 83f277c), again worst on 25 uA after 75 uA (listed in signoff/pending as crossing_runs)
+     - shown on the shifter and phase benches; ``func`` at the crossings fails: 1.07% at sf_hot, -20 C, 3.63 V, 1.08 V and 1.25% at fs_cold, 85 C, 2.97 V, 1.32 V (commit cb08d8a; 1.59 and 6.10% before pio was held in the gap, commit 83f277c) (listed in signoff/pending as crossing_runs)
    * - R9
      - Chained macros on an asynchronous ``pd`` could start one slot apart.
      - likely
