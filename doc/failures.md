@@ -101,6 +101,8 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 **Operating point lost at the cold corners.** The first whole run with the parked core (every deck from the operating point, no `uic`) found no operating point at ss_cold and fs_cold (-20 C) in any macro deck: gmin stepping, source stepping and the transient operating point all ended on a singular matrix, reported at internal nodes of off devices in the load's reference and switches. At -20 C the leakages that define the parked nodes are too small for the solver; the macro without its load converged, and parking `out` with one more switch did not help, nor did more iterations and steps (itl1 1000, 50 gmin and source steps). A shunt of 10 TOhm from every node to ground (`rshunt=1e13` in the fixture) converges at both corners; 1,000 TOhm does not (op runs on the ss_cold and fs_cold memerr decks, commit 3f33405). The shunt draws at most 0.36 pA from a node; with ten times as much shunt (1 TOhm) `memerr` at tt moved from 0.5097 to 0.5100% and its supply current not at all (the tt deck of the whole run on 3f33405, rerun by hand with the shunt). The `boot_overdrive` block bench (two running double cells from ideal phases) lost its operating point at tt once the pio hold pair was in (merge 5016309) and found it again with KLU and the same shunt.
 
+**Operating point of the wakeup deck at sf_hot.** With the pio hold pair in (49988fa) the whole run found no operating point for `wakeup` (two whole macros and the load) at sf_hot, although every other deck and corner converged and the same deck had converged at sf_hot on 3f33405 without the shunt. On that deck alone, made an `op` run: a 1 TOhm shunt converges, 0.1 TOhm and 10 TOhm (the fixture's) do not, nor do more iterations and gmin steps with 10 TOhm. A shunt that converges at one value and fails at the values on both sides is no fix; the four wakeup rows stay listed as not measured at sf_hot until the operating point is found by a change that can be shown on every deck and corner in one whole run.
+
 **Samples read on the switch edge.** The first cut read each current where `pae` crossed half the supply. The switch that is opening, and the phase generator about 0.5 ns earlier, kick `in` and `out` there, and the 50 uA memory error read 10.8% at tt. The samples are now read 1 ns before `pae` falls through half the supply, which gave 0.068% for the same run.
 
 **Sample edge taken on a phase glitch.** For a while the samples were timed from `pae` crossing 90% of the supply. At ss_cold `pae` dips to 79% of the supply at the hand-over from slot 3 to slot 1, so every period showed two falls and the pairing of input and output samples failed. The samples are timed from half the supply again. The glitch itself is a fault of `huitra_phases` and is open (design review, B1).
