@@ -26,8 +26,8 @@ First review
      - The NMOS cell collapses in its idle slot, and settling was budgeted from too small a step.
      - likely
      - Timing with no idle cell (tracking in slots 3 and 1, transfer in slot 2, clamp on ``in`` whenever ``pa`` is low); settling from the real step.
-     - ``func``, with full-scale steps both ways.
-     - failing: ``func`` 1.43% at tt, 2.56 ff_hot, 9.88 sf_hot (whole run 3f33405), 0.99 ss_cold, 0.76 fs_cold (cold runs 412716a); the worst samples are 25 uA after 75 uA (9.7 and 9.9% at sf_hot against 0.5 to 0.7% for the other 25 uA samples), so the error still depends on the sample before
+     - ``func``, with full-scale steps both ways; ``dcell`` also prints the 25 uA sample after 75 uA.
+     - shown: ``func`` 0.609% tt, 0.750 ss_cold, 0.634 ff_hot, 0.416 sf_hot, 0.799 fs_cold (whole run 49988fa; 1.43% at tt and 9.88% at sf_hot before pio was held at ``vp`` in the gap before slot 2, doc/failures.md); at the crossings 1.07 and 1.25% (R8)
    * - R3
      - Both cells' output-conductance errors add over a 1.3 to 1.9 V swing.
      - certain
@@ -74,8 +74,8 @@ First review
      - The benches cost about twice the 30-minute CI.
      - certain
      - The load is a second ``huitra_dcell`` with its own phases and bias; only the measured nodes are saved; CPU times recorded.
-     - The CPU times in the README.
-     - failing: about 620 core-minutes, about 80 minutes on 8 cores
+     - The whole CI's time and the CPU table in the README.
+     - failing: 67 minutes on 8 cores, 445 CPU-minutes (whole run 49988fa), against 50 at most (signoff/pending, ci_time)
 
 Review of the first cut
 -----------------------
@@ -95,15 +95,15 @@ The findings V1 to V14 of the review of the first cut (design-review.md, "Review
    * - V1
      - Every hand-over slews io by about 1.1 V; the PMOS gate dipped 0.77 V at the start of slot 2 and was not back within the slot.
      - certain
-     - Two-finger cascodes (half the io junction); ``nio`` precharged to a PMOS replica level ``vp`` from the fall of ``pa`` until just after ``pbe`` rises, and brought back to an NMOS replica level ``vn`` in the gap after slot 2 (``huitra_dcell``, ``huitra_bref``).
-     - ``dcell`` dips at 25, 50 and 75 uA, five corners: NMOS at most 61 mV (ss_cold, 50 uA); PMOS 134/41/114 mV at tt, 174/31/127 ss_cold, 131/42/85 ff_hot, 66/82/180 sf_hot, 200/73/57 fs_cold (first cut 770 mV at tt). ``func`` at tt 1.43%, worst on a 25 uA sample after 75 uA.
-     - failing: PMOS dips over 150 mV at three corners; ``func`` 1.43% at tt
+     - Two-finger cascodes (half the io junction); ``nio`` precharged to a PMOS replica level ``vp`` from the fall of ``pa`` until just after ``pbe`` rises, and brought back to an NMOS replica level ``vn`` in the gap after slot 2; ``pio`` held at ``vp`` in the same window as ``nio`` (MPP1, MPP2), a stiffer ``vp`` (1.84 pF) and a shorter PMOS-cell switch (``huitra_dcell``, ``huitra_bref``, ``huitra_pmem``).
+     - ``dcell`` dips at 25/50/75 uA (whole run 49988fa): NMOS at most 65 mV (ss_cold, 50 uA); PMOS 89/63/125 mV tt, 93/51/153 ss_cold, 140/59/96 ff_hot, 55/85/181 sf_hot, 124/61/85 fs_cold (first cut 770 mV at tt). ``func`` 0.42 to 0.80% at five corners (R2).
+     - failing: PMOS dips of 153 mV (ss_cold) and 181 mV (sf_hot) at 75 uA over the 150 mV budget; the dependence on the sample before is shown gone in ``func``
    * - V2
      - One cell's own error (1.6 to 7.4%) is too large for the cancellation to reach 0.25%.
      - certain
      - The two cells' errors matched as errors: dummy switches (NMOS 0.26 um, PMOS 0.58 um), switch gate driven from references.
-     - ``single`` at tt: NMOS cell -4.74%, PMOS cell +4.63%, residual -0.32%; ``dcell`` 50 uA: 0.215% tt, 0.261 ss_cold, 0.644 ff_hot, 0.320 sf_hot, 0.432 fs_cold; ``memerr`` at tt 0.51%.
-     - failing: each cell about 4.7% against the 1% budget; memory_error 0.51% at tt
+     - ``single`` (whole run 49988fa): NMOS cell -4.74% tt to -7.76% ff_hot, PMOS cell +4.02 to +5.52%; ``dcell`` 50 uA: 0.162% tt, 0.052 ss_cold, 0.279 ff_hot, 0.309 sf_hot, 0.514 fs_cold; ``memerr`` 0.441% tt, 0.199 ss_cold, 0.200 ff_hot, 0.094 sf_hot, 0.786 fs_cold; sigma over 24 draws 0.113% (met).
+     - failing: each cell 4.0 to 7.8% against the 1% budget; memory_error missed at tt and fs_cold
    * - V3
      - The PMOS cascode leaves its amplifier load no headroom at ss_cold, 2.97 V (R_out 2.6 to 19 MOhm).
      - certain
@@ -120,14 +120,14 @@ The findings V1 to V14 of the review of the first cut (design-review.md, "Review
      - The macro has no operating point in power-down.
      - certain
      - ``pd33`` parks the memory gates, cascode sources and gates (MKNG, MKNX, MKNC, MKPG, MKPX, MKPC), ``qb`` (MQK) and the boot references; every deck starts from the operating point with KLU.
-     - Every macro deck without ``uic``; ``pdown`` 1.46 uA at tt and 2.03 uA at ff_hot; ``pdcycle`` at tt: ``ready`` falls 0.45 ns after ``pd``, gates and io within 0.04% of their rails, output valid 267 ns after the second release, every sample after ``ready`` within 0.135% (run on commit d040f89).
-     - shown at tt (all corners in the whole run)
+     - Every macro deck without ``uic`` and with KLU and a 10 TOhm shunt on every node (without the shunt no operating point at ss_cold and fs_cold, doc/failures.md); ``pdown`` 1.28 to 2.03 uA over the corners; ``pdcycle`` at five corners: ``ready`` falls 0.33 to 0.71 ns after ``pd``, gates and io parked within 2.8% of their rails, output valid 250 to 293 ns after the second release (whole run 49988fa).
+     - shown at five corners, except that the ``wakeup`` deck (two macros) finds no operating point at sf_hot (signoff/pending), and ``pdcycle_every_sample`` misses at sf_hot (0.412%)
    * - V6
      - The whole CI takes 74 minutes against 30.
      - certain
      - Bias wait 20 clk periods; decks start from the operating point; the load's phases and bias copied; the fault aimed at ``pdown``; CPU time of each bench recorded.
      - The clean-clone CI time and the README's CPU table.
-     - see the README (CI run)
+     - failing: 67 minutes (whole run 49988fa), see R10
    * - V7
      - Schematics and the loop deck written by Python generators; the block benches' runner repeats signoff's corner table.
      - certain
@@ -139,13 +139,13 @@ The findings V1 to V14 of the review of the first cut (design-review.md, "Review
      - certain
      - Each row reaches "shown" or stays listed with its figure.
      - This file and signoff/pending.
-     - R1, R2, R6, R10 still open (above)
+     - R1, R6, R10 still open (above); R2 shown
    * - V9
      - A larger overdrive of the memory device makes one cell's error worse once settling binds.
      - certain
-     - The charge left on the gate is the lever: reference-fed switch drive, dummy switches, smaller switch swing after opening; the memory devices keep their overdrive.
-     - ``single`` gate steps at tt: NMOS -16.8 mV before and +5.3 mV after the switch opens, PMOS -6.8 and -5.3 mV.
-     - not yet shown: the charge left is still about 4.7% of the signal in each cell
+     - The charge left on the gate is the lever: reference-fed switch drive, dummy switches, smaller switch swing after opening; the memory devices keep their overdrive. The PMOS cell's switch is now 1u/0.45u (against 0.6u) with a 0.48u dummy: three quarters of the channel charge and on-resistance, so its loop settles at ff_hot.
+     - ``single`` gate steps at tt (commit c5009f5): NMOS -16.8 mV before and +5.3 mV after the switch opens, PMOS -6.8 and -5.3 mV; each cell's own error in V2.
+     - not yet shown: the charge left is still 4 to 8% of the signal in each cell
    * - V10
      - The boot drives' reset nodes cause most of each hand-over dip.
      - certain
@@ -156,14 +156,14 @@ The findings V1 to V14 of the review of the first cut (design-review.md, "Review
      - The same switch and drive do not give the two cells the same charge; the PMOS cell's switch swing follows VDD.
      - likely
      - The two cells' errors measured alone and their difference budgeted at 0.10% at 2.97 and 3.63 V.
-     - ``single`` difference: -0.11% at tt, +0.10% at tt with 3.63 V, -2.65% at tt with 2.97 V, -0.19% ss_cold; -4.0% ff_hot, -3.6% sf_hot and -2.1% fs_cold from a tracked level that the bench gets wrong (signoff/pending, single_bench_level).
-     - failing at 2.97 V; ``memerr`` at tt with 2.97 and 3.63 V in the crossings below
+     - ``single`` difference (whole run 49988fa): +0.02% tt, -0.26% ss_cold, -3.74% ff_hot, -3.50% sf_hot, -1.86% fs_cold (the last three from a tracked level that the bench gets wrong, signoff/pending, single_bench_level); ``memerr`` at tt 0.154% with 2.97 V and 0.668% with 3.63 V (R6).
+     - failing: the error moves by 0.51% over the supply range
    * - V12
      - The CI time bound could not be met even at the plan's own budgets.
      - certain
      - As V6; ``thd`` minutes set from a measured run.
      - ``thd`` at tt 37.2 CPU-minutes (commit d040f89); the whole run's time in the README.
-     - see the README (CI run)
+     - failing: 67 minutes, see R10
    * - V13
      - Dips and loop judged at 50 uA only.
      - likely
@@ -194,20 +194,20 @@ Second review
      - During the bias wait all slots are low, so with the clamp on ``pb`` neither the NMOS cell nor the clamp takes ``in``, and a 50 uA source lifts ``in`` above the supply.
      - likely
      - The clamp switch is driven by ``pab``, so it holds ``in`` whenever ``pa`` is low: in power-down, through the wait and in slot 2.
-     - Rows input_headroom_wakeup and input_headroom_powerdown: ``in`` stays at least 1.65 V below the supply.
-     - shown
+     - Rows input_headroom_wakeup and input_headroom_powerdown: ``in`` stays at least 1.70 V below the supply in ``pdown`` at five corners (whole run 49988fa); the planted fault clamp_on_pb lifts it 0.80 V above the supply at ss_cold and is caught.
+     - shown for power-down; the wakeup row at sf_hot is not measured (V5)
    * - S2
      - Phase margin was measured only at 50 uA, although the second pole falls with the signal current.
      - likely
      - ``loop`` runs 25, 50 and 75 uA in both states and reports the lowest margin of each cell.
-     - ``loop``: lowest margins 64.5 (NMOS cell) and 72.2 degrees (PMOS cell), both at fs_cold, over the five corners.
+     - ``loop``: lowest margins 61.2 (NMOS cell) and 73.1 degrees (PMOS cell), both at fs_cold, over the five corners (whole run 49988fa).
      - shown
    * - S3
      - No bench checked that the output is valid when ``ready`` rises.
      - likely
      - ``wakeup`` reports the later of ``ready`` and the first valid sample, and every sample after ``ready`` must lie within 0.25% of the final one.
-     - Row wakeup_every_sample: at most 0.121% (ff_hot).
-     - shown
+     - Row wakeup_every_sample: at most 0.214% (ss_cold) at four corners (whole run 49988fa).
+     - shown at four corners; sf_hot not measured (V5)
 
 Found while building
 --------------------
@@ -232,5 +232,5 @@ Found while building
      - In power-down the memory gates, boot capacitors and cascode nodes of ``huitra_dcell`` float, and no operating point of the whole macro is found.
      - certain
      - Park those nodes with ``pd33``; every deck starts from the operating point in power-down.
-     - Every macro deck (with KLU: Sparse 1.3 still fails on the whole macro); ``pdown`` and ``pdcycle`` from that state.
-     - shown at tt
+     - Every macro deck (with KLU and the 10 TOhm shunt); ``pdown`` and ``pdcycle`` from that state at five corners (whole run 49988fa).
+     - shown, except the ``wakeup`` deck at sf_hot (V5)
