@@ -736,26 +736,20 @@ foreach net $columns {
 }
 
 # Metal2 and Metal4 stubs of different nets must clear each other
-foreach a $m2segs {
-    foreach b $m2segs {
-        lassign $a xa ya0 ya1 na
-        lassign $b xb yb0 yb1 nb
-        if {$na eq $nb || $xa > $xb} { continue }
-        if {abs($xa - $xb) < 0.41 && $ya0 < $yb1 + 0.21 && $yb0 < $ya1 + 0.21} {
-            puts "error: Metal2 stubs of $na and $nb clash at x $xa $xb y $ya0 $yb0"
+proc check_stubs {layer segs} {
+    foreach a $segs {
+        foreach b $segs {
+            lassign $a xa ya0 ya1 na
+            lassign $b xb yb0 yb1 nb
+            if {$na eq $nb || $xa > $xb} { continue }
+            if {abs($xa - $xb) < 0.41 && $ya0 < $yb1 + 0.21 && $yb0 < $ya1 + 0.21} {
+                puts "error: $layer stubs of $na and $nb clash at x $xa $xb y $ya0 $yb0"
+            }
         }
     }
 }
-foreach a $m4segs {
-    foreach b $m4segs {
-        lassign $a xa ya0 ya1 na
-        lassign $b xb yb0 yb1 nb
-        if {$na eq $nb || $xa > $xb} { continue }
-        if {abs($xa - $xb) < 0.41 && $ya0 < $yb1 + 0.21 && $yb0 < $ya1 + 0.21} {
-            puts "error: Metal4 stubs of $na and $nb clash at x $xa $xb"
-        }
-    }
-}
+check_stubs Metal2 $m2segs
+check_stubs Metal4 $m4segs
 puts "io well edge [format %.2f [expr {($devx(MON) + $devx(MOP)) / 2.0}]]"
 puts "centres: boot [format %.2f [expr {($devx(bn.MG1) + $devx(bp.MG1)) / 2.0}]] switches [format %.2f [expr {($devx(xn.MS) + $devx(xp.MS)) / 2.0}]]"
 puts "huitra_dcell: $devcount transistors drawn"
