@@ -51,7 +51,7 @@ The figures of the specification's rows, at every corner, are in the README's re
 |---|---|---|
 | Double cell alone, 50 uA dc error | 0.162% tt, 0.052% ss_cold, 0.279% ff_hot, 0.309% sf_hot, 0.514% fs_cold | `dcell`, whole run 49988fa (README) |
 | Double cell alone, 25 uA after 75 uA | -0.408% tt, -0.736% ss_cold, 0.375% ff_hot, 0.060% sf_hot, 0.046% fs_cold | `dcell`, whole run 49988fa |
-| Double cell alone, extracted layout, 50 uA dc error | 3.83% at tt (schematic less its wire loads: 0.50%) | `dcell` on the extraction of the drawn cell, layout commit c5fef7c (doc/failures.md, Layout) |
+| Double cell alone, extracted layout, 50 uA dc error | 3.83% at tt, on the first drawing (c5fef7c, schematic less its wire loads 0.50%) and on the present one (a6b1963) | `dcell` on the extraction of the drawn cell (doc/failures.md, Layout) |
 | Memory gate dip at the hand-over, 25/50/75 uA | NMOS at most 65 mV; PMOS at most 140 mV at tt, ff_hot and fs_cold, 153 mV at ss_cold and 181 mV at sf_hot (both 75 uA) | `dcell`, whole run 49988fa |
 | One cell's own error, 50 uA | NMOS -4.74%, PMOS +4.76% at tt (difference +0.02%); NMOS up to -7.76% (ff_hot) | `single`, whole run 49988fa |
 | Least overdrive of the sampling switches, 25 and 75 uA | NMOS cell 0.74 V (sf_hot); PMOS cell 0.33 V (ss_cold, 25 uA), below the 0.35 V budget | `boot_overdrive`, commit cb08d8a |
@@ -66,7 +66,7 @@ The noise has not been estimated yet; it will be an estimate from `.noise`, sinc
 
 ## Known limits of this cut
 
-Each cell alone still errs by 4 to 8% (against the plan's 1%), and the two errors cancel only to 0.09 to 0.79% over the corners at 50 uA on the schematic, so the memory error and THD rows are missed at some corners (README, signoff/pending). The error no longer depends on the sample before (the function row is met at five corners since `pio` is held at `vp` in the gap before slot 2), but the PMOS memory gate still dips 153 to 181 mV at 75 uA at ss_cold and sf_hot, over the 150 mV budget, and the error moves by 0.51% between 2.97 and 3.63 V at tt. The first drawing of the double cell (layout commit c5fef7c, the schematic of c5009f5) erred by 3.83% at tt on its extraction: its wiring added 23 to 42 fF to the io nodes, switch gates and cascode gates, where the schematic estimated 2 to 5 fF, and the cancellation rests on balances under a femtofarad, so the core must be trimmed again on its extraction before the macro can be signed on it. The cell redrawn for the present schematic (23ca02c) has not been simulated extracted yet. The NMOS cell's output resistance at ff_hot is set by impact ionisation in its cascode, not by the loop. The design review (doc/design_review.rst) lists each finding with its state.
+Each cell alone still errs by 4 to 8% (against the plan's 1%), and the two errors cancel only to 0.09 to 0.79% over the corners at 50 uA on the schematic, so the memory error and THD rows are missed at some corners (README, signoff/pending). The error no longer depends on the sample before (the function row is met at five corners since `pio` is held at `vp` in the gap before slot 2), but the PMOS memory gate still dips 153 to 181 mV at 75 uA at ss_cold and sf_hot, over the 150 mV budget, and the error moves by 0.51% between 2.97 and 3.63 V at tt. The first drawing of the double cell (layout commit c5fef7c, the schematic of c5009f5) erred by 3.83% at tt on its extraction: its wiring added 23 to 42 fF to the io nodes, switch gates and cascode gates, where the schematic estimated 2 to 5 fF, and the cancellation rests on balances under a femtofarad, so the core must be trimmed again on its extraction before the macro can be signed on it. The cell redrawn for the present schematic errs by 3.83% at tt on its extraction too (-4.22% at 25 uA, -10.2% at 75 uA; `signoff sim build/layout/huitra_dcell.toml dcell --corner tt`, commit a6b1963). The NMOS cell's output resistance at ff_hot is set by impact ionisation in its cascode, not by the loop. The design review (doc/design_review.rst) lists each finding with its state.
 
 ## Simulation cost
 
