@@ -75,7 +75,7 @@ First review
      - certain
      - The load is a second ``huitra_dcell`` with its own phases and bias; only the measured nodes are saved; CPU times recorded.
      - The whole CI's time and the CPU table in the README.
-     - failing: 67 minutes on 8 cores, 445 CPU-minutes (whole run 49988fa), against 50 at most (signoff/pending, ci_time)
+     - failing: 52 minutes on 8 cores, 389 CPU-minutes (.ci/run on 8a8d88f), against 50 at most (signoff/pending, ci_time)
 
 Review of the first cut
 -----------------------
@@ -127,7 +127,7 @@ The findings V1 to V14 of the review of the first cut (design-review.md, "Review
      - certain
      - Bias wait 20 clk periods; decks start from the operating point; the load's phases and bias copied; the fault aimed at ``pdown``; CPU time of each bench recorded.
      - The clean-clone CI time and the README's CPU table.
-     - failing: 67 minutes (whole run 49988fa), see R10
+     - failing: 52 minutes (.ci/run on 8a8d88f), see R10
    * - V7
      - Schematics and the loop deck written by Python generators; the block benches' runner repeats signoff's corner table.
      - certain
@@ -163,7 +163,7 @@ The findings V1 to V14 of the review of the first cut (design-review.md, "Review
      - certain
      - As V6; ``thd`` minutes set from a measured run.
      - ``thd`` at tt 37.2 CPU-minutes (commit d040f89); the whole run's time in the README.
-     - failing: 67 minutes, see R10
+     - failing: 52 minutes, see R10
    * - V13
      - Dips and loop judged at 50 uA only.
      - likely

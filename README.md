@@ -32,21 +32,65 @@ This is the second cut. Every block exists on transistors, the core is parked by
 
 ## Results
 
-Every figure below comes from the schematic, simulated as transistors with the kit's models, the sequencer as kit standard cells; none comes from the extracted layout or from a model yet (the layout key of `huitra_dcell` is still empty: signoff/pending, dcell_layout). All of them were made by one whole sign-off run, RESULTS_RUN, and the tables were printed from that run's report and logs by `tclsh doc/results.tcl build/signoff/huitra signoff/huitra.limits.toml signoff/huitra.toml` (generated text, not edited by hand). "pass" and "fail" are signoff's verdicts on the row at all its corners; "listed" means the row stands in signoff/pending; mismatch_sigma is taken over 24 fixed-seed draws at tt.
+Every figure below comes from the schematic, simulated as transistors with the kit's models, the sequencer as kit standard cells; none comes from the extracted layout or from a model yet (the layout key of `huitra_dcell` is still empty: signoff/pending, dcell_layout). All of them were made by one whole sign-off run, `.ci/run` (which calls `make test`) on a clean clone of commit 8a8d88f with an empty HOME on 2026-12-24, verdict SIGNOFF OPEN for both configurations, exit 0; its circuits and decks are those of the whole run on 49988fa, which gave the same figures to the last digit, and the tables were printed from that run's report and logs by `tclsh doc/results.tcl build/signoff/huitra signoff/huitra.limits.toml signoff/huitra.toml` (generated text, not edited by hand). "pass" and "fail" are signoff's verdicts on the row at all its corners; "listed" means the row stands in signoff/pending; mismatch_sigma is taken over 24 fixed-seed draws at tt.
 
-RESULTS_TABLE
+| Row (bench) | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | State |
+|---|---|---|---|---|---|---|---|
+| memory_error (memerr) | at most 0.25 % | 0.441 | 0.199 | 0.2 | 0.0938 | 0.786 | fail, listed |
+| thd (thd) | at most -50 dBc | -60.22 | -62.05 | -45.16 | -48.02 | -54.52 | fail, listed |
+| mismatch_sigma (memerr) | at most 0.2 % | 0.113 (sigma of 24 draws, mean 0.453) |  |  |  |  | pass |
+| pm_ncell (loop) | at least 55 deg | 63.65 | 62.68 | 65.26 | 66.25 | 61.16 | pass |
+| pm_pcell (loop) | at least 55 deg | 74.83 | 75.19 | 74.5 | 76.0 | 73.12 | pass |
+| supply_current (memerr) | at most 800 uA | 265.7 |  |  |  |  | pass |
+| powerdown_current (pdown) | at most 10 uA |  |  | 2.028 |  |  | pass |
+| wakeup_time (wakeup) | at most 500 ns | 267.2 | 267.8 | 250.2 | no value | 266.9 | error, listed |
+| model_agreement (model) | at most 0.05 % | not run |  |  |  |  | fail, listed |
+| function_typical (func) | at most 1.0 % | 0.609 |  |  |  |  | pass |
+| function (func) | at most 1.0 % | 0.609 | 0.75 | 0.634 | 0.416 | 0.799 | pass |
+| logic_bench (logic) | at most 0 | not run |  |  |  |  | fail, listed |
+| logic_reset (logic) | at most 0 | not run |  |  |  |  | fail, listed |
+| flow_violations (flow) | at most 0 | not run |  |  |  |  | fail, listed |
+| flow_slack_slow (flow) | at least 0 ns | not run |  |  |  |  | fail, listed |
+| flow_slack_fast (flow) | at least 0 ns | not run |  |  |  |  | fail, listed |
+| thd_stretch (thd) | at most -58 dBc | -60.22 | -62.05 | -45.16 | -48.02 | -54.52 | stretch |
+| memory_error_80 (memerr80) | at most 0.25 % | 13.29 | 11.46 | 17.63 | 12.15 | 8.735 | stretch |
+| single_cell_error (single) | reported | 4.74 | 5.779 | 7.759 | 7.512 | 7.333 | reported |
+| wakeup_every_sample (wakeup) | at most 0.25 % | 0.128 | 0.214 | 0.0137 | no value | 0.0937 | error, listed |
+| wakeup_same_edge (wakeup) | at most 1 ns | 0.0864 | 0.0768 | 0.0909 | no value | 0.088 | error, listed |
+| input_headroom_wakeup (wakeup) | at least 0 V | 2.105 | 1.677 | 2.45 | no value | 2.468 | error, listed |
+| input_headroom_powerdown (pdown) | at least 0 V | 2.126 | 1.726 | 2.516 | 1.701 | 2.512 | pass |
+| pdcycle_wakeup_time (pdcycle) | at most 500 ns | 267.2 | 267.8 | 250.2 | 292.7 | 266.9 | pass |
+| pdcycle_every_sample (pdcycle) | at most 0.25 % | 0.126 | 0.205 | 0.0129 | 0.412 | 0.0993 | fail, listed |
+| pdcycle_ready_fall (pdcycle) | at most 4.17 ns | 0.446 | 0.71 | 0.327 | 0.584 | 0.354 | pass |
+| park_ngate (pdcycle) | at most 5 % | 0.00167 | 0.00188 | 0.00177 | 0.00477 | 0.00055 | pass |
+| park_pgate (pdcycle) | at most 5 % | 7.19e-7 | 1.16e-6 | 6.01e-7 | 2.6e-6 | 3.98e-7 | pass |
+| park_nio (pdcycle) | at most 5 % | 0.94 | 1.162 | 0.925 | 2.741 | 0.312 | pass |
+| park_pio (pdcycle) | at most 5 % | 3.84e-5 | 6.13e-5 | 1.34e-5 | 1.66e-5 | 1.81e-5 | pass |
 
 The double cell's own configuration (`signoff run signoff/huitra_dcell.toml`, same run), whose row is judged on the extracted cell and is printed meanwhile on the schematic:
 
-DCELL_TABLE
+| Row (bench) | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | State |
+|---|---|---|---|---|---|---|---|
+| dcell_memory_error (dcell) | at most 0.25 % | 0.162 | 0.0517 | 0.279 | 0.309 | 0.514 | fail, listed |
 
 ## Simulation cost
 
 CPU time of each bench at tt in the same run, as ngspice reports its analysis time (each deck prints it with `rusage`); the whole run ran the benches at five corners and `memerr` 24 more times for mismatch, eight runs at a time on 8 cores:
 
-CPU_TABLE
+| Bench at tt | Analysis CPU, s | Time points | Simulated, us | CPU per simulated us, s |
+|---|---|---|---|---|
+| func | 347 | 27560 | 0.732 | 474 |
+| loop | 1 | 0 |  |  |
+| memerr | 237 | 18475 | 0.525 | 451 |
+| memerr80 | 216 | 16245 | 0.275 | 786 |
+| pdcycle | 324 | 26427 | 0.81 | 400 |
+| pdown | 41 | 3867 | 0.22 | 184 |
+| single | 34 | 34615 | 0.11 | 308 |
+| thd | 1880 | 149539 | 3.68 | 511 |
+| wakeup | 593 | 23191 | 0.55 | 1078 |
+| dcell (huitra_dcell.toml) | 59 | 18405 | 0.323 | 182 |
 
-CPU_SUMMARY
+The whole run took 52 minutes on 8 cores (389 CPU-minutes in all, /usr/bin/time around `.ci/run`), against 50 at most and 30 aimed (signoff/pending, ci_time). A run's CPU time here is taken with eight runs side by side; alone, `memerr` at tt took 274 s and `thd` 2,233 s (commit d040f89), close to the table's 237 and 1,880 s. One microsecond of the whole macro costs 400 to 510 CPU-seconds (about 1,080 for `wakeup`, which simulates two macros, and 790 for `memerr80`, whose 80 MS/s clock packs twice the edges); the double cell alone costs 182. `thd` is the long pole: five runs of about 31 CPU-minutes start with the 24 mismatch draws and hold five of the eight cores for most of the run. The record of `thd` is fixed by its 128 samples, so what would cut the run without losing coverage is a lower cost per simulated microsecond; no such lever has been measured in this cut (a 0.5 ns step cap moved `thd` by 5 dB and was not taken, doc/failures.md).
 
 ## Getting started
 
