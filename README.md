@@ -2,7 +2,7 @@
 
 Huitra is a switched-current sample-memory hard macro for IHP SG13G2. It stores an input current of 25 to 75 uA and returns it one clock period later (25 ns at 40 MS/s), as the unit delay of a switched-current FIR filter. The memory is a double cell: an NMOS regulated-cascode cell samples the input and hands the sample to a PMOS regulated-cascode cell, which drives the output. Both cells sample through identical bootstrapped NMOS switches, so the clock feedthrough of the first cell lowers the stored current and that of the second raises it, and the two errors cancel (A High-Performance SI Memory Cell, Sections II and III).
 
-This is the second cut. Every block exists on transistors, the core is parked by `pd33` in power-down and every bench starts from the operating point, and the double cell is drawn in Magic. The memory error is still above the specification's 0.25% at every corner but one (0.07 to 0.72% at 50 uA on the schematic), because each cell alone errs by about 4.7% and the two errors do not cancel closely enough; the error of a sample also still depends on the one before it. The results table says which rows are met; signoff/pending lists every row that is not, with its reason.
+This is the second cut. Every block exists on transistors, the core is parked by `pd33` in power-down and every bench starts from the operating point, and the double cell is drawn in Magic (not yet the signed configuration). A 16-sample pattern from 25 to 75 uA comes back within 0.42 to 0.80% at all five corners, so the function rows are met; the memory error at 50 uA (0.09 to 0.79% over the corners) is still above the specification's 0.25% at tt and fs_cold, because each cell alone errs by 4 to 8% and the two errors do not cancel closely enough everywhere. The results table says which rows are met; signoff/pending lists every row that is not, with its reason.
 
 ## Block diagram
 
