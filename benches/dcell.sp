@@ -1,4 +1,4 @@
-Huitra dcell: the double cell alone, 50 uA error and memory gate dips at 25, 50 and 75 uA,
+Huitra dcell: the double cell alone, 50 uA error and memory gate dips at 25, 50 and 75 uA
 * and the errors after a full-scale step each way (25 uA after 75 uA is func's worst case)
 .option reltol=1e-4 method=gear
 * KLU: Sparse 1.3 finds no operating point for the parked core with its phases
@@ -124,18 +124,30 @@ while n < 3
   end
   let ta = tpa - 0.2n
   let tb = tpa + 5n
-  let g0 = 0
-  let glo = 0
-  let ghi = 0
+  * a failed meas keeps the value it had, so each starts from -99 and is checked
+  let g0 = -99
+  let glo = -99
+  let ghi = -99
   meas tran g0 find v(xd.ngate) at=$&ta
   meas tran glo min v(xd.ngate) from=$&ta to=$&tb
   meas tran ghi max v(xd.ngate) from=$&ta to=$&tb
+  if g0 < -90 | glo < -90 | ghi < -90
+    echo "Error: NMOS gate levels at hand-over $&k not found"
+    let fails = fails + 1
+  end
   let dipn[n] = 1000*max(g0 - glo, ghi - g0)
   let ta = tpb - 0.2n
   let tb = tpb + 5n
+  let g0 = -99
+  let glo = -99
+  let ghi = -99
   meas tran g0 find v(xd.pgate) at=$&ta
   meas tran glo min v(xd.pgate) from=$&ta to=$&tb
   meas tran ghi max v(xd.pgate) from=$&ta to=$&tb
+  if g0 < -90 | glo < -90 | ghi < -90
+    echo "Error: PMOS gate levels at hand-over $&k not found"
+    let fails = fails + 1
+  end
   let dipp[n] = 1000*max(g0 - glo, ghi - g0)
   let n = n + 1
 end
