@@ -156,6 +156,17 @@ N 480 170 680 170 {lab=}
 N 680 170 680 80 {lab=}
 N 680 80 700 80 {lab=}
 C {lab_pin.sym} 480 -20 0 0 {name=l38 sig_type=std_logic lab=pb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 80 0 0 {name=MNSAK l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 80 2 0 {name=l128 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 80 0 0 {name=l129 sig_type=std_logic lab=pd33}
+C {lab_pin.sym} 420 20 2 0 {name=l130 sig_type=std_logic lab=sa}
+N 420 20 420 50 {lab=sa}
+N 420 110 420 200 {lab=vss}
+T {MNSAK: parks sa low with pd33 (minimum size, off while running).
+sa breaks the loop pae -> paed -> pa_n -> pa -> ea_n -> pae
+(six inversions, a latch). Without it sa is low in power-down only
+through qn, h3 and the sequencer's reset, and the operating point's
+gmin stepping stalled where that loop flips (wakeup, sf_hot)} 300 230 0 0 0.15 0.15 {}
 T {MPSAa-c, MNSAa-c: sa = request for pa (latch),
 ended by slot 2 at once, waits for pb off;
 PMOS 3u for a 3-high stack} 760 -150 0 0 0.15 0.15 {}
@@ -534,7 +545,8 @@ N -180 200 -100 200 {lab=vss}
 N -100 200 120 200 {lab=vss}
 N 120 200 200 200 {lab=vss}
 N 200 200 280 200 {lab=vss}
-N 280 200 580 200 {lab=vss}
+N 280 200 420 200 {lab=vss}
+N 420 200 580 200 {lab=vss}
 N 580 200 660 200 {lab=vss}
 N 660 200 740 200 {lab=vss}
 N 740 200 860 200 {lab=vss}
