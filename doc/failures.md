@@ -103,7 +103,7 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 **Operating point of the wakeup deck at sf_hot.** With the pio hold pair in (49988fa) the whole run found no operating point for `wakeup` (two whole macros and the load) at sf_hot, although every other deck and corner converged and the same deck had converged at sf_hot on 3f33405 without the shunt. On that deck alone, made an `op` run: a 1 TOhm shunt converges, 0.1 TOhm and 10 TOhm (the fixture's) do not, nor do more iterations and gmin steps with 10 TOhm. A shunt that converges at one value and fails at the values on both sides is no fix; the four wakeup rows stay listed as not measured at sf_hot until the operating point is found by a change that can be shown on every deck and corner in one whole run.
 
-**Phase generator's pa loop left to the sequencer in power-down.** Cause of the entry above. On the wakeup deck at sf_hot (signoff's deck on 49ca40f, `tran` replaced by `op`, `set ngdebug`) dynamic gmin stepping stalled at a diagonal gmin of 9.30 uS, far above any leakage; with 100 MOhm from every node to ground (`gshunt=1e-8`) it failed as well, and without the load the same deck converged, so the failure did not come from a floating node. Operating points at `gshunt` 12, 10, 9.5 and 9.35 uS showed what moved: `pae`, `da1`, `paed`, `ea_n` and the NMOS cell's boot `phb`, with `pa` at 2.3 to 2.5 V (its running level), `sa` at 0.9 to 1.3 V, `qn` at 0.8 to 1.3 V and `pd33` at 1.7 to 2.0 V. `pae` -> `da1` -> `paed` -> `pa_n` -> `pa` -> `ea_n` -> `pae` is six inversions, a latch, and only `sa` breaks it (`ea_n` = NAND(`sa`, `pa`)); in power-down `sa` was low only through `qn`, that is through the sequencer's reset, the slot 3 shifter and the `q` latch. Under large gmin those levels are soft, the latch stays in its running state, and as gmin falls it must snap over, which the stepping cannot follow; whether it lands depends on small things (parking `nd` in `huitra_bref` made the deck converge at 10 TOhm and fail at 0.1 TOhm, and parking `na` as well made it fail at 10 TOhm). Fix: MNSAK (0.5u/0.6u, gate `pd33`, off while running) pulls `sa` low in power-down, so `pd33` breaks the loop directly (d2b500f). Runs (op runs of signoff's decks, fixture unchanged): on 49ca40f every deck and corner converged except wakeup at sf_hot; on d2b500f all seven macro decks (memerr, memerr80, thd, pdown, wakeup, pdcycle, func) converge at all five corners in dynamic gmin stepping, and so do the first three mismatch samples of memerr at tt; wakeup with 1 TOhm and 100 TOhm shunts and with none converges at tt, ff_hot and sf_hot, and on a scratch copy of the sf_hot deck with the same device also with 0.1 TOhm, 1,000 TOhm and 10 TOhm with `gshunt=1e-8`. At ss_cold and fs_cold 1 TOhm converges and 100 TOhm and no shunt do not, so the cold corners still need the fixture's shunt ("Operating point lost at the cold corners"). Figures (signoff sim, tt, 49ca40f -> d2b500f): `memerr` 0.44092 -> 0.44232%, idd33 265.67 -> 265.71 uA; `dcell` 0.1622 -> 0.1605%. The wakeup rows at sf_hot stay pending until a whole run measures them.
+**Phase generator's pa loop left to the sequencer in power-down.** Cause of the entry above. On the wakeup deck at sf_hot (signoff's deck on 49ca40f, `tran` replaced by `op`, `set ngdebug`) dynamic gmin stepping stalled at a diagonal gmin of 9.30 uS, far above any leakage; with 100 MOhm from every node to ground (`gshunt=1e-8`) it failed as well, and without the load the same deck converged, so the failure did not come from a floating node. Operating points at `gshunt` 12, 10, 9.5 and 9.35 uS showed what moved: `pae`, `da1`, `paed`, `ea_n` and the NMOS cell's boot `phb`, with `pa` at 2.3 to 2.5 V (its running level), `sa` at 0.9 to 1.3 V, `qn` at 0.8 to 1.3 V and `pd33` at 1.7 to 2.0 V. `pae` -> `da1` -> `paed` -> `pa_n` -> `pa` -> `ea_n` -> `pae` is six inversions, a latch, and only `sa` breaks it (`ea_n` = NAND(`sa`, `pa`)); in power-down `sa` was low only through `qn`, that is through the sequencer's reset, the slot 3 shifter and the `q` latch. Under large gmin those levels are soft, the latch stays in its running state, and as gmin falls it must snap over, which the stepping cannot follow; whether it lands depends on small things (parking `nd` in `huitra_bref` made the deck converge at 10 TOhm and fail at 0.1 TOhm, and parking `na` as well made it fail at 10 TOhm). Fix: MNSAK (0.5u/0.6u, gate `pd33`, off while running) pulls `sa` low in power-down, so `pd33` breaks the loop directly (d2b500f). Runs (op runs of signoff's decks, fixture unchanged): on 49ca40f every deck and corner converged except wakeup at sf_hot; on d2b500f all seven macro decks (memerr, memerr80, thd, pdown, wakeup, pdcycle, func) converge at all five corners in dynamic gmin stepping, and so do the first three mismatch samples of memerr at tt; wakeup with 1 TOhm and 100 TOhm shunts and with none converges at tt, ff_hot and sf_hot, and on a scratch copy of the sf_hot deck with the same device also with 0.1 TOhm, 1,000 TOhm and 10 TOhm with `gshunt=1e-8`. At ss_cold and fs_cold 1 TOhm converges and 100 TOhm and no shunt do not, so the cold corners still need the fixture's shunt ("Operating point lost at the cold corners"). Figures (signoff sim, tt, 49ca40f -> d2b500f): `memerr` 0.44092 -> 0.44232%, idd33 265.67 -> 265.71 uA; `dcell` 0.1622 -> 0.1605%. The wakeup deck at sf_hot now runs (`signoff sim` wakeup, sf_hot, d2b500f): wake-up 292.72 ns, ring skew 0.083 ns, input headroom 1.65 V, but the worst sample after ready 0.467% against 0.25%, like `pdcycle` at sf_hot (0.412%); the four wakeup rows stay on the pending list until a whole run measures them.
 
 **Samples read on the switch edge.** The first cut read each current where `pae` crossed half the supply. The switch that is opening, and the phase generator about 0.5 ns earlier, kick `in` and `out` there, and the 50 uA memory error read 10.8% at tt. The samples are now read 1 ns before `pae` falls through half the supply, which gave 0.068% for the same run.
 
