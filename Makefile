@@ -8,8 +8,8 @@ BLOCKS := huitra_nmem huitra_namp huitra_pmem huitra_pamp huitra_ncell huitra_pc
   huitra_bias huitra_ls huitra_phases huitra_pdn
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlists seq test measure-tests signoff func dcell clean gds layout-check layout-png
-all: netlists seq
+.PHONY: all netlists seq layout test measure-tests signoff func dcell clean gds layout-check layout-png
+all: netlists seq layout
 
 -include rtl/Makefile.seq
 
@@ -45,16 +45,20 @@ func: all
 dcell: all
 	signoff sim signoff/huitra_dcell.toml dcell --corner tt
 
-# Layout of the double cell (not part of all).  Magic draws it with the kit's
-# device generators.  layout-check runs the tie-distance rule (15 um), the
-# kit's antenna rules, and the kit's DRC and LVS through signoff on a
-# configuration in build/layout/: the block's own with the layout key,
-# compared against the schematic netlist less its estimated wire loads
-# (cap_cpara), which LVS refuses as ideal elements and which the extraction
-# replaces.  layout-png draws doc/huitra_dcell_layout.png.
+# Layout of the double cell.  Magic draws it with the kit's device
+# generators (build/gds/huitra_dcell.gds); signoff/huitra_dcell.toml signs
+# it off (drc, lvs, and the dcell bench on its extraction).  It is compared
+# with the schematic netlist less its estimated wire loads (cparasitic
+# lines), which LVS refuses as ideal elements and which the extraction
+# replaces: build/layout/huitra_dcell.spice, made here from the xschem
+# netlist.  The macro's own configuration (huitra.toml) still simulates the
+# schematic with the wire loads.  layout-check runs the tie-distance rule
+# (15 um), the kit's antenna rules, and signoff's drc and lvs alone;
+# layout-png draws doc/huitra_dcell_layout.png.
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-LAYOUT_CONFIG ?= build/layout/huitra_dcell.toml
+
+layout: gds build/layout/huitra_dcell.spice
 
 gds: build/gds/huitra_dcell.gds
 
@@ -70,20 +74,14 @@ build/layout/huitra_dcell.spice: build/xschem/huitra_dcell.spice
 	@mkdir -p build/layout
 	grep -v ' cparasitic ' $< > $@
 
-build/layout/huitra_dcell.toml: signoff/huitra_dcell.toml
-	@mkdir -p build/layout
-	sed -e 's#^include = "signoff/.*#&\nname = "huitra_dcell-layout"#' \
-	    -e 's#^layout = .*#layout = "build/gds/{cell}.gds"#' \
-	    -e 's#^schematic = .*#schematic = "build/layout/{cell}.spice"#' $< > $@
-
-layout-check: netlists gds build/layout/huitra_dcell.spice build/layout/huitra_dcell.toml
+layout-check: netlists layout
 	$(PYTHON_EXE) layout/tap_check.py build/gds/huitra_dcell.gds 15
 	cd $(KIT)/libs.tech/klayout/tech/drc && python3 run_drc.py --path=$(CURDIR)/build/gds/huitra_dcell.gds \
 	  --topcell=huitra_dcell --antenna_only --mp=1 --run_dir=$(CURDIR)/build/layout/antenna \
 	  > $(CURDIR)/build/layout/antenna.log 2>&1 || { tail -5 $(CURDIR)/build/layout/antenna.log; exit 1; }
 	@echo "antenna rules (kit deck): no violation"
-	signoff run $(LAYOUT_CONFIG) --only drc
-	signoff run $(LAYOUT_CONFIG) --only lvs
+	signoff run signoff/huitra_dcell.toml --only drc
+	signoff run signoff/huitra_dcell.toml --only lvs
 
 layout-png: gds
 	$(PYTHON_EXE) layout/layout_png.py build/gds/huitra_dcell.gds \
