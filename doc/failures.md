@@ -174,3 +174,13 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 **The extracted double cell misses its memory error fifteenfold.** `signoff sim build/layout/huitra_dcell.toml dcell --corner tt` on the extraction of c5fef7c gives 3.83% (row: at most 0.25%; -12.8% at 25 uA, -6.7% at 75 uA); the same bench on the schematic less its wire loads (`--schematic`) gives 0.50%. The extracted netlist with all wiring capacitance removed (ngspice on signoff's own deck) gives 1.68%, and the bias current falls from 226 to 189 uA (the schematic's 191 uA): the rest of the gap comes from the models' layout switch (`pre_layout=0` drops the overlap and fringe terms that the extraction stands in for) and the split fingers. Dropping the wiring capacitance of one group at a time moves the error to 3.56% (`ncg`, `pcg`), 3.97% (`nxs`, `pxs`), 7.62% (memory gates), 10.8% (`nio`, `pio`, `in`, `out`) and 7.35% (switch gates and boot nodes): the cancellation rests on balances of a fraction of a femtofarad that the schematic set with its estimated loads. Open: the dummy switches and memory capacitors must be trimmed again on the extracted cell.
 
 **A MIM capacitor drawn smaller than asked.** The kit's Magic generator stops `cap_cmim` at 30 um a side (its default `wmax` and `lmax`) and says so only on stderr, which `make gds` does not read: the 35 um vp reservoir came out 30 um square, its bottom-plate tab, placed for 35 um, missed the plate, and LVS found the plate open ("port vss lacks 1 cap_cmim bottom plate"). The process allows 5625 um2 a device (MIM.g); the script now passes `wmax 75 lmax 75` and stops with an error when a capacitor's outline is not the size asked.
+
+**Boot drives too weak for their wiring, and `vl` pumped by them (the extracted double cell).** With the layout key in huitra_dcell.toml (signoff run on a clean clone of 7e1f1d4) the extracted cell errs at 50 uA by -3.83% (tt), -18.85% (ss_cold), -7.26% (ff_hot), -10.90% (sf_hot), -1.42% (fs_cold), and at 75 uA by -10.2% (tt) to -32.2% (ss_cold). The inner nodes of signoff's tt deck, saved on a copy (ngspice, commit 41ff390), against the schematic's: `psg` reaches 3.70 V while the PMOS cell samples (schematic 4.02 V) and falls about 1 ns later after `pbe`; `psd` (the PMOS cell's dummy gate) takes 2 ns to rise from 1.13 to 2.88 V (schematic 0.91 to 3.30 V within 0.5 ns); `vl` settles at 1.15 V (0.94 V), `vr` at 0.85 V (0.91 V), and the cell draws 228 uA (195 uA). Removing groups of extracted capacitors on copies of the tt deck pointed the same way: without those on the switch gates and boot nodes the 50 uA error went from -3.83 to +1.20%, without those on `nsg` alone to +1.44%, and without every wiring capacitor to +1.16%. Cause: each boot drive's clock inverter (MI1/MI2), delay chain (MDL1 to MDL4) and `sg` pull-down (MD1/MD2), 0.3 to 1 um wide, were sized against the schematic's estimate of 3 fF on `sg` and none on `sd`, and drive 23 to 25 fF (`nsg`, `psg`) and about 30 fF (`psd`) of wire; and every period the charge of `psg`, `psd` and the NMOS boot capacitor's bottom plate returns into `vl`, whose only sink is ML3 (2u/2u on `vbn`), so `vl` rises until that charge and ML3's current balance. Attempts on copies of signoff's extracted decks, both boot drives alike (50 uA; 25 and 75 uA where they tell), tt only unless stated:
+1. Boot capacitors 19 um square in place of 15 (a higher `sg`): -7.97% (75 uA -17.4%). Worse: the level of `sg` is not what is short.
+2. The `vl` chain (ML1, ML2, ML3, MLS) four times wider, so that `vl` keeps its level at four times the current: -3.70% (25 uA -11.0%).
+3. The dummy-gate driver (MDL3, MDL4) twice as wide: -3.28%.
+4. Every device of the inverter, delay chain and pull-down twice as wide: +3.90% (75 uA +2.36%); three times: +1.58% (25 uA -1.39%, 75 uA +0.45%).
+5. Three times the boot drive and four times the `vl` chain, at all five corners on signoff's own corner decks (the wiring capacitance follows the corner): 2.06% tt, -0.49% ss_cold, 0.87% ff_hot, -2.76% sf_hot, 5.71% fs_cold; 25 uA -7.8% (ff_hot), 25 uA after 75 uA -18.4% (sf_hot); the PMOS dips 52 to 209 mV; 283 to 306 uA.
+The same two changes on the schematic (with its wire-load estimates; signoff's corner decks, cells edited): 0.116% tt, -0.143% ss_cold, -0.575% ff_hot, -0.484% sf_hot, 0.404% fs_cold against 0.160, -0.052, -0.279, -0.309, 0.514% now, so they are not taken into the schematic. A first round of these runs at the skewed corners was void: the copied tt deck ends with `.param vdd=3.3`, which overrode the corner's supply, and the tt wiring capacitance was used at every corner; only their tt figures are quoted above. What stays open: the boot drives and `vl` must be sized for the drawn wiring, and the dummies re-trimmed on the extraction at every corner; the row dcell_memory_error stays on the pending list with its figures.
+
+**The memory error moves with the simulator's charge tolerance.** `memerr` at tt (copies of signoff's deck on 49ca40f, full window) reads 0.432%, 0.441% and 0.503% with `chgtol` 1e-15, 1e-14 (ngspice's default, used in every run) and 1e-13: the time step, and so the figure, is set by the charge tolerance on the devices' small charges, and a change of 0.06 points for a tenfold looser tolerance is far larger than the 0.005 points within which a cost lever must leave the figure. The figures in this project are at the default; the default's own error is not known, so the memory error at 0.25% is resolved to a few hundredths of a point at best. Open.
