@@ -175,7 +175,7 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 **A MIM capacitor drawn smaller than asked.** The kit's Magic generator stops `cap_cmim` at 30 um a side (its default `wmax` and `lmax`) and says so only on stderr, which `make gds` does not read: the 35 um vp reservoir came out 30 um square, its bottom-plate tab, placed for 35 um, missed the plate, and LVS found the plate open ("port vss lacks 1 cap_cmim bottom plate"). The process allows 5625 um2 a device (MIM.g); the script now passes `wmax 75 lmax 75` and stops with an error when a capacitor's outline is not the size asked.
 
-**Boot drives too weak for their wiring, and `vl` pumped by them (the extracted double cell).** With the layout key in huitra_dcell.toml (signoff run on a clean clone of 7e1f1d4) the extracted cell errs at 50 uA by -3.83% (tt), -18.85% (ss_cold), -7.26% (ff_hot), -10.90% (sf_hot), -1.42% (fs_cold), and at 75 uA by -10.2% (tt) to -32.2% (ss_cold). The inner nodes of signoff's tt deck, saved on a copy (ngspice, commit 41ff390), against the schematic's: `psg` reaches 3.70 V while the PMOS cell samples (schematic 4.02 V) and falls about 1 ns later after `pbe`; `psd` (the PMOS cell's dummy gate) takes 2 ns to rise from 1.13 to 2.88 V (schematic 0.91 to 3.30 V within 0.5 ns); `vl` settles at 1.15 V (0.94 V), `vr` at 0.85 V (0.91 V), and the cell draws 228 uA (195 uA). Removing groups of extracted capacitors on copies of the tt deck pointed the same way: without those on the switch gates and boot nodes the 50 uA error went from -3.83 to +1.20%, without those on `nsg` alone to +1.44%, and without every wiring capacitor to +1.16%. Cause: each boot drive's clock inverter (MI1/MI2), delay chain (MDL1 to MDL4) and `sg` pull-down (MD1/MD2), 0.3 to 1 um wide, were sized against the schematic's estimate of 3 fF on `sg` and none on `sd`, and drive 23 to 25 fF (`nsg`, `psg`) and about 30 fF (`psd`) of wire; and every period the charge of `psg`, `psd` and the NMOS boot capacitor's bottom plate returns into `vl`, whose only sink is ML3 (2u/2u on `vbn`), so `vl` rises until that charge and ML3's current balance. Attempts on copies of signoff's extracted decks, both boot drives alike (50 uA; 25 and 75 uA where they tell), tt only unless stated:
+**Boot drives too weak for their wiring, and `vl` pumped by them (the extracted double cell).** With the layout key in huitra_dcell.toml (signoff run on a clean clone of 3843842) the extracted cell errs at 50 uA by -3.83% (tt), -18.85% (ss_cold), -7.26% (ff_hot), -10.90% (sf_hot), -1.42% (fs_cold), and at 75 uA by -10.2% (tt) to -32.2% (ss_cold). The inner nodes of signoff's tt deck, saved on a copy (ngspice, commit 41ff390), against the schematic's: `psg` reaches 3.70 V while the PMOS cell samples (schematic 4.02 V) and falls about 1 ns later after `pbe`; `psd` (the PMOS cell's dummy gate) takes 2 ns to rise from 1.13 to 2.88 V (schematic 0.91 to 3.30 V within 0.5 ns); `vl` settles at 1.15 V (0.94 V), `vr` at 0.85 V (0.91 V), and the cell draws 228 uA (195 uA). Removing groups of extracted capacitors on copies of the tt deck pointed the same way: without those on the switch gates and boot nodes the 50 uA error went from -3.83 to +1.20%, without those on `nsg` alone to +1.44%, and without every wiring capacitor to +1.16%. Cause: each boot drive's clock inverter (MI1/MI2), delay chain (MDL1 to MDL4) and `sg` pull-down (MD1/MD2), 0.3 to 1 um wide, were sized against the schematic's estimate of 3 fF on `sg` and none on `sd`, and drive 23 to 25 fF (`nsg`, `psg`) and about 30 fF (`psd`) of wire; and every period the charge of `psg`, `psd` and the NMOS boot capacitor's bottom plate returns into `vl`, whose only sink is ML3 (2u/2u on `vbn`), so `vl` rises until that charge and ML3's current balance. Attempts on copies of signoff's extracted decks, both boot drives alike (50 uA; 25 and 75 uA where they tell), tt only unless stated:
 1. Boot capacitors 19 um square in place of 15 (a higher `sg`): -7.97% (75 uA -17.4%). Worse: the level of `sg` is not what is short.
 2. The `vl` chain (ML1, ML2, ML3, MLS) four times wider, so that `vl` keeps its level at four times the current: -3.70% (25 uA -11.0%).
 3. The dummy-gate driver (MDL3, MDL4) twice as wide: -3.28%.
