@@ -8,7 +8,7 @@ BLOCKS := huitra_nmem huitra_namp huitra_pmem huitra_pamp huitra_ncell huitra_pc
   huitra_bias huitra_ls huitra_phases huitra_pdn
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlists seq layout test measure-tests signoff func dcell clean gds layout-check layout-png
+.PHONY: all netlists seq layout layout-rules test measure-tests signoff func dcell clean gds layout-check layout-png
 all: netlists seq layout
 
 -include rtl/Makefile.seq
@@ -27,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	  build/xschem/$*/$*.spice > $@
 
 # Tests of the benches' own measurements, then the whole sign-off run
-test: all measure-tests signoff
+test: all measure-tests layout-rules signoff
 
 measure-tests:
 	tclsh tests/test_measure.tcl
@@ -74,12 +74,19 @@ build/layout/huitra_dcell.spice: build/xschem/huitra_dcell.spice
 	@mkdir -p build/layout
 	grep -v ' cparasitic ' $< > $@
 
-layout-check: netlists layout
+# The layout rules that signoff does not run: substrate and well ties within
+# 15 um of every diffusion, and the kit's antenna rules (its KLayout deck,
+# antenna part only; the run must say that it found no violation).
+layout-rules: layout
 	$(PYTHON_EXE) layout/tap_check.py build/gds/huitra_dcell.gds 15
+	rm -rf build/layout/antenna && mkdir -p build/layout/antenna
 	cd $(KIT)/libs.tech/klayout/tech/drc && python3 run_drc.py --path=$(CURDIR)/build/gds/huitra_dcell.gds \
 	  --topcell=huitra_dcell --antenna_only --mp=1 --run_dir=$(CURDIR)/build/layout/antenna \
 	  > $(CURDIR)/build/layout/antenna.log 2>&1 || { tail -5 $(CURDIR)/build/layout/antenna.log; exit 1; }
+	grep -q 'Check Passed: No DRC violations' build/layout/antenna.log || { tail -5 build/layout/antenna.log; exit 1; }
 	@echo "antenna rules (kit deck): no violation"
+
+layout-check: netlists layout-rules
 	signoff run signoff/huitra_dcell.toml --only drc
 	signoff run signoff/huitra_dcell.toml --only lvs
 

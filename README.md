@@ -108,7 +108,7 @@ CI runs `.ci/run`, which installs the Debian packages the build uses and then ca
 
 The designers' block benches run through signoff with a configuration of their own, which takes its corners from the locked limits file: `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`, and the crossings with `--at temp=-20 --at vdd=3.63 --at vdd12=1.08` on sf_hot or `--at temp=85 --at vdd=2.97 --at vdd12=1.32` on fs_cold. The double cell alone, the bench on which the core is designed: `make dcell`.
 
-The double cell's first layout is drawn by Magic with the kit's device generators (`make gds`, build/gds/huitra_dcell.gds); `make layout-check` runs the tie-distance rule and the kit's antenna rules, then the kit's DRC and LVS through signoff on a configuration in build/layout/ that compares it with the schematic less its estimated wire loads; `make layout-png` redraws doc/huitra_dcell_layout.png. None of them is part of `make all` or `make test`.
+The double cell's layout is drawn by Magic with the kit's device generators (`make gds`, build/gds/huitra_dcell.gds), and `make all` builds it. signoff/huitra_dcell.toml signs the double cell on that layout: the kit's DRC, LVS against the schematic netlist less its estimated wire loads (build/layout/huitra_dcell.spice, made by the Makefile from the xschem netlist, since LVS refuses ideal elements and the extraction replaces them), and the `dcell` bench on the extracted netlist; a planted slip in the layout script (tests/faults/pswitch_gate_nsg.patch) must fail its LVS. The macro's configuration, signoff/huitra.toml, still simulates the schematic with its wire loads (signoff/pending, dcell_layout). `make layout-rules` runs the tie-distance rule (15 um) and the kit's antenna rules, which signoff does not run, and is part of `make test`; `make layout-check` runs them and then signoff's drc and lvs alone; `make layout-png` redraws doc/huitra_dcell_layout.png (not part of `make test`).
 
 ## Layout of the repository
 
