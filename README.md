@@ -90,7 +90,7 @@ CPU time of each bench at tt in the same run, as ngspice reports its analysis ti
 | wakeup | 593 | 23191 | 0.55 | 1078 |
 | dcell (huitra_dcell.toml) | 59 | 18405 | 0.323 | 182 |
 
-The whole run took 52 minutes on 8 cores (389 CPU-minutes in all, /usr/bin/time around `.ci/run`), against 50 at most and 30 aimed (signoff/pending, ci_time). A run's CPU time here is taken with eight runs side by side; alone, `memerr` at tt took 274 s and `thd` 2,233 s (commit d040f89), close to the table's 237 and 1,880 s. One microsecond of the whole macro costs 400 to 510 CPU-seconds (about 1,080 for `wakeup`, which simulates two macros, and 790 for `memerr80`, whose 80 MS/s clock packs twice the edges); the double cell alone costs 182. `thd` is the long pole: five runs of about 31 CPU-minutes start with the 24 mismatch draws and hold five of the eight cores for most of the run. The record of `thd` is fixed by its 128 samples, so what would cut the run without losing coverage is a lower cost per simulated microsecond; no such lever has been measured in this cut (a 0.5 ns step cap moved `thd` by 5 dB and was not taken, doc/failures.md).
+The whole run took 52 minutes on 8 cores (389 CPU-minutes in all, /usr/bin/time around `.ci/run`), against 50 at most and 30 aimed (signoff/pending, ci_time). A run's CPU time here is taken with eight runs side by side; alone, `memerr` at tt took 274 s and `thd` 2,233 s (commit d040f89), close to the table's 237 and 1,880 s. One microsecond of the whole macro costs 400 to 510 CPU-seconds (about 1,080 for `wakeup`, which simulates two macros, and 790 for `memerr80`, whose 80 MS/s clock packs twice the edges); the double cell alone costs 182. `thd` is the long pole: five runs of about 31 CPU-minutes start with the 24 mismatch draws and hold five of the eight cores for most of the run. The record of `thd` is fixed by its 128 samples, so what would cut the run without losing coverage is a lower cost per simulated microsecond; (a 0.5 ns step cap moved `thd` by 5 dB and was not taken, doc/failures.md). Where the time goes, from `rusage all` and a profile of `memerr` at tt (copies of signoff's deck on 49ca40f): about 90% is device evaluation, most of it the PSP model over about 771 MOS devices, 464 of them in the sequencer's standard cells; 3.8 Newton iterations a time point; 4,328 of 18,475 points rejected, all by the truncation-error test; after `ready` the step stays short for about 3.5 ns after each rising clock edge and 1 ns after each falling one. Levers measured on that deck (full 525 ns window, error / supply current against 0.4409% / 265.667 uA): `itl4=30` and `maxord=3` changed no count; a clock source without breakpoints gave more rejected points and no gain; the load cell replaced by a diode moved the error by 0.05 points; `chgtol` 1e-13 and 1e-12 halved and thirded the CPU time but moved the error to 0.503 and 0.576% (doc/failures.md, the charge tolerance); `pd` from a source in place of the kit flop saved about 4.5% a Newton iteration and moved nothing (0.4415%, 265.665 uA; `func` 0.602%, `thd` -60.20 dBc at tt) but is not taken in this cut, since `wakeup` and `pdcycle`, whose figures depend on where `pd` falls against the clock, were not run with it. None of these brings the whole run near 30 minutes: the cost is the macro's own transistors at the charge tolerance that its figures need.
 
 ## Getting started
 
