@@ -121,7 +121,7 @@ The findings V1 to V14 of the review of the first cut (design-review.md, "Review
      - certain
      - ``pd33`` parks the memory gates, cascode sources and gates (MKNG, MKNX, MKNC, MKPG, MKPX, MKPC), ``qb`` (MQK) and the boot references; every deck starts from the operating point with KLU.
      - Every macro deck without ``uic`` and with KLU and a 10 TOhm shunt on every node (without the shunt no operating point at ss_cold and fs_cold, doc/failures.md); ``pdown`` 1.28 to 2.03 uA over the corners; ``pdcycle`` at five corners: ``ready`` falls 0.33 to 0.71 ns after ``pd``, gates and io parked within 2.8% of their rails, output valid 250 to 293 ns after the second release (whole run 49988fa).
-     - shown at five corners, except that the ``wakeup`` deck (two macros) finds no operating point at sf_hot (signoff/pending), and ``pdcycle_every_sample`` misses at sf_hot (0.412%)
+     - shown at five corners: the ``wakeup`` deck (two macros) found no operating point at sf_hot until the phase generator's ``pa`` loop was parked by ``pd33`` (MNSAK, d2b500f; doc/failures.md), and runs at all five corners in the whole run on 386743d; ``pdcycle_every_sample`` (0.409%) and ``wakeup_every_sample`` (0.467%) miss at sf_hot (signoff/pending)
    * - V6
      - The whole CI takes 74 minutes against 30.
      - certain
@@ -195,7 +195,7 @@ Second review
      - likely
      - The clamp switch is driven by ``pab``, so it holds ``in`` whenever ``pa`` is low: in power-down, through the wait and in slot 2.
      - Rows input_headroom_wakeup and input_headroom_powerdown: ``in`` stays at least 1.70 V below the supply in ``pdown`` at five corners (whole run 49988fa); the planted fault clamp_on_pb lifts it 0.80 V above the supply at ss_cold and is caught.
-     - shown for power-down; the wakeup row at sf_hot is not measured (V5)
+     - shown: input_headroom_wakeup at least 1.65 V at five corners (whole run 386743d)
    * - S2
      - Phase margin was measured only at 50 uA, although the second pole falls with the signal current.
      - likely
@@ -206,8 +206,8 @@ Second review
      - No bench checked that the output is valid when ``ready`` rises.
      - likely
      - ``wakeup`` reports the later of ``ready`` and the first valid sample, and every sample after ``ready`` must lie within 0.25% of the final one.
-     - Row wakeup_every_sample: at most 0.214% (ss_cold) at four corners (whole run 49988fa).
-     - shown at four corners; sf_hot not measured (V5)
+     - Row wakeup_every_sample: 0.014 to 0.212% at four corners, 0.467% at sf_hot (whole run 386743d).
+     - failing at sf_hot: the first sample after ``ready`` (doc/failures.md, signoff/pending)
 
 Found while building
 --------------------
@@ -233,4 +233,4 @@ Found while building
      - certain
      - Park those nodes with ``pd33``; every deck starts from the operating point in power-down.
      - Every macro deck (with KLU and the 10 TOhm shunt); ``pdown`` and ``pdcycle`` from that state at five corners (whole run 49988fa).
-     - shown, except the ``wakeup`` deck at sf_hot (V5)
+     - shown at five corners (whole run 386743d; the ``wakeup`` deck at sf_hot since d2b500f, V5)

@@ -1,6 +1,6 @@
 # Huitra datasheet (second cut)
 
-Huitra takes a current of 25 to 75 uA into `in`, stores it at the end of each sample period and delivers it from `out` through the next period, into the input of the next stage. At 40 MS/s the bench clock `clk` runs at 120 MHz, three slots a sample. Everything below is simulated on the schematic with the kit's typical or corner models. The double cell is drawn (`layout/huitra_dcell.tcl`), but no figure below comes from its extraction unless it says so: sign-off still simulates the schematic, whose 15 estimated wire loads must first give way to the extraction (see signoff/pending, dcell_layout).
+Huitra takes a current of 25 to 75 uA into `in`, stores it at the end of each sample period and delivers it from `out` through the next period, into the input of the next stage. At 40 MS/s the bench clock `clk` runs at 120 MHz, three slots a sample. Everything below is simulated on the schematic with the kit's typical or corner models. The double cell is drawn (`layout/huitra_dcell.tcl`) and its own configuration is signed on that layout (DRC and LVS clean), but no figure below comes from its extraction unless it says so: the macro's sign-off still simulates the schematic with its 15 estimated wire loads, because the extracted cell misses its memory error by far (see signoff/pending, dcell_layout).
 
 ## Pins
 
@@ -49,9 +49,9 @@ The figures of the specification's rows, at every corner, are in the README's re
 
 | Quantity | Value | Run |
 |---|---|---|
-| Double cell alone, 50 uA dc error | 0.162% tt, 0.052% ss_cold, 0.279% ff_hot, 0.309% sf_hot, 0.514% fs_cold | `dcell`, whole run 49988fa (README) |
-| Double cell alone, 25 uA after 75 uA | -0.408% tt, -0.736% ss_cold, 0.375% ff_hot, 0.060% sf_hot, 0.046% fs_cold | `dcell`, whole run 49988fa |
-| Double cell alone, extracted layout, 50 uA dc error | 3.83% at tt, on the first drawing (c5fef7c, schematic less its wire loads 0.50%) and on the present one (a6b1963) | `dcell` on the extraction of the drawn cell (doc/failures.md, Layout) |
+| Double cell alone, schematic, 50 uA dc error | 0.162% tt, 0.052% ss_cold, 0.279% ff_hot, 0.309% sf_hot, 0.514% fs_cold | `dcell`, whole run 49988fa (README) |
+| Double cell alone, schematic, 25 uA after 75 uA | -0.408% tt, -0.736% ss_cold, 0.375% ff_hot, 0.060% sf_hot, 0.046% fs_cold | `dcell`, whole run 49988fa |
+| Double cell alone, extracted layout, 50 uA dc error | 3.83% tt, 18.85% ss_cold, 7.26% ff_hot, 10.90% sf_hot, 1.42% fs_cold (limit 0.25%); the boot drives and the `vl` reference were sized for the schematic's wire estimates (doc/failures.md) | `dcell` on the extraction, whole run 386743d (README) |
 | Memory gate dip at the hand-over, 25/50/75 uA | NMOS at most 65 mV; PMOS at most 140 mV at tt, ff_hot and fs_cold, 153 mV at ss_cold and 181 mV at sf_hot (both 75 uA) | `dcell`, whole run 49988fa |
 | One cell's own error, 50 uA | NMOS -4.74%, PMOS +4.76% at tt (difference +0.02%); NMOS up to -7.76% (ff_hot) | `single`, whole run 49988fa |
 | Least overdrive of the sampling switches, 25 and 75 uA | NMOS cell 0.74 V (sf_hot); PMOS cell 0.33 V (ss_cold, 25 uA), below the 0.35 V budget | `boot_overdrive`, commit cb08d8a |
@@ -66,7 +66,7 @@ The noise has not been estimated yet; it will be an estimate from `.noise`, sinc
 
 ## Known limits of this cut
 
-Each cell alone still errs by 4 to 8% (against the plan's 1%), and the two errors cancel only to 0.09 to 0.79% over the corners at 50 uA on the schematic, so the memory error and THD rows are missed at some corners (README, signoff/pending). The error no longer depends on the sample before (the function row is met at five corners since `pio` is held at `vp` in the gap before slot 2), but the PMOS memory gate still dips 153 to 181 mV at 75 uA at ss_cold and sf_hot, over the 150 mV budget, and the error moves by 0.51% between 2.97 and 3.63 V at tt. The first drawing of the double cell (layout commit c5fef7c, the schematic of c5009f5) erred by 3.83% at tt on its extraction: its wiring added 23 to 42 fF to the io nodes, switch gates and cascode gates, where the schematic estimated 2 to 5 fF, and the cancellation rests on balances under a femtofarad, so the core must be trimmed again on its extraction before the macro can be signed on it. The cell redrawn for the present schematic errs by 3.83% at tt on its extraction too (-4.22% at 25 uA, -10.2% at 75 uA; `signoff sim build/layout/huitra_dcell.toml dcell --corner tt`, commit a6b1963). The NMOS cell's output resistance at ff_hot is set by impact ionisation in its cascode, not by the loop. The design review (doc/design_review.rst) lists each finding with its state.
+Each cell alone still errs by 4 to 8% (against the plan's 1%), and the two errors cancel only to 0.09 to 0.79% over the corners at 50 uA on the schematic, so the memory error and THD rows are missed at some corners (README, signoff/pending). The error no longer depends on the sample before (the function row is met at five corners since `pio` is held at `vp` in the gap before slot 2), but the PMOS memory gate still dips 153 to 181 mV at 75 uA at ss_cold and sf_hot, over the 150 mV budget, and the error moves by 0.51% between 2.97 and 3.63 V at tt. The first drawing of the double cell (layout commit c5fef7c, the schematic of c5009f5) erred by 3.83% at tt on its extraction: its wiring added 23 to 42 fF to the io nodes, switch gates and cascode gates, where the schematic estimated 2 to 5 fF, and the cancellation rests on balances under a femtofarad, so the core must be trimmed again on its extraction before the macro can be signed on it. The cell redrawn for the present schematic errs on its extraction by 3.83% at tt and up to 18.85% at ss_cold (whole run 386743d): its boot drives switch the extracted switch-gate and dummy-gate wiring (23 to 30 fF against 3 fF estimated) about 1 ns late, and the charge they return into `vl` lifts it from 0.94 to 1.15 V at tt; wider boot drives and a stiffer `vl` bring the extraction to 0.5 to 5.7% but move the schematic's figures off at ff_hot and sf_hot (doc/failures.md). The NMOS cell's output resistance at ff_hot is set by impact ionisation in its cascode, not by the loop. The design review (doc/design_review.rst) lists each finding with its state.
 
 ## Simulation cost
 
