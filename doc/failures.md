@@ -165,7 +165,7 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 
 **A stale .mag and a silent Tcl error.** Magic reloaded an old `huitra_dcell.mag` whose generated subcells had no files and wrote an empty GDS ("Failure to read entire subtree"), and it exits 0 when the script stops on a Tcl error, so make kept the previous GDS. `make gds` now empties build/magic, deletes the GDS first and fails on an error line in the log; the script saves no .mag.
 
-**Shield strip cut in two by a capacitor's drop.** Where a memory capacitor's Metal4 lead lands on the gate's Metal2 track, the grounded Metal3 strip over the gate was cut across its whole height. The memory row's substrate ties then reached the vss column only through the substrate: the device match alone still passed, but the LVS check refused the net ("reaches the rest of its net only through the well or substrate"). The strip is now 1.8 um tall with a 1 um window around the lead, whole above and below it.
+**Shield strip cut in two by a capacitor's drop.** Where a memory capacitor's Metal4 lead lands on the gate's Metal2 track, the grounded Metal3 strip over the gate was cut across its whole height. The memory row's substrate ties then reached the vss column only through the substrate: netgen matched the devices, but signoff's lvs refused the vss net ("reaches the rest of its net only through the well or substrate"). The strip is now 1.8 um tall with a 1 um window around the lead, whole above and below it.
 
 **Zero-width vias where a track meets a column.** The via array size was the track's half width less the enclosure, which is zero for a 0.2 um signal track: DRC was clean and LVS found 19 nets open. Each via is at least 0.2 um now.
 
