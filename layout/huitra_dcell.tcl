@@ -15,6 +15,9 @@
 # its net in that channel, in a track order written out by hand; the memory
 # gates run on Metal2 under a grounded Metal3 strip at the foot of the memory
 # row's channel, and other leads that pass over them climb to Metal4 first.
+# Between each sampling switch's memory-gate lead and its io lead a grounded
+# Metal2 stub rises from the switch to that strip (io swings about 1.1 V at
+# every hand-over).
 # The switches' gates (boot clocks) leave the memory row downwards into the
 # boot row's channel.  Nets that join rows run on Metal4 columns, at the
 # right edge or (nio, pio, psd) where their terminals are.  MIM capacitors
@@ -237,6 +240,8 @@ lappend rows [list bref 3 [list [region n vss {
 # above the row.  They land in the boot row's channel, which lies right
 # under the memory row: the boot outputs reach the switches in a few microns.
 set gatedown {xn.MS xn.MDM xp.MS xp.MDM MKNG MKPG}
+# switches whose io and memory-gate stubs a grounded stub separates
+set switchshield {xn.MS xp.MS}
 set downto(cells) boot
 # the memory row is shifted so that its two switches stand centred over the
 # two mirrored boot drives (0.3 um to the right, where no lead from a boot
@@ -617,6 +622,13 @@ foreach ri $rowinfo {
             rect via3 [expr {$c - 0.1}] [expr {$y0 - 0.1}] [expr {$c + 0.1}] [expr {$y0 + 0.1}]
             rect metal3 [expr {$c - 0.15}] [expr {$y0 - 0.25}] [expr {$c + 0.15}] [expr {$y0 + 0.25}]
             rect via2 [expr {$c - 0.1}] [expr {$y0 - 0.1}] [expr {$c + 0.1}] [expr {$y0 + 0.1}]
+        }
+        # between each sampling switch's two stubs (memory gate and io) a
+        # stub of the shield net rises over the switch's gate to the strip
+        foreach sw $::switchshield {
+            if {![info exists devy($sw)]} { continue }
+            m2seg $devx($sw) [expr {$devy($sw) - 0.4}] [expr {$y0 - 0.55}] $shnet
+            rect via2 [expr {$devx($sw) - 0.1}] [expr {$y0 - 0.8}] [expr {$devx($sw) + 0.1}] [expr {$y0 - 0.6}]
         }
         set used($rname,$shnet) 1
         set trackbase [expr {$y0 + 1.6}]

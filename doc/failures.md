@@ -185,4 +185,19 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 5. Three times the boot drive and four times the `vl` chain, at all five corners on signoff's own corner decks (the wiring capacitance follows the corner): 2.06% tt, -0.49% ss_cold, 0.87% ff_hot, -2.76% sf_hot, 5.71% fs_cold; 25 uA -7.8% (ff_hot), 25 uA after 75 uA -18.4% (sf_hot); the PMOS dips 52 to 209 mV; 283 to 306 uA.
 The same two changes on the schematic (with its wire-load estimates; signoff's corner decks, cells edited): 0.116% tt, -0.143% ss_cold, -0.575% ff_hot, -0.484% sf_hot, 0.404% fs_cold against 0.160, -0.052, -0.279, -0.309, 0.514% now, so they are not taken into the schematic. A first round of these runs at the skewed corners was void: the copied tt deck ends with `.param vdd=3.3`, which overrode the corner's supply, and the tt wiring capacitance was used at every corner; only their tt figures are quoted above. What stays open: the boot drives and `vl` must be sized for the drawn wiring, and the dummies re-trimmed on the extraction at every corner; the row dcell_memory_error stays on the pending list with its figures.
 
+**Memory gates coupled to io in the drawn cell.** The extraction of the drawn cell (05a3c72) holds 0.64 fF from `ngate` to `nio` and 0.80 fF from `pgate` to `pio`, besides 0.79 fF from `ngate` to `nxs` and 1.33 fF from `pgate` to `pxs`. Each io node swings about 1.1 V between the level at which its cell samples and the level at which it delivers, and none of this coupling is in the schematic. Probes on copies of signoff's `dcell` corner decks (ngspice):
+- The two io couplings added to the schematic as capacitors moved the error at 50 uA from 0.160% to 6.07% at tt.
+- The two `xs` couplings alone moved it to 0.126%, since `xs` is held by the amplifier.
+- All four together gave 5.97% tt, 7.81% ff_hot and 9.47% fs_cold.
+- Removing the four from the extraction with attempt 5's boot drives and `vl` chain (previous note) moved it from 2.06 to -3.40% at tt, from 0.87 to -6.75% at ff_hot and from 5.71 to -2.88% at fs_cold.
+
+About 4 points of error per femtofarad, so the extracted figures of the previous note were partly this coupling offsetting the slow boot drives. Cause: each sampling switch's io lead rose on Metal2 beside its memory-gate lead, 1 um apart, from the device up to the channel. Fix: a grounded Metal2 stub between the two leads, from the switch up to the grounded strip over the gates. The extraction then holds 0.083 fF (`ngate`, `nio`) and 0.100 fF (`pgate`, `pio`), DRC and LVS stay clean and the planted layout fault is still caught (signoff run of huitra_dcell.toml on this change).
+
+With the coupling gone, the extracted cell's own error shows: -8.89% tt, -21.13% ss_cold, -14.10% ff_hot, -13.36% sf_hot, -9.00% fs_cold (same run). Three more attempts on copies of signoff's decks of that extraction:
+6. Attempt 5's boot drives (three times) and `vl` chain (four times): -2.70% tt, -2.67% ss_cold, -6.28% ff_hot, -5.20% sf_hot, -1.79% fs_cold; at 25 uA -5.4 to -17.5%.
+7. From there the two dummy switches, each 0.1 um wider. The NMOS dummy moves the error by +1.53 (tt), +1.14 (ss_cold), +2.16 (ff_hot), +1.06 (sf_hot) and +2.20 points (fs_cold); the PMOS dummy by -0.46 to -0.67 points at every corner. The two hot corners lie 2.5 to 4.5 points below the others. On these lines the best pair (NMOS dummy 0.09 um wider, PMOS dummy 0.36 um narrower, extrapolated and not run) still leaves the corners 5.2 points apart, from -2.58 to +2.58%, against a limit of 0.25%.
+8. The schematic with the extracted wire loads in place of its estimates, with its own boot drives: -2.55% tt, -2.59% ss_cold, -4.41% ff_hot, -4.19% sf_hot, -1.69% fs_cold. The loads were in, 12 fF; nio, 44; pio, 43; nsg, 23; psg, 25; nsd, 15; psd, 34; qb, 40; boot top 20, bottom 16 and gx 17; ngate, 12; pgate, 15; nxs, 24; pxs, 32; ncg, 32; pcg, 28; and the two remaining io couplings. With only nio and pio back at their 5 fF estimates: -2.20, -2.83, -2.29, -1.92 and -1.13%.
+
+So each cell's own error moves by points with tens of femtofarads of wire that any drawing of this cell carries. It does not cancel between the two cells to a quarter of a percent at five corners, and the dummy switches cannot trim it there. What is open: the cell's own error has to come down to the plan's budget (signoff/pending, single_cell_budget), so that wire loads of this size move the double cell's error by hundredths of a point, and not by points. dcell_memory_error stays on the pending list with the figures of this extraction.
+
 **The memory error moves with the simulator's charge tolerance.** `memerr` at tt (copies of signoff's deck on 49ca40f, full window) reads 0.432%, 0.441% and 0.503% with `chgtol` 1e-15, 1e-14 (ngspice's default, used in every run) and 1e-13: the time step, and so the figure, is set by the charge tolerance on the devices' small charges, and a change of 0.06 points for a tenfold looser tolerance is far larger than the 0.005 points within which a cost lever must leave the figure. The figures in this project are at the default; the default's own error is not known, so the memory error at 0.25% is resolved to a few hundredths of a point at best. Open.
