@@ -115,7 +115,7 @@ lappend rows [list cells 0 [list [region p vdd {
     dev dump0  pmos 1   0.5 1 vdd vdd vdd    ;# well end
     dev MKPG   pmos 0.5 0.5 1 pgate pd33b vdd ;# parks pgate, on the gate span, mirror of MKNG
     dev xp.M1  pmos 3.5 1   4 vdd pgate pxs  ;# PMOS memory device 14u/1u, four fingers as tall as xn.M1's
-    dev xref.MP1 pmos 4.8 1 1 vdd vp vp      ;# vp replica diode (PMOS level), beside the PMOS memory device it copies, mirror of xref.MN1
+    dev xref.MP1 pmos 4.8 1 4 vdd vp vp      ;# vp replica diode (PMOS level) 19.2u/1u as four fingers, beside the PMOS memory device it copies, mirror of xref.MN1
     dev MKPX   pmos 0.5 0.5 1 pxs pd33b vdd  ;# parks pxs, mirror of MKNX
     dev xp.M2  pmos 4   0.6 8 pxs pcg pio    ;# PMOS cascode 32u/0.6u as eight 4u fingers, pio on the shared strips only
     dev xp.MA  pmos 6   0.5 4 vdd pxs pcg    ;# PMOS amplifier input 24u/0.5u, four fingers, output pcg on the shared strips
@@ -223,7 +223,7 @@ lappend rows [list bref 3 [list [region n vss {
     dev xref.ML2  nmos 3.2 2   1 xref.na xref.na vl ;# vl diode
     dev xref.ML3  nmos 2   2   1 vl vbn vss    ;# its bias
     dev xref.ML4  nmos 1   0.6 1 vl pd33 vss   ;# its parking
-    dev xref.MP2  nmos 1   2   1 vp vbn vss    ;# vp bias
+    dev xref.MP2  nmos 4   2   1 vp vbn vss    ;# vp bias, 4u/2u
     dev dumn7     nmos 1   2   1 vss vss vss   ;# row end
 }] [region p vdd {
     dev dump6     pmos 1   0.5 1 vdd vdd vdd   ;# well end

@@ -127,24 +127,29 @@ through each sg fall} 1240 40 0 0 0.15 0.15 {}
 C {iopin.sym} 1300 400 0 0 {name=p8 lab=vp}
 T {vp: precharge level of the double cell's io before the PMOS cell samples, the PMOS
 memory gate's own level from a replica diode} -100 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 400 0 0 {name=MP1 l=1u w=4.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 400 0 0 {name=MP1 l=1u w=19.2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 370 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 400 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 400 0 0 {name=l42 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 520 430 0 1 {name=l43 sig_type=std_logic lab=vp}
-T {MP1 4.8u/1u: replica of the PMOS memory device
-(14u/1u) at 10 uA, its gate level at 29 uA, so that
+T {MP1 19.2u/1u, four 4.8u fingers: replica of the PMOS
+memory device (14u/1u) at 40 uA, its gate level at 29 uA, so that
 after its sag io meets the PMOS switch between the
 25 and 75 uA levels: with pio held too (1.84 pF),
 4u left the 25 uA dip at 166 mV at ff_hot and 5.6u
 the 75 uA dip at 144 mV at tt; 4.8u gives 140 mV
-(ff_hot, 25 uA) and 181 mV (sf_hot, 75 uA, 180 before)} 560 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 480 0 0 {name=MP2 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+(ff_hot, 25 uA) and 181 mV (sf_hot, 75 uA, 180 before)
+at 10 uA. Four times the width and current at the same
+level: vp recovers from the ring's first precharge four
+times as fast (pdcycle at sf_hot: first sample after
+ready 0.199% against 0.409%; twice: 0.293%)} 560 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 480 0 0 {name=MP2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 450 0 1 {name=l44 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 880 480 0 0 {name=l45 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 920 510 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 480 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {10 uA sink, half of ML3} 940 510 0 0 0.15 0.15 {}
+T {40 uA sink, twice ML3: four times the replica's
+first 10 uA, see MP1} 940 510 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1220 440 0 0 {name=CP model=cap_cmim w=35u l=35u m=1 spiceprefix=X}
 C {lab_pin.sym} 1220 410 0 1 {name=l48 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1220 470 0 1 {name=l49 sig_type=std_logic lab=vss}
