@@ -93,7 +93,9 @@ Each entry is a circuit, bench or measurement that did not work on the way to th
 **Ready one sample early from the parked core.** Starting from the parked state (PMOS memory gate at vdd), the first sample the core delivers is far off (241 uA for 49 uA) and the second still carries it through the PMOS cell's settling (-14%). `ready`, two sample periods after the ring starts, rose just before that second sample, so `wakeup` and `pdcycle` gave 15.8% after ready. Fix: `ready` rises three sample periods after the ring starts (a second `armed` flop); the output is valid about 267 ns after the release either way.
 
 
-**First sample after ready off by 0.4% at sf_hot (open).** `pdcycle` at sf_hot reads 0.409% after ready (`signoff sim` pdcycle, sf_hot, 41ff390; the circuits are those of d2b500f, where `wakeup` at sf_hot read 0.467%). The worst sample is the first one delivered after `ready`; the samples after it err by -0.41, -0.17, -0.073, -0.032, -0.012% against the last, a decay of about 0.42 per period (time constant about 28 ns), while the input samples are within 0.015% of theirs. On a copy of that deck with the reference levels saved (scratch run, same commit), `vn` still climbs on its 0.94 pF at about 3.2 mV/ns (about 3 uA) long after the release and is 79, 33 and 13 mV short at the first three input samples after ready, and `vp` is kicked 130 mV above its level when the ring starts (the first samples out of the parked PMOS cell push the held current back into it) and returns 62, 28 and 12 mV later; `vr`, `vl` (within 8 mV), `vbp`, `vbn`, the memory gates and the boot capacitors' top plates had settled. Tried: a wait of 26 clk periods instead of 20 (ring and `ready` 50 ns later, `vn` 50 ns further on) gave 0.403% on `pdcycle` and 0.439% on `wakeup` at sf_hot (`signoff sim`, 41ff390 with WAIT = 26), with the same error sequence counted from the ring's start (-1.01, -0.40, -0.16, -0.064%), so the settling starts with the ring and not with the release: `vn`'s recovery is not the cause, and a longer wait before the ring does not cover it. On copies of the WAIT = 20 deck with one level held by an ideal source at its final value (scratch runs, not signoff's), `vn` held left the worst sample at 0.415%, and `vp` held brought it to 0.160% (then -0.067, -0.034%), so `vp`'s kick at the ring's start carries most of the error and something else (not yet found) the remaining 0.16%; the ideal source also takes `vp`'s ripple away and moved the settled output by 0.19%, so it is a probe and not a fix. The wait was not kept: it also moves `ready` past the fixed windows of `memerr` (its supply window would end after the run), `memerr80`, `thd` and the edge-counted pattern of `func`. Open; the next steps are a change that keeps the first samples out of parked state from kicking `vp` (the PMOS memory gate parked nearer its running level, or `vp`'s hold pair kept off until the cell holds a sample), or `ready` one sample period later with those decks moved, each shown on `pdcycle` and `wakeup` at sf_hot and tt with `memerr` and `dcell` at tt.
+**First sample after ready off by 0.4% at sf_hot.** `pdcycle` at sf_hot reads 0.409% after ready (`signoff sim` pdcycle, sf_hot, 41ff390; the circuits are those of d2b500f, where `wakeup` at sf_hot read 0.467%). The worst sample is the first one delivered after `ready`; the samples after it err by -0.41, -0.17, -0.073, -0.032, -0.012% against the last, a decay of about 0.42 per period (time constant about 28 ns), while the input samples are within 0.015% of theirs. On a copy of that deck with the reference levels saved (scratch run, same commit), `vn` still climbs on its 0.94 pF at about 3.2 mV/ns (about 3 uA) long after the release and is 79, 33 and 13 mV short at the first three input samples after ready, and `vp` is kicked 130 mV above its level when the ring starts (the first samples out of the parked PMOS cell push the held current back into it) and returns 62, 28 and 12 mV later; `vr`, `vl` (within 8 mV), `vbp`, `vbn`, the memory gates and the boot capacitors' top plates had settled. Tried: a wait of 26 clk periods instead of 20 (ring and `ready` 50 ns later, `vn` 50 ns further on) gave 0.403% on `pdcycle` and 0.439% on `wakeup` at sf_hot (`signoff sim`, 41ff390 with WAIT = 26), with the same error sequence counted from the ring's start (-1.01, -0.40, -0.16, -0.064%), so the settling starts with the ring and not with the release: `vn`'s recovery is not the cause, and a longer wait before the ring does not cover it. On copies of the WAIT = 20 deck with one level held by an ideal source at its final value (scratch runs, not signoff's), `vn` held left the worst sample at 0.415%, and `vp` held brought it to 0.160% (then -0.067, -0.034%), so `vp`'s kick at the ring's start carries most of the error and something else (not yet found) the remaining 0.16%; the ideal source also takes `vp`'s ripple away and moved the settled output by 0.19%, so it is a probe and not a fix. The wait was not kept: it also moves `ready` past the fixed windows of `memerr` (its supply window would end after the run), `memerr80`, `thd` and the edge-counted pattern of `func`. Open; the next steps are a change that keeps the first samples out of parked state from kicking `vp` (the PMOS memory gate parked nearer its running level, or `vp`'s hold pair kept off until the cell holds a sample), or `ready` one sample period later with those decks moved, each shown on `pdcycle` and `wakeup` at sf_hot and tt with `memerr` and `dcell` at tt.
+
+Fix (524d649): `vp`'s replica diode MP1 and its sink MP2 four times wider (19.2u/1u as four fingers, 4u/2u), so the same level is held at 40 uA instead of 10 uA and `vp` returns from the ring's first precharge about four times as fast. `signoff sim` on 524d649: `pdcycle` at sf_hot 0.199% after ready (was 0.409%), `wakeup` at sf_hot 0.198% (was 0.467%), both woken 268 ns after the release (293 before); `memerr` at tt 0.449% (0.442% in whole run 386743d) with 296 uA from 3.3 V (266 uA), the 30 uA that the wider sink draws. Twice the width and current gave 0.293% on `pdcycle` at sf_hot (copy of signoff's deck of the whole run 386743d with MP1 and MP2 edited, not a signoff run). With `vp` held by an ideal source the same sample read 0.160%, so most of the 0.199% left does not come from `vp`; its cause is not found.
 
 **Too many cells.** A saturating binary counter mapped to 33 cells, with eleven copies of the pd inverter from dfflibmap. `opt` after dfflibmap and a 5-bit LFSR for the wait brought it to 19 cells.
 
