@@ -4,7 +4,10 @@
 // counts WAIT clk periods of bias settling and starts the one-hot slot ring at slot 3 (s3, s1, s2,
 // s3, ...), and ready rises three sample periods (nine clk periods) after the ring starts: the core
 // starts from its parked state, and the second sample it delivers still carries the first one's
-// settling error, so ready waits for the third.
+// settling error, so ready waits for the third. The LFSR free-runs from the release, so it also
+// times ready: a second compare of its state, nine steps after the one that starts the ring, sets
+// the ready flop, and no counter of slot-2 passes is needed (ten flops: bias_en, five of the LFSR,
+// three of the ring, ready).
 module huitra_seq #(
     parameter int WAIT = 20  // clk periods: 167 ns at 120 MHz, 83 ns at 240 MHz; bias settles in 62 ns
 ) (
@@ -27,18 +30,20 @@ module huitra_seq #(
     return q;
   endfunction
 
-  // state just before the edge that starts the ring
+  // state just before the edge that starts the ring, and just before the edge that raises ready
   localparam logic [4:0] START = lfsr_after(WAIT);
+  localparam logic [4:0] READY = lfsr_after(WAIT + 9);
 
-  if (WAIT < 1 || WAIT > 30) begin : g_wait_range
-    $error("WAIT must lie within the LFSR's 31 states");
+  // The LFSR repeats every 31 steps. READY, WAIT + 9 steps after reset, must not occur earlier on
+  // the way from reset (else ready rises early), so WAIT + 9 <= 30; START then comes once before
+  // ready, and the ring's later passes of it are masked by ready.
+  if (WAIT < 1 || WAIT + 9 > 30) begin : g_wait_range
+    $error("WAIT + 9 must lie within the LFSR's 31 states (WAIT from 1 to 21)");
   end
 
   logic       rst_n;
   logic       gclk;
   logic [4:0] lfsr;
-  logic       armed;  // first slot 2 seen
-  logic       armed2;  // second slot 2 seen
 
   assign rst_n = ~pd;
 
@@ -55,8 +60,6 @@ module huitra_seq #(
       s3      <= 1'b0;
       s1      <= 1'b0;
       s2      <= 1'b0;
-      armed   <= 1'b0;
-      armed2  <= 1'b0;
       ready   <= 1'b0;
     end else begin
       bias_en <= rst_n;  // high from the first gated edge; no tie cell
@@ -64,9 +67,7 @@ module huitra_seq #(
       s3      <= (lfsr == START && !ready) | s2;  // free-running LFSR: start once
       s1      <= s3;
       s2      <= s1;
-      armed   <= armed | s2;
-      armed2  <= armed2 | (armed & s2);
-      ready   <= ready | (armed2 & s2);
+      ready   <= ready | (lfsr == READY);  // nine clk periods after the ring starts
     end
   end
 
