@@ -1,5 +1,7 @@
 # memerr and memerr80: error of the sample delivered in the sixth period
-# after ready, and the 3.3 V current over the four periods after it.
+# after ready, and the 3.3 V current over the four whole periods before it
+# (the macro runs periodically by then, so the run can end just after that
+# sample).
 # usage: tclsh benches/post/memerr.tcl WAVEFORM
 
 source [file join [file dirname [info script]] .. lib samples.tcl]
@@ -16,7 +18,7 @@ lassign [lindex $pairs 5] tin iin tout iout
 set error [lindex [samples::errors_pct [list [lindex $pairs 5]]] 0]
 set period [expr {[lindex $pairs 5 2] - [lindex $pairs 4 2]}]
 set t [measure::column $table time]
-set idd [expr {-[measure::average $t [measure::column $table vdd33#branch] $tout [expr {$tout + 4 * $period}]]}]
+set idd [expr {-[measure::average $t [measure::column $table vdd33#branch] [expr {$tout - 4 * $period}] $tout]}]
 
 samples::say t_ready_ns [expr {$ready * 1e9}]
 samples::say iin_ua [expr {$iin * 1e6}]
