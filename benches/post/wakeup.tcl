@@ -47,9 +47,10 @@ samples::say t_wake_ns [expr {(max($ready, $valid) - $released) * 1e9}]
 samples::say after_ready_worst_pct $worst
 samples::say in_headroom_v [expr {$vdd - [tcl::mathfunc::max {*}[measure::column $table v(in)]]}]
 
-# two macros on clocks 100 ps apart start their rings on the same edge
+# two macros on clocks 100 ps apart start their rings on the same edge (the
+# second one's sequencer stands for it, benches/wakeup.sp)
 set starts {}
-foreach name {v(xdut.s3) v(xdut2.s3)} {
+foreach name {v(xdut.s3) v(s3_2)} {
     set edges [measure::crossings $t [measure::column $table $name] [expr {$vdd12 / 2.0}] rise]
     if {[llength $edges] == 0} {
         error "wakeup: $name never rises"
