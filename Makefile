@@ -32,10 +32,29 @@ test: all measure-tests layout-rules signoff
 measure-tests:
 	tclsh tests/test_measure.tcl
 
-# every configuration in signoff/, each in full
+# every configuration in signoff/, each in full, all at the same time (each
+# writes only under build/signoff/its name); each one's output goes to
+# build/logs/signoff-NAME.log, and every log is printed whole once all have
+# ended. Fails if any run fails.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@pids=(); for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config > build/logs/signoff-$$name.log"; \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; i=0; for config in $(CONFIGS); do \
+	  if wait $${pids[$$i]}; then rc=0; else rc=$$?; status=1; fi; i=$$((i + 1)); \
+	  results+=("$$config: exit $$rc"); \
+	done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "==== signoff run $$config (build/logs/signoff-$$name.log)"; \
+	  cat build/logs/signoff-$$name.log; \
+	done; \
+	printf '%s\n' "$${results[@]}"; \
+	exit $$status
 
 # The main job: the macro stores and returns its pattern at typical
 func: all
