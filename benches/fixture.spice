@@ -22,14 +22,19 @@ vload vddl 0 {vdd}
 vclk clkraw 0 pulse(0 {vdd12} {tclk/4} 100p 100p {tclk/2-100p} {tclk})
 xclkbuf clk clkraw bench12 0 sg13g2_buf_1
 
-* pd from a kit flop on clk; reset makes Q_N, and so pd, high at the start,
-* where the operating point is taken. pd falls on the first clk edge after
-* trelease, rises again after tenter and falls after tleave (decks that
-* keep it low set both past the end of the run).
-vrst rstb 0 pwl(0 0 1n 0 1.1n {vdd12})
-vrelease release 0 pwl(0 0 {trelease} 0 {trelease+100p} {vdd12} {tenter} {vdd12} {tenter+100p} 0
-+ {tleave} 0 {tleave+100p} {vdd12})
-xpdflop pdq pd clk release rstb bench12 0 sg13g2_dfrbp_1
+* pd from a source, timed as the kit flop on clk that it stands for (34 MOS
+* devices fewer in every deck): high at the start, where the operating point
+* is taken; it falls on the first clk edge after trelease, rises again on the
+* first after tenter and falls on the first after tleave (decks that keep it
+* low set both past the end of the run). Each edge starts 0.26 ns after the
+* raw clock's edge starts and lasts 80 ps, so pd crosses half the supply
+* 0.30 ns after it, as the flop's output did at tt (0.29 to 0.31 ns in pdcycle
+* and wakeup, whose pd fell in 63 to 75 ps from 90 to 10%; 05a3c72).
+.param tpdrel={tclk/4+ceil((trelease-tclk/4)/tclk)*tclk+0.26n}
+.param tpdent={tclk/4+ceil((tenter-tclk/4)/tclk)*tclk+0.26n}
+.param tpdlea={tclk/4+ceil((tleave-tclk/4)/tclk)*tclk+0.26n}
+vpd pd 0 pwl(0 {vdd12} {tpdrel} {vdd12} {tpdrel+80p} 0 {tpdent} 0 {tpdent+80p} {vdd12}
++ {tpdlea} {vdd12} {tpdlea+80p} 0)
 
 * input source: 1 MOhm || 200 fF, current measured into in
 rsrc src 0 1meg
