@@ -1,7 +1,9 @@
 * Huitra func: 16 samples over 25 to 75 uA with full-scale steps both ways
 * The ring starts on the 23rd clk edge, so ready rises on the 32nd; each
 * value is set in the middle of slot 2 from the 34th edge on (289.6 ns),
-* and the sample is taken at the end of the next slot 1.
+* and the sample is taken at the end of the next slot 1. The last of the 16 is
+* taken at 686 ns and delivered at 711 ns (tt, 08065c2); the run ends 7 ns
+* after it, past the load's pae edge that delivers it.
 .param tclk=8.3333n trelease=12.5n tenter=1 tleave=2 iref=20u
 .include fixture.spice
 iin 0 src pwl(0 50u 289.582n 50u 289.682n 50u 314.582n 50u 314.682n 25u 339.582n 25u
@@ -13,7 +15,7 @@ iin 0 src pwl(0 50u 289.582n 50u 289.682n 50u 314.582n 50u 314.682n 25u 339.582n
 .option reltol=1e-4 method=gear
 .control
 save vimeas#branch vomeas#branch xdut.pae lpae ready
-tran 0.1n 732n
+tran 0.1n 718n
 set wr_singlescale
 set wr_vecnames
 wrdata func.txt vimeas#branch vomeas#branch v(xdut.pae) v(lpae) v(ready)
