@@ -35,6 +35,10 @@ xclkbuf clk clkraw bench12 0 sg13g2_buf_1
 .param tpdlea={tclk/4+ceil((tleave-tclk/4)/tclk)*tclk+0.26n}
 vpd pd 0 pwl(0 {vdd12} {tpdrel} {vdd12} {tpdrel+80p} 0 {tpdent} 0 {tpdent+80p} {vdd12}
 + {tpdlea} {vdd12} {tpdlea+80p} 0)
+* The flop that launches pd loads clk with its clock pin (sg13g2_dfrbp_1 CLK
+* 2.8 to 3.0 fF, typical Liberty); without it clk's edges came about 15 ps
+* earlier and the wakeup ring skew read 0.102 in place of 0.085 ns (tt, a0cab1e).
+cpdclk clk 0 3f
 
 * input source: 1 MOhm || 200 fF, current measured into in
 rsrc src 0 1meg
