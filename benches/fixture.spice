@@ -36,8 +36,10 @@ xclkbuf clk clkraw bench12 0 sg13g2_buf_1
 vpd pd 0 pwl(0 {vdd12} {tpdrel} {vdd12} {tpdrel+80p} 0 {tpdent} 0 {tpdent+80p} {vdd12}
 + {tpdlea} {vdd12} {tpdlea+80p} 0)
 * The flop that launches pd loads clk with its clock pin (sg13g2_dfrbp_1 CLK
-* 2.8 to 3.0 fF, typical Liberty); without it clk's edges came about 15 ps
-* earlier and the wakeup ring skew read 0.102 in place of 0.085 ns (tt, a0cab1e).
+* 2.8 to 3.0 fF, typical Liberty). Without it the first macro's clock ran
+* ahead: the wakeup ring skew read 0.102 in place of 0.085 ns and the
+* power-down current 1.473 in place of 1.459 uA (tt, a0cab1e); with it, 0.087
+* ns and 1.460 uA (tt, 4273c30).
 cpdclk clk 0 3f
 
 * input source: 1 MOhm || 200 fF, current measured into in
