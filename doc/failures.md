@@ -203,3 +203,5 @@ With the coupling gone, the extracted cell's own error shows: -8.89% tt, -21.13%
 So each cell's own error moves by points with tens of femtofarads of wire that any drawing of this cell carries. It does not cancel between the two cells to a quarter of a percent at five corners, and the dummy switches cannot trim it there. What is open: the cell's own error has to come down to the plan's budget (signoff/pending, single_cell_budget), so that wire loads of this size move the double cell's error by hundredths of a point, and not by points. dcell_memory_error stays on the pending list with the figures of this extraction.
 
 **The memory error moves with the simulator's charge tolerance.** `memerr` at tt (copies of signoff's deck on 49ca40f, full window) reads 0.432%, 0.441% and 0.503% with `chgtol` 1e-15, 1e-14 (ngspice's default, used in every run) and 1e-13: the time step, and so the figure, is set by the charge tolerance on the devices' small charges, and a change of 0.06 points for a tenfold looser tolerance is far larger than the 0.005 points within which a cost lever must leave the figure. The figures in this project are at the default; the default's own error is not known, so the memory error at 0.25% is resolved to a few hundredths of a point at best. Open.
+
+**pd source without the launching flop's clock load.** Replacing the bench's kit flop on `pd` by a source timed as it (a0cab1e) also took the flop's clock pin off `clk`, so the first macro's clock ran ahead of before: at tt the `wakeup` ring skew read 0.102 in place of 0.085 ns, its worst sample after ready 0.124 in place of 0.131%, and the power-down current 1.473 in place of 1.459 uA (`signoff sim`, a0cab1e against 8cc6e13 and 05a3c72). Fix: 3 fF on `clk` (the flop's clock pin, 2.8 to 3.0 fF in the kit's typical Liberty) in the fixture; with it the skew reads 0.0866 ns, the worst sample 0.130% and the current 1.460 uA (`signoff sim`, tt, 4273c30).
