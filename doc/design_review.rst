@@ -68,12 +68,12 @@ First review
      - Chained macros on an asynchronous ``pd`` could start one slot apart.
      - likely
      - ``pd`` is synchronous, launched by a flop on ``clk``; no synchroniser inside.
-     - ``wakeup``: two macros on clocks 100 ps apart start their rings 0.076 to 0.091 ns apart at all five corners (row wakeup_same_edge).
+     - ``wakeup``: two macros on clocks 100 ps apart start their rings 0.076 to 0.091 ns apart at all five corners (row wakeup_same_edge); since 8cc6e13 the second macro is its sequencer alone with the shifter that its ``s3`` drives, which reads 0.0866 ns at tt (signoff sim, 4273c30).
      - shown
    * - R10
      - The benches cost about twice the 30-minute CI.
      - certain
-     - The load is a second ``huitra_dcell`` with its own phases and bias; only the measured nodes are saved; CPU times recorded.
+     - The load is a second ``huitra_dcell`` with its own phases and bias; only the measured nodes are saved; CPU times recorded; cost levers measured at tt (README, Simulation cost).
      - The whole CI's time and the CPU table in the README.
      - failing: 52 minutes on 8 cores, 389 CPU-minutes (.ci/run on 8a8d88f), against 50 at most (signoff/pending, ci_time)
 

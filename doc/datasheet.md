@@ -39,7 +39,7 @@ Each regulated-cascode cell is split into its memory half and its amplifier half
 | 1 | tracks, samples as `pae` falls | drives `out` | into the NMOS cell | next cell samples |
 | 2 | drives the PMOS cell | samples as `pbe` falls | into the input clamp | held by the next input clamp |
 
-A sample taken at the end of slot 1 of period n is delivered in slots 3 and 1 of period n+1. Macros on one `clk` and `pd` start their rings on the same edge. After `pd` falls, `bias_en` rises on the first gated clock edge; the sequencer waits 20 clk periods for the bias (which settles in 47 to 62 ns over the corners, `bias_settle`), the slot ring starts with slot 3 on the 21st edge and `ready` rises on the 30th, three sample periods later (`seq_wake` block bench, commit 48ab7b6). In the macro benches `pd` is released at 12.5 ns and `ready` rises at 269.3 ns at tt (`memerr`). On the edge that launches `pd` high, the flops clock once before `pd` clears them, so the slot due on that edge can rise for up to 0.23 ns; the outputs are not valid from that edge on.
+A sample taken at the end of slot 1 of period n is delivered in slots 3 and 1 of period n+1. Macros on one `clk` and `pd` start their rings on the same edge. After `pd` falls, `bias_en` rises on the first gated clock edge; the sequencer waits 20 clk periods for the bias (which settles in 47 to 62 ns over the corners, `bias_settle`), the slot ring starts with slot 3 on the 21st edge and `ready` rises on the 30th, three sample periods later (`seq_wake` block bench at tt, commit 08065c2, where `ready` is set by a second compare of the LFSR's state). In the macro benches `pd` is released at 12.5 ns and `ready` rises at 269.3 ns at tt (`memerr`). On the edge that launches `pd` high, the flops clock once before `pd` clears them, so the slot due on that edge can rise for up to 0.23 ns; the outputs are not valid from that edge on.
 
 `pd` reaches the clock gate about 0.3 ns after the `clk` edge that launched it. The kit's typical Liberty gives the gate's hold as at most 0.17 ns, so `pd` must be launched by a flop on the same `clk` with less than about 0.1 ns of skew in the late direction. This margin was not simulated.
 
