@@ -75,7 +75,7 @@ First review
      - certain
      - The load is a second ``huitra_dcell`` with its own phases and bias; only the measured nodes are saved; CPU times recorded; cost levers measured at tt (README, Simulation cost).
      - The whole CI's time and the CPU table in the README.
-     - failing: 52 minutes on 8 cores, 389 CPU-minutes (.ci/run on 8a8d88f), against 50 at most (signoff/pending, ci_time)
+     - failing: 60 minutes on 8 cores, 449 CPU-minutes (.ci/run on ddbbc54, with the cost levers and both configurations at once), against 50 at most (signoff/pending, ci_time)
 
 Review of the first cut
 -----------------------
@@ -127,7 +127,7 @@ The findings V1 to V14 of the review of the first cut (design-review.md, "Review
      - certain
      - Bias wait 20 clk periods; decks start from the operating point; the load's phases and bias copied; the fault aimed at ``pdown``; CPU time of each bench recorded.
      - The clean-clone CI time and the README's CPU table.
-     - failing: 52 minutes (.ci/run on 8a8d88f), see R10
+     - failing: 60 minutes (.ci/run on ddbbc54), see R10
    * - V7
      - Schematics and the loop deck written by Python generators; the block benches' runner repeats signoff's corner table.
      - certain
@@ -163,7 +163,7 @@ The findings V1 to V14 of the review of the first cut (design-review.md, "Review
      - certain
      - As V6; ``thd`` minutes set from a measured run.
      - ``thd`` at tt 37.2 CPU-minutes (commit d040f89); the whole run's time in the README.
-     - failing: 52 minutes, see R10
+     - failing: 60 minutes, see R10
    * - V13
      - Dips and loop judged at 50 uA only.
      - likely
@@ -206,8 +206,8 @@ Second review
      - No bench checked that the output is valid when ``ready`` rises.
      - likely
      - ``wakeup`` reports the later of ``ready`` and the first valid sample, and every sample after ``ready`` must lie within 0.25% of the final one.
-     - Row wakeup_every_sample: 0.014 to 0.212% at four corners, 0.467% at sf_hot (whole run 386743d).
-     - failing at sf_hot: the first sample after ``ready`` (doc/failures.md, signoff/pending)
+     - Row wakeup_every_sample: 0.022 to 0.201% at five corners, and pdcycle_every_sample 0.021 to 0.197% (whole run ddbbc54); 0.467% and 0.409% at sf_hot before the faster ``vp`` reference (whole run 386743d; 524d649, doc/failures.md).
+     - shown
 
 Found while building
 --------------------

@@ -32,65 +32,67 @@ This is the second cut. Every block exists on transistors, the core is parked by
 
 ## Results
 
-Every figure of the macro's table below comes from the schematic, simulated as transistors with the kit's models, the sequencer as kit standard cells; the double cell's own row (second table) comes from the extracted layout of the double cell, and no figure comes from a model yet. All of them were made by one whole sign-off run, `.ci/run` (which calls `make test`) on a clean clone of commit 386743d with an empty HOME on 2026-12-24, verdict SIGNOFF OPEN for both configurations, exit 0, and the tables were printed from that run's report and logs by `tclsh doc/results.tcl build/signoff/huitra signoff/huitra.limits.toml signoff/huitra.toml` and `tclsh doc/results.tcl build/signoff/huitra_dcell signoff/huitra_dcell.limits.toml signoff/huitra_dcell.toml` (generated text, not edited by hand). "pass" and "fail" are signoff's verdicts on the row at all its corners; "listed" means the row stands in signoff/pending; mismatch_sigma is taken over 24 fixed-seed draws at tt.
+Every figure of the macro's table below comes from the schematic, simulated as transistors with the kit's models, the sequencer as kit standard cells; the double cell's own row (second table) comes from the extracted layout of the double cell, and no figure comes from a model yet. All of them were made by one whole sign-off run, `.ci/run` (which calls `make test`) on a clean clone of commit ddbbc54 with an empty HOME on 2026-12-24, verdict SIGNOFF OPEN for both configurations, exit 0, and the tables were printed from that run's report and logs by `tclsh doc/results.tcl build/signoff/huitra signoff/huitra.limits.toml signoff/huitra.toml` and `tclsh doc/results.tcl build/signoff/huitra_dcell signoff/huitra_dcell.limits.toml signoff/huitra_dcell.toml` (generated text, not edited by hand). "pass" and "fail" are signoff's verdicts on the row at all its corners; "listed" means the row stands in signoff/pending; mismatch_sigma is taken over 24 fixed-seed draws at tt.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | State |
 |---|---|---|---|---|---|---|---|
-| memory_error (memerr) | at most 0.25 % | 0.442 | 0.2 | 0.197 | 0.102 | 0.788 | fail, listed |
-| thd (thd) | at most -50 dBc | -60.22 | -62.22 | -45.13 | -48.04 | -54.47 | fail, listed |
-| mismatch_sigma (memerr) | at most 0.2 % | 0.153 (sigma of 24 draws, mean 0.463) |  |  |  |  | pass |
+| memory_error (memerr) | at most 0.25 % | 0.454 | 0.201 | 0.186 | 0.179 | 0.777 | fail, listed |
+| thd (thd) | at most -50 dBc | -58.89 | -61.84 | -46.53 | -47.76 | -55.0 | fail, listed |
+| mismatch_sigma (memerr) | at most 0.2 % | 0.117 (sigma of 24 draws, mean 0.497) |  |  |  |  | pass |
 | pm_ncell (loop) | at least 55 deg | 63.65 | 62.68 | 65.26 | 66.25 | 61.16 | pass |
 | pm_pcell (loop) | at least 55 deg | 74.83 | 75.19 | 74.5 | 76.0 | 73.12 | pass |
-| supply_current (memerr) | at most 800 uA | 265.7 |  |  |  |  | pass |
-| powerdown_current (pdown) | at most 10 uA |  |  | 2.028 |  |  | pass |
-| wakeup_time (wakeup) | at most 500 ns | 267.2 | 267.8 | 250.2 | 292.7 | 266.9 | pass |
+| supply_current (memerr) | at most 800 uA | 296.3 |  |  |  |  | pass |
+| powerdown_current (pdown) | at most 10 uA |  |  | 1.974 |  |  | pass |
+| wakeup_time (wakeup) | at most 500 ns | 267.2 | 267.9 | 250.1 | 267.7 | 250.2 | pass |
 | model_agreement (model) | at most 0.05 % | not run |  |  |  |  | fail, listed |
-| function_typical (func) | at most 1.0 % | 0.602 |  |  |  |  | pass |
-| function (func) | at most 1.0 % | 0.602 | 0.748 | 0.65 | 0.423 | 0.799 | pass |
+| function_typical (func) | at most 1.0 % | 0.598 |  |  |  |  | pass |
+| function (func) | at most 1.0 % | 0.598 | 0.885 | 0.718 | 0.609 | 0.799 | pass |
 | logic_bench (logic) | at most 0 | not run |  |  |  |  | fail, listed |
 | logic_reset (logic) | at most 0 | not run |  |  |  |  | fail, listed |
 | flow_violations (flow) | at most 0 | not run |  |  |  |  | fail, listed |
 | flow_slack_slow (flow) | at least 0 ns | not run |  |  |  |  | fail, listed |
 | flow_slack_fast (flow) | at least 0 ns | not run |  |  |  |  | fail, listed |
-| thd_stretch (thd) | at most -58 dBc | -60.22 | -62.22 | -45.13 | -48.04 | -54.47 | stretch |
-| memory_error_80 (memerr80) | at most 0.25 % | 13.33 | 11.48 | 17.63 | 12.15 | 8.786 | stretch |
-| single_cell_error (single) | reported | 4.74 | 5.779 | 7.759 | 7.512 | 7.333 | reported |
-| wakeup_every_sample (wakeup) | at most 0.25 % | 0.128 | 0.212 | 0.0138 | 0.467 | 0.0993 | fail, listed |
-| wakeup_same_edge (wakeup) | at most 1 ns | 0.0864 | 0.0768 | 0.0909 | 0.0831 | 0.088 | pass |
-| input_headroom_wakeup (wakeup) | at least 0 V | 2.105 | 1.677 | 2.45 | 1.652 | 2.468 | pass |
+| thd_stretch (thd) | at most -58 dBc | -58.89 | -61.84 | -46.53 | -47.76 | -55.0 | stretch |
+| memory_error_80 (memerr80) | at most 0.25 % | 11.93 | 10.42 | 16.72 | 16.32 | 7.085 | stretch |
+| single_cell_error (single) | reported | 4.74 | 5.779 | 7.759 | 7.508 | 7.333 | reported |
+| wakeup_every_sample (wakeup) | at most 0.25 % | 0.133 | 0.19 | 0.0221 | 0.201 | 0.0878 | pass |
+| wakeup_same_edge (wakeup) | at most 1 ns | 0.0866 | 0.0772 | 0.0916 | 0.0863 | 0.0891 | pass |
+| input_headroom_wakeup (wakeup) | at least 0 V | 2.105 | 1.677 | 2.451 | 1.652 | 2.467 | pass |
 | input_headroom_powerdown (pdown) | at least 0 V | 2.126 | 1.726 | 2.516 | 1.701 | 2.512 | pass |
-| pdcycle_wakeup_time (pdcycle) | at most 500 ns | 267.2 | 267.9 | 250.2 | 292.7 | 266.9 | pass |
-| pdcycle_every_sample (pdcycle) | at most 0.25 % | 0.127 | 0.211 | 0.0107 | 0.409 | 0.103 | fail, listed |
-| pdcycle_ready_fall (pdcycle) | at most 4.17 ns | 0.446 | 0.71 | 0.327 | 0.584 | 0.354 | pass |
-| park_ngate (pdcycle) | at most 5 % | 0.00166 | 0.00187 | 0.00177 | 0.00472 | 0.00055 | pass |
-| park_pgate (pdcycle) | at most 5 % | 7.16e-7 | 1.16e-6 | 5.98e-7 | 2.6e-6 | 3.99e-7 | pass |
-| park_nio (pdcycle) | at most 5 % | 0.935 | 1.153 | 0.921 | 2.709 | 0.312 | pass |
-| park_pio (pdcycle) | at most 5 % | 3.83e-5 | 6.21e-5 | 1.34e-5 | 1.94e-5 | 1.81e-5 | pass |
+| pdcycle_wakeup_time (pdcycle) | at most 500 ns | 267.2 | 267.9 | 250.1 | 267.7 | 266.8 | pass |
+| pdcycle_every_sample (pdcycle) | at most 0.25 % | 0.13 | 0.184 | 0.0206 | 0.197 | 0.104 | pass |
+| pdcycle_ready_fall (pdcycle) | at most 4.17 ns | 0.409 | 0.644 | 0.31 | 0.527 | 0.333 | pass |
+| park_ngate (pdcycle) | at most 5 % | 0.00166 | 0.00186 | 0.00177 | 0.0047 | 0.000549 | pass |
+| park_pgate (pdcycle) | at most 5 % | 7.09e-7 | 1.15e-6 | 5.97e-7 | 2.57e-6 | 3.97e-7 | pass |
+| park_nio (pdcycle) | at most 5 % | 0.933 | 1.148 | 0.92 | 2.701 | 0.312 | pass |
+| park_pio (pdcycle) | at most 5 % | 3.74e-5 | 5.99e-5 | 1.35e-5 | 1.68e-5 | 1.8e-5 | pass |
 
 The double cell's own configuration (`signoff run signoff/huitra_dcell.toml`, same run), judged on the extraction of its layout (kit DRC and LVS pass in the same run; the same row on the schematic read 0.052 to 0.514% in the whole run on 49988fa):
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | State |
 |---|---|---|---|---|---|---|---|
-| dcell_memory_error (dcell) | at most 0.25 % | 3.829 | 18.85 | 7.256 | 10.9 | 1.422 | fail, listed |
+| dcell_memory_error (dcell) | at most 0.25 % | 8.848 | 21.28 | 15.21 | 19.2 | 9.318 | fail, listed |
 
 ## Simulation cost
 
-CPU time of each bench at tt in the same run, as ngspice reports its analysis time (each deck prints it with `rusage`); the whole run ran the benches at five corners and `memerr` 24 more times for mismatch, eight runs at a time on 8 cores:
+CPU time of each bench at tt in the same run, as ngspice reports its analysis time (each deck prints it with `rusage`); the whole run ran the benches at five corners and `memerr` 24 more times for mismatch, eight runs of huitra.toml at a time on 8 cores, and for its first minutes the five `dcell` runs of huitra_dcell.toml beside them:
 
 | Bench at tt | Analysis CPU, s | Time points | Simulated, us | CPU per simulated us, s |
 |---|---|---|---|---|
-| func | 410 | 27531 | 0.732 | 560 |
+| func | 422 | 27303 | 0.718 | 588 |
 | loop | 1 | 0 |  |  |
-| memerr | 260 | 18602 | 0.525 | 495 |
-| memerr80 | 264 | 16265 | 0.275 | 959 |
-| pdcycle | 451 | 26496 | 0.81 | 557 |
-| pdown | 59 | 3876 | 0.22 | 269 |
-| single | 47 | 34615 | 0.11 | 427 |
-| thd | 2230 | 149757 | 3.68 | 606 |
-| wakeup | 725 | 23159 | 0.55 | 1318 |
-| dcell (huitra_dcell.toml, extracted) | 128 | 17653 | 0.323 | 396 |
+| memerr | 319 | 14198 | 0.418 | 763 |
+| memerr80 | 193 | 12578 | 0.217 | 889 |
+| pdcycle | 448 | 26838 | 0.81 | 553 |
+| pdown | 60 | 3913 | 0.22 | 274 |
+| single | 37 | 34616 | 0.11 | 335 |
+| thd | 2367 | 147377 | 3.58 | 661 |
+| wakeup | 605 | 22122 | 0.55 | 1101 |
+| dcell (huitra_dcell.toml, extracted) | 240 | 17656 | 0.323 | 742 |
 
-The whole run took 66 minutes on 8 cores (490 CPU-minutes in all, /usr/bin/time around `.ci/run` on 386743d), against 50 at most and 30 aimed (signoff/pending, ci_time); the run before it, on 8a8d88f, took 52 minutes and 389 CPU-minutes with nothing else running. In this run every bench took 15 to 30% more CPU time a time point than in that one (for example `thd` 2,230 against 1,880 s with 149,757 against 149,539 points), and for its first minutes other simulations ran beside it, so part of the difference is the machine's load; the rest is the `wakeup` deck at sf_hot, which now finds its operating point and runs (in the run before it stopped at once). One microsecond of the whole macro costs 500 to 600 CPU-seconds here (about 1,320 for `wakeup`, which simulates two macros, and 960 for `memerr80`, whose 80 MS/s clock packs twice the edges); the extracted double cell costs 396, the schematic one 182 (run on 8a8d88f). `thd` is the long pole: five runs of about 37 CPU-minutes. The record of `thd` is fixed by its 128 samples, so what would cut the run without losing coverage is a lower cost per simulated microsecond (a 0.5 ns step cap moved `thd` by 5 dB and was not taken, doc/failures.md). Where the time goes, from `rusage all` and a profile of `memerr` at tt (copies of signoff's deck on 49ca40f): about 90% is device evaluation, most of it the PSP model over about 771 MOS devices, 464 of them in the sequencer's standard cells; 3.8 Newton iterations a time point; 4,328 of 18,475 points rejected, all by the truncation-error test; after `ready` the step stays short for about 3.5 ns after each rising clock edge and 1 ns after each falling one. Levers measured on that deck (full 525 ns window, error / supply current against 0.4409% / 265.667 uA): `itl4=30` and `maxord=3` changed no count; a clock source without breakpoints gave more rejected points and no gain; the load cell replaced by a diode moved the error by 0.05 points; `chgtol` 1e-13 and 1e-12 halved and thirded the CPU time but moved the error to 0.503 and 0.576% (doc/failures.md, the charge tolerance); `pd` from a source in place of the kit flop saved about 4.5% a Newton iteration and moved nothing (0.4415%, 265.665 uA; `func` 0.602%, `thd` -60.20 dBc at tt) but was not taken then, since `wakeup` and `pdcycle`, whose figures depend on where `pd` falls against the clock, had not been run with it (it is taken now, below). None of these brings the whole run near 30 minutes: the cost is the macro's own transistors at the charge tolerance that its figures need.
+This run took 60 minutes on 8 cores (1:00:08 wall and 26,922 CPU-seconds, 449 CPU-minutes, by /usr/bin/time around `.ci/run` on ddbbc54; nothing else ran beside it but a few seconds of `make layout-png`), against 50 at most and 30 aimed, so ci_time stays listed in signoff/pending. The cost levers below cut the wall time from 66 to 60 minutes, far less than their estimate from tt runs (347 CPU-minutes, about 46 minutes): those runs had two or three other runs beside them, and with eight or more at once each time point costs about 1.6 times as much (`memerr` at tt 319 s for 14,198 points in this run against 200 s for 14,148 in the lever's measurement; `dcell` 240 s against 128 s in the run on 386743d for the same 17,656 points). `thd` is still the long pole: five runs of 1,940 to 2,390 CPU-seconds in this run.
+
+The run before, on 386743d, took 66 minutes on 8 cores (490 CPU-minutes in all, /usr/bin/time around `.ci/run` on 386743d), against 50 at most and 30 aimed (signoff/pending, ci_time); the run before it, on 8a8d88f, took 52 minutes and 389 CPU-minutes with nothing else running. In this run every bench took 15 to 30% more CPU time a time point than in that one (for example `thd` 2,230 against 1,880 s with 149,757 against 149,539 points), and for its first minutes other simulations ran beside it, so part of the difference is the machine's load; the rest is the `wakeup` deck at sf_hot, which now finds its operating point and runs (in the run before it stopped at once). One microsecond of the whole macro costs 500 to 600 CPU-seconds here (about 1,320 for `wakeup`, which simulates two macros, and 960 for `memerr80`, whose 80 MS/s clock packs twice the edges); the extracted double cell costs 396, the schematic one 182 (run on 8a8d88f). `thd` is the long pole: five runs of about 37 CPU-minutes. The record of `thd` is fixed by its 128 samples, so what would cut the run without losing coverage is a lower cost per simulated microsecond (a 0.5 ns step cap moved `thd` by 5 dB and was not taken, doc/failures.md). Where the time goes, from `rusage all` and a profile of `memerr` at tt (copies of signoff's deck on 49ca40f): about 90% is device evaluation, most of it the PSP model over about 771 MOS devices, 464 of them in the sequencer's standard cells; 3.8 Newton iterations a time point; 4,328 of 18,475 points rejected, all by the truncation-error test; after `ready` the step stays short for about 3.5 ns after each rising clock edge and 1 ns after each falling one. Levers measured on that deck (full 525 ns window, error / supply current against 0.4409% / 265.667 uA): `itl4=30` and `maxord=3` changed no count; a clock source without breakpoints gave more rejected points and no gain; the load cell replaced by a diode moved the error by 0.05 points; `chgtol` 1e-13 and 1e-12 halved and thirded the CPU time but moved the error to 0.503 and 0.576% (doc/failures.md, the charge tolerance); `pd` from a source in place of the kit flop saved about 4.5% a Newton iteration and moved nothing (0.4415%, 265.665 uA; `func` 0.602%, `thd` -60.20 dBc at tt) but was not taken then, since `wakeup` and `pdcycle`, whose figures depend on where `pd` falls against the clock, had not been run with it (it is taken now, below). None of these brings the whole run near 30 minutes: the cost is the macro's own transistors at the charge tolerance that its figures need.
 
 ### Cost levers taken after 386743d
 
@@ -125,7 +127,7 @@ All levers together (4273c30) against 05a3c72, at tt: `memerr` 318.7 -> 199.9 s 
 
 What moved a figure and why. The new sequencer has two flops fewer on the gated clock and less load on `s2`, so its slot edges come 20 to 50 ps earlier against `clk` (`seq_wake` block bench at tt, 05a3c72 against 08065c2; both pass, `ready` on the 30th edge in both, the worst slot overlap 6.6 -> -8.5 ps, the running 1.2 V current 43.6 -> 38.3 uA) and `make seq-sim` passes unchanged on the RTL and the gate netlist (151 checks, 0 errors); the core's phases move with the slots, which moves the 50 uA error by 0.004 points, the pattern's samples by up to 0.009 points and, at 80 MS/s where each slot is 4.2 ns and the error 13%, `memerr80` by 0.15 points. These are the new circuit's figures, not the simulator's. In all, the 50 uA error moved by 0.0053 points (0.0041 from the sequencer, 0.0002 from the pd source, 0.0010 from the 3 fF on `clk`), about the 0.005 points within which a simulation lever must leave it (doc/failures.md, the charge tolerance). The shorter `memerr`, `memerr80` and `func` runs leave the figures that they read unchanged to the last digit (the step cap is 0.1 ns however long the run), and `idd33` moves by 0.05 to 0.3% since it is now taken over the four periods before the read sample. The pd source alone left `clk` without the launching flop's clock pin; the first macro's clock then came earlier, the ring skew read 0.102 ns in place of 0.085 and the power-down current 1% higher, so the fixture keeps that pin as 3 fF on `clk`, which brought both back (0.0866 ns, 1.4600 uA).
 
-Estimate of the whole run after these levers, from the tt runs only: taking each bench's share of the run on 386743d (about 10,950 CPU-seconds of `thd`, 7,250 of `memerr` with its mismatch draws, 3,425 `wakeup`, 2,225 `pdcycle`, 2,140 `func`, 1,340 `memerr80`, 275 `pdown`, 225 `single`; 464 CPU-minutes in all) and scaling it by the ratio at tt of all levers to 05a3c72 (`thd` 0.85, `memerr` 0.63, `wakeup` 0.68, `pdcycle` 0.83, `func` 0.79, `memerr80` 0.50, `pdown` 0.85, `single` 1), the run needs about 347 CPU-minutes, 25% less (117 CPU-minutes); at the old run's 62 minutes of wall time for `huitra.toml`, that is about 46 minutes. This is an estimate from single tt runs on a shared machine, not a measurement of the whole run; `huitra_dcell.toml` (about 10 CPU-minutes) now runs beside `huitra.toml` (`make signoff`, 64ae4b8, each configuration's output in build/logs/signoff-NAME.log, printed whole when both have ended), so its 4 minutes no longer add to the wall time. Not measured: the levers at the other four corners and on the mismatch draws, and the whole CI time.
+Estimate of the whole run after these levers, from the tt runs only, made before the whole run on ddbbc54 (which took 60 minutes, so the estimate did not hold; see above): taking each bench's share of the run on 386743d (about 10,950 CPU-seconds of `thd`, 7,250 of `memerr` with its mismatch draws, 3,425 `wakeup`, 2,225 `pdcycle`, 2,140 `func`, 1,340 `memerr80`, 275 `pdown`, 225 `single`; 464 CPU-minutes in all) and scaling it by the ratio at tt of all levers to 05a3c72 (`thd` 0.85, `memerr` 0.63, `wakeup` 0.68, `pdcycle` 0.83, `func` 0.79, `memerr80` 0.50, `pdown` 0.85, `single` 1), the run needs about 347 CPU-minutes, 25% less (117 CPU-minutes); at the old run's 62 minutes of wall time for `huitra.toml`, that is about 46 minutes. This is an estimate from single tt runs on a shared machine, not a measurement of the whole run; `huitra_dcell.toml` (about 10 CPU-minutes) now runs beside `huitra.toml` (`make signoff`, 64ae4b8, each configuration's output in build/logs/signoff-NAME.log, printed whole when both have ended), so its 4 minutes no longer add to the wall time. Not measured: the levers at the other four corners and on the mismatch draws, and the whole CI time.
 
 ## Getting started
 
