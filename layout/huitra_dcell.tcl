@@ -14,8 +14,8 @@
 # above them.  Every device terminal rises on Metal2 to the Metal3 track of
 # its net in that channel, in a track order written out by hand; the memory
 # gates run on Metal2 under a grounded Metal3 strip at the foot of the memory
-# row's channel, and other leads that pass over them climb to Metal4 first.
-# Between each sampling switch's memory-gate lead and its io lead a grounded
+# row's channel, and other wires that pass over them climb to Metal4 first.
+# Between each sampling switch's memory-gate wire and its io wire a grounded
 # Metal2 stub rises from the switch to that strip (io swings about 1.1 V at
 # every hand-over).
 # The switches' gates (boot clocks) leave the memory row downwards into the
@@ -23,7 +23,7 @@
 # right edge or (nio, pio, psd) where their terminals are.  MIM capacitors
 # (Metal5 and TopMetal1) sit over their own devices or channels and drop to
 # their tracks on Metal4.  The script stops with "error:" lines when two
-# leads of different nets would meet, a net has no track, two capacitors
+# wires of different nets would meet, a net has no track, two capacitors
 # overlap, or the generator drew a capacitor smaller than asked.
 #
 # Units are microns.  Width w of a device entry is one finger's width; the
@@ -236,7 +236,7 @@ lappend rows [list bref 3 [list [region n vss {
 
 # The sampling switches and their dummies take their gates (nsg, nsd, psg,
 # psd: boot-driven clocks), and the memory gates' parking devices theirs
-# (pd33, pd33b), from below, so no lead runs beside a memory gate's leads
+# (pd33, pd33b), from below, so no wire runs beside a memory gate's wires
 # above the row.  They land in the boot row's channel, which lies right
 # under the memory row: the boot outputs reach the switches in a few microns.
 set gatedown {xn.MS xn.MDM xp.MS xp.MDM MKNG MKPG}
@@ -244,7 +244,7 @@ set gatedown {xn.MS xn.MDM xp.MS xp.MDM MKNG MKPG}
 set switchshield {xn.MS xp.MS}
 set downto(cells) boot
 # the memory row is shifted so that its two switches stand centred over the
-# two mirrored boot drives (0.3 um to the right, where no lead from a boot
+# two mirrored boot drives (0.3 um to the right, where no wire from a boot
 # device meets one coming down from the memory row): nsg and psg run equal
 # lengths
 set rowshift(cells) -1.98

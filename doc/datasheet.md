@@ -51,7 +51,7 @@ The figures of the specification's rows, at every corner, are in the README's re
 |---|---|---|
 | Double cell alone, schematic, 50 uA dc error | 0.162% tt, 0.052% ss_cold, 0.279% ff_hot, 0.309% sf_hot, 0.514% fs_cold | `dcell`, whole run 49988fa (README) |
 | Double cell alone, schematic, 25 uA after 75 uA | -0.408% tt, -0.736% ss_cold, 0.375% ff_hot, 0.060% sf_hot, 0.046% fs_cold | `dcell`, whole run 49988fa |
-| Double cell alone, extracted layout, 50 uA dc error | -8.85% tt, -21.28% ss_cold, -15.21% ff_hot, -19.20% sf_hot, -9.32% fs_cold (limit 0.25%); with the io leads now shielded from the memory gates, the cell's own error and its wire loads show (doc/failures.md, "Memory gates coupled to io in the drawn cell") | `dcell` on the extraction, whole run ddbbc54 (README) |
+| Double cell alone, extracted layout, 50 uA dc error | -8.85% tt, -21.28% ss_cold, -15.21% ff_hot, -19.20% sf_hot, -9.32% fs_cold (limit 0.25%); with the io wires now shielded from the memory gates, the cell's own error and its wire loads show (doc/failures.md, "Memory gates coupled to io in the drawn cell") | `dcell` on the extraction, whole run ddbbc54 (README) |
 | Memory gate dip at the hand-over, 25/50/75 uA | NMOS at most 65 mV; PMOS at most 140 mV at tt, ff_hot and fs_cold, 153 mV at ss_cold and 181 mV at sf_hot (both 75 uA) | `dcell`, whole run 49988fa |
 | One cell's own error, 50 uA | NMOS -4.74%, PMOS +4.76% at tt (difference +0.02%); NMOS up to -7.76% (ff_hot) | `single`, whole run 49988fa |
 | Least overdrive of the sampling switches, 25 and 75 uA | NMOS cell 0.74 V (sf_hot); PMOS cell 0.33 V (ss_cold, 25 uA), below the 0.35 V budget | `boot_overdrive`, commit cb08d8a |
@@ -60,7 +60,7 @@ The figures of the specification's rows, at every corner, are in the README's re
 | PMOS cell headroom, ss_cold, 75 uA | 0.39 V to spare of 2.97 V | `pcell_rout`, commit 1e7cd56 |
 | `pa` and `pae` between slots 3 and 1 | 1.00 of the supply (lowest 0.99999) at five corners and both crossings | `phases_timing`, commit d040f89 |
 | Level shifter delay | at most 1.21 ns (ss_cold, falling) | `ls_delay`, commit d040f89 |
-| Layout of the double cell | 158 x 107 um (16,866 um2), 106 transistors (25 of them dummies), 12 MIM capacitors; substrate ties within 5.75 um of every N+ area (`make test`, layout-rules); a grounded Metal2 stub between each sampling switch's io and memory-gate leads (0.08 and 0.10 fF left between them); drawn in doc/huitra_dcell_layout.png | `make gds`, `make layout-png`, signoff's drc and lvs in the whole run ddbbc54 |
+| Layout of the double cell | 158 x 107 um (16,866 um2), 106 transistors (25 of them dummies), 12 MIM capacitors; substrate ties within 5.75 um of every N+ area (`make test`, layout-rules); a grounded Metal2 stub between each sampling switch's io and memory-gate wires (0.08 and 0.10 fF left between them); drawn in doc/huitra_dcell_layout.png | `make gds`, `make layout-png`, signoff's drc and lvs in the whole run ddbbc54 |
 
 The noise has not been estimated yet; it will be an estimate from `.noise`, since ngspice has no periodic noise analysis (signoff/pending, noise_estimate).
 

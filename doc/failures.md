@@ -167,11 +167,11 @@ Fix (524d649): `vp`'s replica diode MP1 and its sink MP2 four times wider (19.2u
 
 **A stale .mag and a silent Tcl error.** Magic reloaded an old `huitra_dcell.mag` whose generated subcells had no files and wrote an empty GDS ("Failure to read entire subtree"), and it exits 0 when the script stops on a Tcl error, so make kept the previous GDS. `make gds` now empties build/magic, deletes the GDS first and fails on an error line in the log; the script saves no .mag.
 
-**Shield strip cut in two by a capacitor's drop.** Where a memory capacitor's Metal4 lead lands on the gate's Metal2 track, the grounded Metal3 strip over the gate was cut across its whole height. The memory row's substrate ties then reached the vss column only through the substrate: netgen matched the devices, but signoff's lvs refused the vss net ("reaches the rest of its net only through the well or substrate"). The strip is now 1.8 um tall with a 1 um window around the lead, whole above and below it.
+**Shield strip cut in two by a capacitor's drop.** Where a memory capacitor's Metal4 wire lands on the gate's Metal2 track, the grounded Metal3 strip over the gate was cut across its whole height. The memory row's substrate ties then reached the vss column only through the substrate: netgen matched the devices, but signoff's lvs refused the vss net ("reaches the rest of its net only through the well or substrate"). The strip is now 1.8 um tall with a 1 um window around the wire, whole above and below it.
 
 **Zero-width vias where a track meets a column.** The via array size was the track's half width less the enclosure, which is zero for a 0.2 um signal track: DRC was clean and LVS found 19 nets open. Each via is at least 0.2 um now.
 
-**Wire loads far above the schematic's estimates.** The first floorplan (memory cells, io, boot drives, reference from the bottom, every net between rows on a column at the right edge; `signoff extract` on the layout configuration at f51e5b6) extracted 76 and 80 fF of wiring on `nsg` and `psg` (estimated 3 fF, against a 340 fF boot capacitor), 72 and 65 fF on `nio` and `pio` (estimated 5 fF), and 4.4 fF from `nsd` and 2.6 fF from `nsg` onto the NMOS memory gate, from the switch and dummy gate leads running beside the gate's leads. Moving the boot row under the memory row with the switch gates leaving downwards into its channel, short local columns for `nio`, `pio` and `psd`, fingers at most 7 um tall, one gate lead per multi-finger device and quiet tracks between the cascode gates and between the io tracks gave 24 and 33 fF (`nsg`, `psg`), 39 and 36 fF (`nio`, `pio`), and under 0.2 fF from any clock onto either memory gate (same extraction at 5c92123). With the two boot drives' nets at equal heights in their channel, each amplifier's load at its own cell's end and the io devices gathered under the switches (c5fef7c): `nsg` 23.2, `psg` 24.6, `nio` 41.6, `pio` 35.5, `ncg` 31.7, `pcg` 28.4, `ngate` 10.9 and `pgate` 13.6 fF of wiring, the memory gates' largest coupling to a clock 0.12 fF (`pgate` to `psd`). The io, switch-gate and cascode-gate loads are still several times the schematic's estimates (2 to 5 fF): open until the double cell is simulated on its extracted netlist.
+**Wire loads far above the schematic's estimates.** The first floorplan (memory cells, io, boot drives, reference from the bottom, every net between rows on a column at the right edge; `signoff extract` on the layout configuration at f51e5b6) extracted 76 and 80 fF of wiring on `nsg` and `psg` (estimated 3 fF, against a 340 fF boot capacitor), 72 and 65 fF on `nio` and `pio` (estimated 5 fF), and 4.4 fF from `nsd` and 2.6 fF from `nsg` onto the NMOS memory gate, from the switch and dummy gate wires running beside the gate's wires. Moving the boot row under the memory row with the switch gates leaving downwards into its channel, short local columns for `nio`, `pio` and `psd`, fingers at most 7 um tall, one gate wire per multi-finger device and quiet tracks between the cascode gates and between the io tracks gave 24 and 33 fF (`nsg`, `psg`), 39 and 36 fF (`nio`, `pio`), and under 0.2 fF from any clock onto either memory gate (same extraction at 5c92123). With the two boot drives' nets at equal heights in their channel, each amplifier's load at its own cell's end and the io devices gathered under the switches (c5fef7c): `nsg` 23.2, `psg` 24.6, `nio` 41.6, `pio` 35.5, `ncg` 31.7, `pcg` 28.4, `ngate` 10.9 and `pgate` 13.6 fF of wiring, the memory gates' largest coupling to a clock 0.12 fF (`pgate` to `psd`). The io, switch-gate and cascode-gate loads are still several times the schematic's estimates (2 to 5 fF): open until the double cell is simulated on its extracted netlist.
 
 **A sed anchor too loose.** Adding `name` after the configuration's `include` line also hit the `include` under `[spice]`, and signoff refused the file ("unknown setting spice.name"). The pattern is anchored on `include = "signoff/`.
 
@@ -193,7 +193,7 @@ The same two changes on the schematic (with its wire-load estimates; signoff's c
 - All four together gave 5.97% tt, 7.81% ff_hot and 9.47% fs_cold.
 - Removing the four from the extraction with attempt 5's boot drives and `vl` chain (previous note) moved it from 2.06 to -3.40% at tt, from 0.87 to -6.75% at ff_hot and from 5.71 to -2.88% at fs_cold.
 
-About 4 points of error per femtofarad, so the extracted figures of the previous note were partly this coupling offsetting the slow boot drives. Cause: each sampling switch's io lead rose on Metal2 beside its memory-gate lead, 1 um apart, from the device up to the channel. Fix: a grounded Metal2 stub between the two leads, from the switch up to the grounded strip over the gates. The extraction then holds 0.083 fF (`ngate`, `nio`) and 0.100 fF (`pgate`, `pio`), DRC and LVS stay clean and the planted layout fault is still caught (signoff run of huitra_dcell.toml on this change).
+About 4 points of error per femtofarad, so the extracted figures of the previous note were partly this coupling offsetting the slow boot drives. Cause: each sampling switch's io wire rose on Metal2 beside its memory-gate wire, 1 um apart, from the device up to the channel. Fix: a grounded Metal2 stub between the two wires, from the switch up to the grounded strip over the gates. The extraction then holds 0.083 fF (`ngate`, `nio`) and 0.100 fF (`pgate`, `pio`), DRC and LVS stay clean and the planted layout fault is still caught (signoff run of huitra_dcell.toml on this change).
 
 With the coupling gone, the extracted cell's own error shows: -8.89% tt, -21.13% ss_cold, -14.10% ff_hot, -13.36% sf_hot, -9.00% fs_cold (same run). Three more attempts on copies of signoff's decks of that extraction:
 6. Attempt 5's boot drives (three times) and `vl` chain (four times): -2.70% tt, -2.67% ss_cold, -6.28% ff_hot, -5.20% sf_hot, -1.79% fs_cold; at 25 uA -5.4 to -17.5%.
