@@ -1,56 +1,12 @@
 Huitra dcell: the double cell alone, 50 uA error and memory gate dips at 25, 50 and 75 uA
 * and the errors after a full-scale step each way (25 uA after 75 uA is func's worst case)
 .option reltol=1e-4 method=gear
-* KLU: Sparse 1.3 finds no operating point for the parked core with its phases
-.option klu
-
 .param tslot=8.3333n tstart=2n
+.include dcell_fixture.spice
 
-* supplies
-vdd vdd 0 {vdd}
-vphase vddph 0 {vdd}
-vdd12 vdd12 0 {vdd12}
-vbench bench12 0 {vdd12}
-vload vddl 0 {vdd}
-
-* park the core for the operating point, release it before the first slot
-vpd pd33 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
-
-* slots s3 and s2 at 120 MHz through kit buffers (the phases need no s1)
-vs3 r3 0 pulse(0 {vdd12} {tstart} 100p 100p {tslot-100p} {3*tslot})
-vs2 r2 0 pulse(0 {vdd12} {tstart+2*tslot} 100p 100p {tslot-100p} {3*tslot})
-xb3 s3 r3 bench12 0 sg13g2_buf_1
-xb2 s2 r2 bench12 0 sg13g2_buf_1
-
-xphases s2 s3 pd33 pa pab pae pb pbb pbe vdd12 vddph 0 huitra_phases
-
-* bias from a 20 uA reference
-iref 0 irefn 20u
-rref irefn 0 10meg
-xbias irefn 0 vdd vbp vbn vdd 0 huitra_bias
-
-* source 1 MOhm || 200 fF: 50 uA for periods 0 to 4, 25 uA for 5 to 7, 75 uA for 8 to 10,
-* 25 uA for 11 (a full-scale step down, func's worst case; period 8 is the step up)
+* 50 uA for periods 0 to 4, 25 uA for 5 to 7, 75 uA for 8 to 10, 25 uA for 11
+* (a full-scale step down, func's worst case; period 8 is the step up)
 iin 0 src pwl(0 50u 127n 50u 127.2n 25u 202n 25u 202.2n 75u 277n 75u 277.2n 25u)
-rsrc src 0 1meg
-csrc src 0 200f
-vmi src in 0
-
-xd in out pa pab pae pb pbb pbe pd33 vbp vbn vdd 0 huitra_dcell
-
-* load: the input of a second double cell on its own supply, with copies of
-* the phases and bias, into a diode at the next input level
-vmo out inl 0
-epa lpa 0 pa 0 1
-epab lpab 0 pab 0 1
-epae lpae 0 pae 0 1
-epb lpb 0 pb 0 1
-epbb lpbb 0 pbb 0 1
-epbe lpbe 0 pbe 0 1
-evbp lvbp 0 vbp 0 1
-evbn lvbn 0 vbn 0 1
-xload inl outl lpa lpab lpae lpb lpbb lpbe pd33 lvbp lvbn vddl 0 huitra_dcell
-xsink outl outl 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 
 .control
 set noaskquit
