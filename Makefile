@@ -8,10 +8,12 @@ BLOCKS := huitra_nmem huitra_namp huitra_pmem huitra_pamp huitra_ncell huitra_pc
   huitra_bias huitra_ls huitra_phases huitra_pdn
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlists seq layout layout-rules test measure-tests signoff func dcell clean gds layout-check layout-png
+.PHONY: all netlists seq layout layout-rules test measure-tests signoff func dcell clean gds layout-check layout-png \
+  model-params linearity fft flow
 all: netlists seq layout
 
 -include rtl/Makefile.seq
+-include flow/Makefile.flow
 
 netlists: $(NETLISTS)
 
@@ -63,6 +65,27 @@ func: all
 # The double cell alone at typical, the bench on which the core is designed
 dcell: all
 	signoff sim signoff/huitra_dcell.toml dcell --corner tt
+
+# Records of the real-number model, outside CI: the model bench at tt fits
+# e0, g and f (its run folder keeps model.params), then the model plays the
+# 25 to 75 uA sweep in 0.5 uA steps (linearity) or a 4,096-sample record of
+# the THD tone (fft); each prints its figures and verdict, and the plots go
+# to doc/ (gnuplot).
+MODEL_RUN := build/signoff/huitra.sim.model/spec/model/tt
+
+# signoff sim exits 1 when a row is missed, which model_error is at tt; the
+# run folder is emptied first, so a failed fit leaves no model.params
+model-params: all
+	rm -f $(MODEL_RUN)/model.params
+	-signoff sim signoff/huitra.toml model --corner tt
+	test -s $(MODEL_RUN)/model.params
+
+linearity: model-params
+	tclsh benches/model_records.tcl linearity $(MODEL_RUN)/model.params build/records
+	gnuplot -e "records='build/records'; corner='tt'" doc/plots/linearity.gp
+
+fft: model-params
+	tclsh benches/model_records.tcl fft $(MODEL_RUN)/model.params build/records
 
 # Layout of the double cell.  Magic draws it with the kit's device
 # generators (build/gds/huitra_dcell.gds); signoff/huitra_dcell.toml signs

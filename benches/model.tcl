@@ -121,7 +121,6 @@ foreach pair $fit {
     set r [expr {abs($y - $x - ($e0 + $g * $d + $f * $d * $d)) / $x * 100.0}]
     if {$r > $residual} { set residual $r }
 }
-spit model.params "E0 $e0\nG $g\nF $f\n"
 
 # The model itself at the fresh run's input: twelve samples, the last is read
 lassign $fresh x50 y50
@@ -141,6 +140,13 @@ lassign [lindex $lines end] xm ym
 if {![string is double -strict $xm] || ![string is double -strict $ym] || $ym == 0.0} {
     fail "the model's last sample is unparsed or zero: [lindex $lines end]"
 }
+
+# parameters, and the transistor samples (input, output) beside them, for the records
+set params "E0 $e0\nG $g\nF $f\n"
+foreach pair [concat $fit [list $fresh]] {
+    append params "SAMPLE [join $pair { }]\n"
+}
+spit model.params $params
 
 set model_pct [expr {($ym - $xm) / $xm * 100.0}]
 set transistor_pct [expr {($y50 - $x50) / $x50 * 100.0}]

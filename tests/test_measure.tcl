@@ -241,6 +241,27 @@ test supply-unset {a post script without the corner's supply fails} -body {
     samples::supply vdd12
 } -returnCodes error -match glob -result {*not set*}
 
+test sfdr-harmonic {a third harmonic 0.1% of the carrier leaves 60 dB} -body {
+    near [measure::sfdr_db [record 128 3 {3 0.001}] 3] 60.0 0.01
+} -result 1
+
+test sfdr-largest {the larger of two spurs sets it, in either order} -body {
+    list [near [measure::sfdr_db [record 128 3 {2 0.01 5 0.02}] 3] 33.98 0.01] \
+        [near [measure::sfdr_db [record 128 3 {2 0.02 5 0.01}] 3] 33.98 0.01]
+} -result {1 1}
+
+test sfdr-dc {the record's mean is no spur} -body {
+    expr {[measure::sfdr_db [record 128 3 {}] 3] > 200}
+} -result 1
+
+test sfdr-bin {a fundamental outside the record is refused} -body {
+    measure::sfdr_db [record 128 3 {}] 64
+} -returnCodes error -match glob -result {*outside*}
+
+test sfdr-short {a record too short for a spectrum is refused} -body {
+    measure::sfdr_db {1 2 3} 1
+} -returnCodes error -match glob -result {*too short*}
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

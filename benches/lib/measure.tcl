@@ -216,3 +216,47 @@ proc measure::settled_index {samples tolerance} {
     }
     return $index
 }
+
+# Spurious-free dynamic range in dB of a coherently sampled record: the
+# carrier against the largest other bin from 1 to n/2
+proc measure::sfdr_db {samples fundamental} {
+    set n [llength $samples]
+    if {$n < 8} {
+        error "measure: a record of $n samples is too short for a spectrum"
+    }
+    if {$fundamental < 1 || 2 * $fundamental >= $n} {
+        error "measure: fundamental bin $fundamental lies outside 1 to [expr {$n / 2 - 1}]"
+    }
+    set pi [expr {acos(-1)}]
+    set cosines {}
+    set sines {}
+    for {set k 0} {$k < $n} {incr k} {
+        lappend cosines [expr {cos(2.0 * $pi * $k / $n)}]
+        lappend sines [expr {sin(2.0 * $pi * $k / $n)}]
+    }
+    set carrier 0.0
+    set spur 0.0
+    for {set bin 1} {$bin <= $n / 2} {incr bin} {
+        set re 0.0
+        set im 0.0
+        set index 0
+        foreach x $samples {
+            set re [expr {$re + $x * [lindex $cosines $index]}]
+            set im [expr {$im - $x * [lindex $sines $index]}]
+            set index [expr {($index + $bin) % $n}]
+        }
+        set power [expr {$re * $re + $im * $im}]
+        if {$bin == $fundamental} {
+            set carrier $power
+        } elseif {$power > $spur} {
+            set spur $power
+        }
+    }
+    if {$carrier <= 0} {
+        error "measure: the record has no fundamental"
+    }
+    if {$spur <= 0} {
+        return 400.0
+    }
+    return [expr {10.0 * log10($carrier / $spur)}]
+}
