@@ -4,23 +4,26 @@ Huitra dcell: the double cell alone, 50 uA error and memory gate dips at 25, 50 
 .param tslot=8.3333n tstart=2n
 .include dcell_fixture.spice
 
-* 50 uA for periods 0 to 4, 25 uA for 5 to 7, 75 uA for 8 to 10, 25 uA for 11
-* (a full-scale step down, func's worst case; period 8 is the step up)
-iin 0 src pwl(0 50u 127n 50u 127.2n 25u 202n 25u 202.2n 75u 277n 75u 277.2n 25u)
+* 50 uA for periods 0 to 11, 25 uA for 12 to 14, 75 uA for 15 to 17, 25 uA
+* for 18 (a full-scale step down, func's worst case; period 15 is the step up).
+* The core settles from power-down over about eight periods (at 50 uA and tt
+* 0.161% as sample 3, 0.455% from sample 8 on), so nothing is read before
+* sample 10.
+iin 0 src pwl(0 50u 302n 50u 302.2n 25u 377n 25u 377.2n 75u 452n 75u 452.2n 25u)
 
 .control
 set noaskquit
 set num_threads=1
 save i(vmi) i(vmo) i(vdd) v(vdd) v(pae) v(pb) v(pa) v(xd.ngate) v(xd.pgate)
-tran 20p 323n
+tran 20p 498n
 let vh = 0.5*v(vdd)[0]
 let fails = 0
 
 * sample k is read 1 ns before pae falls in period k, and comes back
 * 1 ns before pae falls one period later
-let tfall = vector(13)
+let tfall = vector(20)
 let k = 0
-while k < 13
+while k < 20
   let tf = -1
   let kk = k + 1
   meas tran tf when v(pae)=vh fall=$&kk
@@ -33,15 +36,15 @@ while k < 13
 end
 
 * error of the sample taken in period k and delivered in period k+1
-* (3: 50 uA, 6: 25 uA after 25, 9: 75 uA after 75, 8: 75 uA after 25,
-* 11: 25 uA after 75)
+* (10: 50 uA, 13: 25 uA after 25, 16: 75 uA after 75, 15: 75 uA after 25,
+* 18: 25 uA after 75)
 let errs = vector(5)
 let which = vector(5)
-let which[0] = 3
-let which[1] = 6
-let which[2] = 9
-let which[3] = 8
-let which[4] = 11
+let which[0] = 10
+let which[1] = 13
+let which[2] = 16
+let which[3] = 15
+let which[4] = 18
 let n = 0
 while n < 5
   let k = which[n]
@@ -63,9 +66,9 @@ end
 * as slot 2 starts (pb rises), against the level 0.2 ns before
 let dipn = vector(3)
 let dipp = vector(3)
-let which[0] = 7
-let which[1] = 4
-let which[2] = 10
+let which[0] = 14
+let which[1] = 11
+let which[2] = 17
 let n = 0
 while n < 3
   let k = which[n]
@@ -132,8 +135,8 @@ let d75 = dipp[2]
 echo "dip_pcell_25ua_mv = $&d25"
 echo "dip_pcell_50ua_mv = $&d50"
 echo "dip_pcell_75ua_mv = $&d75"
-let t1 = tfall[4]
-let t2 = tfall[3]
+let t1 = tfall[11]
+let t2 = tfall[10]
 meas tran idd avg i(vdd) from=$&t2 to=$&t1
 let idd_ua = -idd*1e6
 echo "idd_cell_bias_ua = $&idd_ua"

@@ -1,19 +1,19 @@
 Huitra model: the double cell's error at held input levels, for the real-number model
 * Run by benches/model.tcl, which puts the corner's header, the cells and a
 * .param line with i0 to i3 (the levels), tstop and nsamples above this deck.
-* After three periods at 50 uA from the parked state, each level is held for
-* three periods and its last sample is read: samples 5, 8, 11 and 14 (periods
-* 3 to 5 at i0, 6 to 8 at i1, 9 to 11 at i2, 12 to 14 at i3). The sample after
-* a full-scale step already lies within 0.004 points of the settled one (dcell
-* at tt), so three periods leave the history out; the first samples after the
-* start are not settled (25 uA read -0.53% as sample 3 and -0.27% as sample 6).
+* After eight periods at 50 uA from the parked state, each level is held for
+* three periods and its last sample is read: samples 10, 13, 16 and 19
+* (periods 8 to 10 at i0, 11 to 13 at i1, 14 to 16 at i2, 17 to 19 at i3).
+* The core settles from power-down over about eight periods: at 50 uA and tt
+* the error reads 0.161% as sample 3, 0.400% as sample 5 and 0.455% from
+* sample 8 on. After a level step it settles within a period or two.
 .option reltol=1e-4 method=gear
 .param tslot=8.3333n tstart=2n
 .include $ROOT/benches/dcell_fixture.spice
 
 * levels change as slot 3 starts, while the NMOS cell begins to track
-iin 0 src pwl(0 50u 77n 50u 77.2n {i0} 152n {i0} 152.2n {i1} 227n {i1} 227.2n {i2}
-+ 302n {i2} 302.2n {i3})
+iin 0 src pwl(0 50u 202n 50u 202.2n {i0} 277n {i0} 277.2n {i1} 352n {i1} 352.2n {i2}
++ 427n {i2} 427.2n {i3})
 
 .csparam tstop={tstop}
 .csparam nsamples={nsamples}
@@ -30,7 +30,7 @@ let fails = 0
 * 1 ns before pae falls one period later
 let n = 0
 while n < nsamples
-  let k = 5 + 3*n
+  let k = 10 + 3*n
   let kin = k + 1
   let kout = k + 2
   let tin = -1

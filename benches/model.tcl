@@ -41,13 +41,13 @@ if {![string match *psp103.osdi* $init]} { fail "no PSP model under $kit/libs.te
 spit .spiceinit $init
 
 # Two runs of benches/model.sp: the four levels of the fit, and a fresh
-# 50 uA run that reads its sixth sample
+# 50 uA run that reads its eleventh sample, as settled as the fit's first level
 set deck [slurp $root/benches/model.sp]
 set title [lindex [split $deck \n] 0]
 set body [string map [list {$ROOT} $root] [join [lrange [split $deck \n] 1 end] \n]]
 set runs {
-    fit   {25u 37.5u 62.5u 75u 400n 4}
-    fresh {50u 50u 50u 50u 175n 1}
+    fit   {25u 37.5u 62.5u 75u 528n 4}
+    fresh {50u 50u 50u 50u 300n 1}
 }
 set pipes {}
 foreach {run setting} $runs {
