@@ -110,14 +110,15 @@ if {$record eq "linearity"} {
     set thd [measure::thd_dbc $outputs 96]
     set sfdr [measure::sfdr_db $outputs 96]
     # spectrum in dBc, bins 1 to 2048, for the plot
+    set powers [measure::spectrum $outputs]
+    set carrier [lindex $powers 96]
     set text "# frequency_mhz level_dbc\n"
-    set carrier [measure::bin_power $outputs 96]
-    foreach bin {96 192 288 384 480 576 672 768 864 960} {
-        set power [measure::bin_power $outputs $bin]
+    for {set bin 1} {$bin <= 2048} {incr bin} {
+        set power [lindex $powers $bin]
         set level [expr {$power > 0 ? 10.0 * log10($power / $carrier) : -400.0}]
         append text [format "%.5f %.3f\n" [expr {$bin * 40.0 / 4096}] $level]
     }
-    spit harmonics.txt $text
+    spit spectrum.txt $text
     puts [format "thd_dbc = %.2f" $thd]
     puts [format "sfdr_db = %.2f" $sfdr]
     puts [format "verdict = %s (THD at most -50 dBc)" [expr {$thd <= -50 ? "met" : "missed"}]]

@@ -241,6 +241,12 @@ test supply-unset {a post script without the corner's supply fails} -body {
     samples::supply vdd12
 } -returnCodes error -match glob -result {*not set*}
 
+test spectrum-bins {a tone in bin 3 of 16 samples fills bin 3 and the mean bin 0} -body {
+    set powers [measure::spectrum [record 16 3 {}]]
+    list [llength $powers] [near [lindex $powers 0] [expr {(16 * 50e-6) ** 2}] 1e-18] \
+        [near [lindex $powers 3] [expr {(8 * 20e-6) ** 2}] 1e-18] [expr {[lindex $powers 2] < 1e-30}]
+} -result {9 1 1 1}
+
 test sfdr-harmonic {a third harmonic 0.1% of the carrier leaves 60 dB} -body {
     near [measure::sfdr_db [record 128 3 {3 0.001}] 3] 60.0 0.01
 } -result 1

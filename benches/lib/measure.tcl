@@ -217,6 +217,34 @@ proc measure::settled_index {samples tolerance} {
     return $index
 }
 
+# Power of every DFT bin from 0 to n/2 of a real record
+proc measure::spectrum {samples} {
+    set n [llength $samples]
+    if {$n < 8} {
+        error "measure: a record of $n samples is too short for a spectrum"
+    }
+    set pi [expr {acos(-1)}]
+    set cosines {}
+    set sines {}
+    for {set k 0} {$k < $n} {incr k} {
+        lappend cosines [expr {cos(2.0 * $pi * $k / $n)}]
+        lappend sines [expr {sin(2.0 * $pi * $k / $n)}]
+    }
+    set powers {}
+    for {set bin 0} {$bin <= $n / 2} {incr bin} {
+        set re 0.0
+        set im 0.0
+        set index 0
+        foreach x $samples {
+            set re [expr {$re + $x * [lindex $cosines $index]}]
+            set im [expr {$im - $x * [lindex $sines $index]}]
+            set index [expr {($index + $bin) % $n}]
+        }
+        lappend powers [expr {$re * $re + $im * $im}]
+    }
+    return $powers
+}
+
 # Spurious-free dynamic range in dB of a coherently sampled record: the
 # carrier against the largest other bin from 1 to n/2
 proc measure::sfdr_db {samples fundamental} {
@@ -227,29 +255,12 @@ proc measure::sfdr_db {samples fundamental} {
     if {$fundamental < 1 || 2 * $fundamental >= $n} {
         error "measure: fundamental bin $fundamental lies outside 1 to [expr {$n / 2 - 1}]"
     }
-    set pi [expr {acos(-1)}]
-    set cosines {}
-    set sines {}
-    for {set k 0} {$k < $n} {incr k} {
-        lappend cosines [expr {cos(2.0 * $pi * $k / $n)}]
-        lappend sines [expr {sin(2.0 * $pi * $k / $n)}]
-    }
-    set carrier 0.0
+    set powers [spectrum $samples]
+    set carrier [lindex $powers $fundamental]
     set spur 0.0
     for {set bin 1} {$bin <= $n / 2} {incr bin} {
-        set re 0.0
-        set im 0.0
-        set index 0
-        foreach x $samples {
-            set re [expr {$re + $x * [lindex $cosines $index]}]
-            set im [expr {$im - $x * [lindex $sines $index]}]
-            set index [expr {($index + $bin) % $n}]
-        }
-        set power [expr {$re * $re + $im * $im}]
-        if {$bin == $fundamental} {
-            set carrier $power
-        } elseif {$power > $spur} {
-            set spur $power
+        if {$bin != $fundamental && [lindex $powers $bin] > $spur} {
+            set spur [lindex $powers $bin]
         }
     }
     if {$carrier <= 0} {
