@@ -54,7 +54,7 @@ proc spec_rows {path} {
 # The value that a run printed for a figure, from its post script's log or
 # from the deck's own log.
 proc figure_of {dir figure} {
-    foreach log {post.log run.log} {
+    foreach log {post.log run.log command.log} {
         set path [file join $dir $log]
         if {![file exists $path]} continue
         foreach line [split [slurp $path] \n] {
@@ -149,25 +149,30 @@ puts "| Bench at tt | Analysis CPU, s | Time points | Simulated, us | CPU per si
 puts "|---|---|---|---|---|"
 foreach dir [lsort [glob -nocomplain -type d [file join $rundir spec * tt]]] {
     set bench [file tail [file dirname $dir]]
-    set log [file join $dir run.log]
-    if {![file exists $log]} {
-        puts "| $bench | no log | | | |"
+    # a deck's run.log, or the ngspice logs that a command bench leaves
+    set logs [glob -nocomplain -type f [file join $dir *.log]]
+    set logs [lsearch -all -inline -not -regexp $logs {/(post|command)\.log$}]
+    if {[llength $logs] == 0} {
+        puts "| $bench | no ngspice run | | | |"
         continue
     }
     set cpu 0.0
     set points 0
     set found 0
-    foreach line [split [slurp $log] \n] {
-        if {[regexp {^Total analysis time \(seconds\) = (\S+)} $line -> value]} {
-            set cpu [expr {$cpu + $value}]
-            incr found
-        }
-        if {[regexp {^Transient timepoints = (\d+)} $line -> value]} {
-            incr points $value
+    foreach log $logs {
+        foreach line [split [slurp $log] \n] {
+            if {[regexp {^Total analysis time \(seconds\) = (\S+)} $line -> value]} {
+                set cpu [expr {$cpu + $value}]
+                incr found
+            }
+            if {[regexp {^Transient timepoints = (\d+)} $line -> value]} {
+                incr points $value
+            }
         }
     }
     set stop ""
-    foreach line [split [slurp [file join $dir run.sp]] \n] {
+    set deck [file join $dir run.sp]
+    foreach line [expr {[file exists $deck] ? [split [slurp $deck] \n] : {}}] {
         if {[regexp {^\s*tran\s+\S+\s+(\S+)} $line -> value]} {
             set scale [dict create f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3]
             if {[regexp {^([0-9.eE+-]+)([fpnum]?)$} $value -> number suffix]} {

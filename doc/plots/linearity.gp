@@ -6,7 +6,7 @@ set xlabel 'Input current (uA)'
 set ylabel 'Memory error (% of input)'
 set title sprintf('Memory error at %s: model sweep and double-cell transistor runs', corner)
 set grid
-set key top left
+set key bottom right
 set xrange [24:76]
 plot records.'/linearity.txt' using 1:2 with lines lw 2 title 'model, 0.5 uA steps', \
      records.'/transistors.txt' using 1:2 with points pt 7 ps 1.2 title 'transistors (fit and fresh 50 uA run)', \

@@ -1,0 +1,13 @@
+# Spectra of the THD tone: transistors (128 samples) and the model (4,096 samples)
+# usage: gnuplot -e "records='build/records'" doc/plots/spectrum.gp
+set terminal pngcairo size 640,400 font ",10"
+set output 'doc/thd_spectrum.png'
+set xlabel 'Frequency (MHz)'
+set ylabel 'Level (dBc)'
+set title '0.9375 MHz, 20 uA on 50 uA at 40 MS/s, tt'
+set grid
+set key top right
+set xrange [0:20]
+set yrange [-160:10]
+plot records.'/spectrum.txt' using 1:2 with impulses lc rgb 'gray60' title 'model, 4,096 samples', \
+     records.'/spectrum_transistors.txt' using 1:2 with points pt 7 ps 0.8 lc rgb 'red' title 'transistors, 128 samples'

@@ -1,73 +1,136 @@
-# Huitra datasheet (second cut)
+# Huitra datasheet
 
-Huitra takes a current of 25 to 75 uA into `in`, stores it at the end of each sample period and delivers it from `out` through the next period, into the input of the next stage. At 40 MS/s the bench clock `clk` runs at 120 MHz, three slots a sample. Everything below is simulated on the schematic with the kit's typical or corner models. The double cell is drawn (`layout/huitra_dcell.tcl`) and its own configuration is signed on that layout (DRC and LVS clean), but no figure below comes from its extraction unless it says so: the macro's sign-off still simulates the schematic with its 15 estimated wire loads, because the extracted cell misses its memory error by far (see signoff/pending, dcell_layout).
+Huitra is a switched-current sample memory for IHP SG13G2. It takes a current of 25 to 75 uA into `in`, stores it at the end of each sample period and pushes it out of `out`, into the next stage's `in`, through the next period. At 40 MS/s that is a delay of exactly one period (25 ns), which makes the macro the unit delay of a switched-current FIR filter. The memory is a double cell: an NMOS regulated-cascode cell samples the input and hands it to a PMOS regulated-cascode cell, which drives the output. Both cells sample through the same kind of bootstrapped NMOS switch, so the clock feedthrough of the first lowers the stored current and that of the second raises it, and the two errors cancel (A High-Performance SI Memory Cell, Sections II and III). A sequencer of kit standard cells wakes the macro from power-down and raises `ready` once the output is valid.
+
+Every figure below says where it comes from: the schematic (simulated as transistors with the kit's models, the sequencer as kit cells, 15 estimated wire loads in the double cell), the extracted layout of the double cell, or the real-number model. The macro's sign-off (signoff/huitra.toml) still simulates the schematic, because the extracted double cell misses its own memory error by far (signoff/pending, dcell_layout).
 
 ## Pins
 
-| Pin | Direction | Supply | Function |
+| Pin | Direction | Domain | Function |
 |---|---|---|---|
-| `in` | input | 3.3 V | current into the macro, 25 to 75 uA; held near 1.1 to 1.3 V |
+| `in` | input | 3.3 V | current into the macro, 25 to 75 uA; the node sits near 1.1 to 1.3 V |
 | `out` | output | 3.3 V | stored current, pushed into the next stage's `in` in slots 3 and 1 |
 | `iref` | input | 3.3 V | 20 uA reference current into the macro |
-| `clk` | input | 1.2 V | three times the sample rate |
+| `clk` | input | 1.2 V | three times the sample rate (120 MHz for 40 MS/s) |
 | `pd` | input | 1.2 V | power-down, high active, launched by a flop on the rising edge of `clk` |
-| `ready` | output | 1.2 V | high once `out` is valid |
-| `vdd33`, `vdd12`, `vss` | supply | | 2.97 to 3.63 V, 1.08 to 1.32 V, one ground |
+| `ready` | output | 1.2 V | high while `out` is valid |
+| `vdd33`, `vdd12`, `vss` | supply | | 2.97 to 3.63 V, 1.08 to 1.32 V, one ground for both |
 
-## Blocks
-
-| Block | Ports | Contents |
-|---|---|---|
-| `huitra_ncell` | `io sg sd gate xs cg vbp vdd vss` | `huitra_nmem` (memory device, two-finger cascode, sampling switch, dummy switch, memory capacitor) and `huitra_namp` (common-source regulating amplifier, 10 uA) |
-| `huitra_pcell` | `io sg sd gate xs cg vbn vdd vss` | `huitra_pmem` and `huitra_pamp`, the PMOS mirror image, with an NMOS sampling switch |
-| `huitra_boot` | `ph vr vc vl sg sd vdd vss` | gate drive of one sampling switch: bottom plate held at the reference `vr` while on, charged from `vc` while off; the gate rests at `vl`; the dummy gate `sd` |
-| `huitra_bref` | `pd33 vbp vbn vr vl vdd vss vp vn` | references of both switch drives (`vr`, `vl`) and the hand-over levels of `nio` (`vp`, a PMOS replica level, and `vn`, an NMOS replica level), each on a 25 um MIM reservoir; off in power-down |
-| `huitra_dcell` | `in out pa pab pae pb pbb pbe pd33 vbp vbn vdd vss` | both cells, two `huitra_boot`, `huitra_bref`, transmission-gate input, isolation and output switches, input clamp on `pab`, the precharge of `nio` to `vp` and its return to `vn`, parking devices on `pd33` |
-| `huitra_bias` | `iref pd33 pd33b vbp vbn vdd vss` | mirror tree from `iref`, off in power-down |
-| `huitra_ls` | `a y yb vdd12 vdd vss` | 1.2 V to 3.3 V level shifter |
-| `huitra_phases` | `s2 s3 pd33 pa pab pae pb pbb pbe vdd12 vdd vss` | two shifters, a request latch for `pa` (set by slot 3, cleared by slot 2 and `pd33`), non-overlap logic, switch drivers |
-| `huitra_pdn` | `bias_en pd33 pd33b vdd12 vdd vss` | shifter and buffers for the analog power-down |
-| `huitra_seq` | `clk pd bias_en s1 s2 s3 ready vdd12 vss` | kit cells from `rtl/huitra_seq.sv` |
-
-Each regulated-cascode cell is split into its memory half and its amplifier half, because the loop bench opens the loop between the two with a Tian probe, and ngspice can only probe between instances that the deck itself places. Beside the plan's ports, each cell brings out its dummy switch's gate (`sd`), its memory gate (`gate`), its cascode source (`xs`) and cascode gate (`cg`), which `huitra_dcell` parks in power-down.
+The source that drives `in` must accept the input clamp's level in slot 2 and in power-down: the clamp, a diode-connected copy of the NMOS memory device, takes the current then, so a real source never charges its own capacitance. The benches drive `in` from a current source with 1 MOhm and 200 fF in parallel and load `out` with the input of a second double cell.
 
 ## Timing
 
+`clk` is divided into three slots of one `clk` period each. The phase generator turns them into non-overlapping 3.3 V switch phases.
+
 | Slot | NMOS cell | PMOS cell | `in` | `out` |
 |---|---|---|---|---|
-| 3 | tracks `in` | drives `out` | into the NMOS cell | into the next cell |
-| 1 | tracks, samples as `pae` falls | drives `out` | into the NMOS cell | next cell samples |
-| 2 | drives the PMOS cell | samples as `pbe` falls | into the input clamp | held by the next input clamp |
+| 3 | tracks `in` | drives `out` | into the NMOS cell | into the next stage, which tracks |
+| 1 | tracks, samples at the end | drives `out` | into the NMOS cell | the next stage samples at the end |
+| 2 | drives the PMOS cell | samples at the end | into the input clamp | open, held by the next stage's clamp |
 
-A sample taken at the end of slot 1 of period n is delivered in slots 3 and 1 of period n+1. Macros on one `clk` and `pd` start their rings on the same edge. After `pd` falls, `bias_en` rises on the first gated clock edge; the sequencer waits 20 clk periods for the bias (which settles in 47 to 62 ns over the corners, `bias_settle`), the slot ring starts with slot 3 on the 21st edge and `ready` rises on the 30th, three sample periods later (`seq_wake` block bench at tt, commit 08065c2, where `ready` is set by a second compare of the LFSR's state). In the macro benches `pd` is released at 12.5 ns and `ready` rises at 269.3 ns at tt (`memerr`). On the edge that launches `pd` high, the flops clock once before `pd` clears them, so the slot due on that edge can rise for up to 0.23 ns; the outputs are not valid from that edge on.
+A sample taken at the end of slot 1 of period n comes out in slots 3 and 1 of period n+1. A chain of macros on one `clk` therefore shares one timing: each stage tracks its predecessor's output while that output is driven.
 
-`pd` reaches the clock gate about 0.3 ns after the `clk` edge that launched it. The kit's typical Liberty gives the gate's hold as at most 0.17 ns, so `pd` must be launched by a flop on the same `clk` with less than about 0.1 ns of skew in the late direction. This margin was not simulated.
+After `pd` falls, the sequencer raises `bias_en` on the first `clk` edge, waits 20 periods for the bias (which settles in 47 to 62 ns over the corners, `bias_settle` block bench), starts the slot ring with slot 3 on the 21st edge and raises `ready` on the 30th, three sample periods later. Macros on one `clk` and `pd` start their rings on the same edge. `pd` high clears every flop at once and stops the gated clock from the next edge on. On the edge that launches `pd` high the flops clock once more, so the slot due on that edge can rise for up to 0.23 ns; `out` is not valid from that edge on.
+
+| `pd` timing | Value | Source |
+|---|---|---|
+| Setup to the next rising `clk` edge | at least 0.8 ns | the clock gate's largest GATE setup in the kit's slow Liberty (0.59 ns, 1.08 V, 125 C) plus the `pd` inverter, with margin |
+| Hold after the launching rising edge | at least 0.3 ns | the clock gate's GATE hold (at most 0.27 ns, slow Liberty) plus margin |
+| Launched by | a kit flop on the same `clk` branch | at the fast corner the flop's clock-to-Q (from 0.106 ns) and the gate's hold (up to 0.11 ns, kit Liberty) leave no room for the launching flop's clock to arrive early |
+
+The logic bench releases and raises `pd` at launch delays of 0.3 ns and 0.1 to 0.9 of the 120 MHz period, each inside that window, and checks every output at every period against this sequence (row logic_bench). The kit cells' Verilog models have no delays, so the window is taken from the Liberty tables and the hold margin at the fast corner is not simulated.
 
 ## Electrical figures
 
-The figures of the specification's rows, at every corner, are in the README's results table, each with the run that made it. The figures below are the blocks' own, from the block benches (`signoff sim benches/blocks/blocks.toml BENCH --corner C`) and the core bench (`signoff sim signoff/huitra_dcell.toml dcell --corner C`), on the commits named.
+The rows of the specification at every corner are in the README's results table. The table below gives the main figures, each with its source and run. "Whole run ddbbc54" is `.ci/run` (both sign-off configurations in full) on a clean clone of commit ddbbc54; the circuits of the macro have not changed since.
 
-| Quantity | Value | Run |
+| Quantity | Value | Source and run |
 |---|---|---|
-| Double cell alone, schematic, 50 uA dc error | 0.162% tt, 0.052% ss_cold, 0.279% ff_hot, 0.309% sf_hot, 0.514% fs_cold | `dcell`, whole run 49988fa (README) |
-| Double cell alone, schematic, 25 uA after 75 uA | -0.408% tt, -0.736% ss_cold, 0.375% ff_hot, 0.060% sf_hot, 0.046% fs_cold | `dcell`, whole run 49988fa |
-| Double cell alone, extracted layout, 50 uA dc error | -8.85% tt, -21.28% ss_cold, -15.21% ff_hot, -19.20% sf_hot, -9.32% fs_cold (limit 0.25%); with the io wires now shielded from the memory gates, the cell's own error and its wire loads show (doc/failures.md, "Memory gates coupled to io in the drawn cell") | `dcell` on the extraction, whole run ddbbc54 (README) |
-| Memory gate dip at the hand-over, 25/50/75 uA | NMOS at most 65 mV; PMOS at most 140 mV at tt, ff_hot and fs_cold, 153 mV at ss_cold and 181 mV at sf_hot (both 75 uA) | `dcell`, whole run 49988fa |
-| One cell's own error, 50 uA | NMOS -4.74%, PMOS +4.76% at tt (difference +0.02%); NMOS up to -7.76% (ff_hot) | `single`, whole run 49988fa |
-| Least overdrive of the sampling switches, 25 and 75 uA | NMOS cell 0.74 V (sf_hot); PMOS cell 0.33 V (ss_cold, 25 uA), below the 0.35 V budget | `boot_overdrive`, commit cb08d8a |
-| Phase margin of the regulating loops, 25 to 75 uA, sampling and holding | see the README (pm_ncell, pm_pcell) | `loop` |
-| Output resistance of one cell over its real swing, 25 to 75 uA | at least 269 MOhm (NMOS cell, ff_hot, 75 uA); at least 3.2 GOhm (PMOS cell, ss_cold) | `ncell_rout`, `pcell_rout`, commit 1e7cd56 (cells as in c5009f5) |
-| PMOS cell headroom, ss_cold, 75 uA | 0.39 V to spare of 2.97 V | `pcell_rout`, commit 1e7cd56 |
-| `pa` and `pae` between slots 3 and 1 | 1.00 of the supply (lowest 0.99999) at five corners and both crossings | `phases_timing`, commit d040f89 |
-| Level shifter delay | at most 1.21 ns (ss_cold, falling) | `ls_delay`, commit d040f89 |
-| Layout of the double cell | 158 x 107 um (16,866 um2), 106 transistors (25 of them dummies), 12 MIM capacitors; substrate ties within 5.75 um of every N+ area (`make test`, layout-rules); a grounded Metal2 stub between each sampling switch's io and memory-gate wires (0.08 and 0.10 fF left between them); drawn in doc/huitra_dcell_layout.png | `make gds`, `make layout-png`, signoff's drc and lvs in the whole run ddbbc54 |
+| Memory error, 50 uA dc, 40 MS/s | 0.454% tt, 0.201% ss_cold, 0.186% ff_hot, 0.179% sf_hot, 0.777% fs_cold (limit 0.25%, missed at tt and fs_cold) | schematic, `memerr`, whole run ddbbc54 |
+| Memory error at 80 MS/s (stretch) | 7.1 to 16.7% | schematic, `memerr80`, whole run ddbbc54 |
+| THD, 0.9375 MHz, 20 uA on 50 uA, 128 samples | -58.9 dBc tt, -61.8 ss_cold, -46.5 ff_hot, -47.8 sf_hot, -55.0 fs_cold (limit -50 dBc, missed at ff_hot and sf_hot) | schematic, `thd`, whole run ddbbc54 |
+| 16-sample pattern from 25 to 75 uA, worst sample | 0.60 to 0.89% over the corners (limit 1%) | schematic, `func`, whole run ddbbc54 |
+| Sigma of the 50 uA error, 24 fixed-seed mismatch draws | 0.117% (limit 0.2%) | schematic, `memerr`, whole run ddbbc54 |
+| Phase margin of the regulating loops, 25 to 75 uA | at least 61.2 deg (NMOS cell), 73.1 deg (PMOS cell) | schematic, `loop`, whole run ddbbc54 |
+| 3.3 V supply current at 40 MS/s | 296 uA at tt | schematic, `memerr`, whole run ddbbc54 |
+| Double cell alone, 50 uA | 0.455% at tt once settled (0.161% as the third sample after power-down) | schematic, scratch copies of the model deck at tt, d959274 |
+| Double cell alone, extracted, 50 uA | -8.85% tt to -21.28% ss_cold | extracted layout, `dcell`, whole run ddbbc54 |
+| Model against transistors, 50 uA error | see "Model" below | model and schematic, `model` |
+| One cell alone, 50 uA | NMOS cell -4.74%, PMOS cell +4.76% at tt | schematic, `single`, whole run 49988fa |
 
-The noise has not been estimated yet; it will be an estimate from `.noise`, since ngspice has no periodic noise analysis (signoff/pending, noise_estimate).
+## Power-down and wake-up
 
-## Known limits of this cut
+With `pd` high the sequencer's clock is gated off, the level shifter of `huitra_pdn` drives `pd33`, and the bias tree, the references and both cells are off, with the memory gates, boot capacitors and io nodes parked near a rail. `in` is then held by the input clamp, so a source upstream may keep driving its current.
 
-Each cell alone still errs by 4 to 8% (against the plan's 1%), and the two errors cancel only to 0.09 to 0.79% over the corners at 50 uA on the schematic, so the memory error and THD rows are missed at some corners (README, signoff/pending). The error no longer depends on the sample before (the function row is met at five corners since `pio` is held at `vp` in the gap before slot 2), but the PMOS memory gate still dips 153 to 181 mV at 75 uA at ss_cold and sf_hot, over the 150 mV budget, and the error moves by 0.51% between 2.97 and 3.63 V at tt. The first drawing of the double cell (layout commit c5fef7c, the schematic of c5009f5) erred by 3.83% at tt on its extraction: its wiring added 23 to 42 fF to the io nodes, switch gates and cascode gates, where the schematic estimated 2 to 5 fF, and the cancellation rests on balances under a femtofarad, so the core must be trimmed again on its extraction before the macro can be signed on it. The cell redrawn for the present schematic errs on its extraction by 3.83% at tt and up to 18.85% at ss_cold (whole run 386743d): its boot drives switch the extracted switch-gate and dummy-gate wiring (23 to 30 fF against 3 fF estimated) about 1 ns late, and the charge they return into `vl` lifts it from 0.94 to 1.15 V at tt; wider boot drives and a stiffer `vl` bring the extraction to 0.5 to 5.7% but move the schematic's figures off at ff_hot and sf_hot (doc/failures.md). The NMOS cell's output resistance at ff_hot is set by impact ionisation in its cascode, not by the loop. The design review (doc/design_review.rst) lists each finding with its state.
+| Quantity | Value | Source and run |
+|---|---|---|
+| Power-down current, both supplies, ff_hot (3.63 V, 1.32 V, 85 C) | 1.97 uA (limit 10 uA) | schematic, `pdown`, whole run ddbbc54 |
+| `in` below `vdd33` in power-down, 50 uA driven in | at least 1.70 V to spare | schematic, `pdown`, whole run ddbbc54 |
+| Wake-up, `pd` falling to the output within 0.25% of its final value | 250 to 268 ns over the corners (limit 500 ns) | schematic, `wakeup`, whole run ddbbc54 |
+| Every sample after `ready` within 0.25% of the final value | at most 0.201% (sf_hot) | schematic, `wakeup`, whole run ddbbc54 |
+| Ring start of two macros on clocks 100 ps apart | same edge, 0.077 to 0.092 ns apart | schematic, `wakeup`, whole run ddbbc54 |
+| `ready` falling after `pd` rises while running | within 0.31 to 0.64 ns | schematic, `pdcycle`, whole run ddbbc54 |
+| Wake-up after a power-down entered while running | 250 to 268 ns | schematic, `pdcycle`, whole run ddbbc54 |
+
+![Wake-up at tt](wakeup.png)
+
+The plot shows the `wakeup` bench at tt (`signoff sim signoff/huitra.toml wakeup --corner tt` on commit 418f529, drawn by `doc/plots/wakeup.gp`): the output stays at zero through the bias wait and the first periods of the ring, and `ready` rises once the third sample is delivered.
+
+## Model
+
+`rtl/huitra_model.sv` is a real-number SystemVerilog model with the macro's pins (currents in amperes). It runs the sequencer's own RTL, takes the input at the end of each slot 1 and returns, through slots 3 and 1 of the next period,
+
+    out = x + e0 + g (x - 50 uA) + f (x - 50 uA)^2
+
+and zero in slot 2, in power-down and before `ready`. The `model` bench (`benches/model.tcl`, run by the sign-off at every corner) simulates the double cell with its own phases and bias on the schematic, holds 25, 37.5, 62.5 and 75 uA for three periods each after eight settling periods, fits e0, g and f by least squares, plays the model itself in Icarus at the input of a fresh 50 uA transistor run, and prints the two errors and their difference.
+
+| At tt (model bench, `make model-params`, commit 563b244) | Value |
+|---|---|
+| e0 | 0.222 uA |
+| g | 0.975% |
+| f | -21.7 /A (-2.17e-5 per uA) |
+| Largest residual of the fit | 0.039% of the input |
+| Model against the fresh transistor run, 50 uA (row model_agreement, limit 0.05%) | 0.023% (model 0.431%, transistors 0.454%, both at 48.82 uA) |
+| The model's 50 uA error (row model_error, limit 0.25%) | 0.431% (missed) |
+
+The quadratic is a fair description of the schematic at tt and ss_cold; at the other corners the error bends with the current more than a parabola can follow, so the model's difference from the transistors grew to 0.05 to 0.1% there in the first version of the bench, which read unsettled samples (model bench at every corner, d959274; the specification compares model and transistors at tt only). The README gives the figures of every corner from the sign-off run.
+
+Records too long for the transistors run on the model, as make targets outside CI (results in doc/model_records.md):
+
+- `make linearity`: the model over 25 to 75 uA in 0.5 uA steps, with the transistor points of the same fit (doc/model_linearity.png).
+- `make fft`: a 4,096-sample record of the THD tone, THD and SFDR (doc/thd_spectrum.png beside the transistors' 128 samples).
+
+![Memory error against input](model_linearity.png)
+
+![THD spectrum](thd_spectrum.png)
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise is an estimate from `.noise` in fixed states (doc/noise.md, `noise` block bench at every corner, d959274). One delivered sample carries about 139 nA rms at 50 uA and tt (95 nA at 25 uA, 170 nA at 75 uA): each cell's sampled noise and its driving noise as the next cell freezes it. That is 40.2 dB below the THD tone (14.14 uA rms) and 39.9 to 40.7 dB over the corners. The noise frozen on each memory gate is about 1.75 times kT/C of the gate's capacitance, mostly from the cascode, whose noise the regulation no longer suppresses above the amplifier's crossover.
+
+## Building a FIR
+
+Macros are chained `out` to `in` on one `clk`, one `pd` and one `iref` each (a mirror copy per macro). Each stage's `out` drives only the next stage's `in`: the input clamp of the next stage holds `out` in slot 2, and no other load may take current from it. All stages start their rings on the same edge, so `ready` of the last stage marks the whole chain valid. The macro has one output, so a tap weight needs a scaled copy of that stage's current: a weighted mirror between two stages must present the clamp's level (1.1 to 1.3 V) to the stage before it, and the sum of the taps is taken by joining the weighted currents at one node. Each stage adds its own memory error and noise to the sample that passes through it, so the last tap carries the sum of every stage before it.
+
+## Logic
+
+The sequencer (`rtl/huitra_seq.sv`, ten flops and the kit's latch-based clock gate) is signed off as logic by three command benches of the sign-off, each run once.
+
+| Row | Figure | Run |
+|---|---|---|
+| logic_bench: self-checking Icarus bench of the sequencer and the model, RTL and gate netlist | 0 failures of 13,680 checks | `tclsh rtl/logic.tcl`, 2cccf77 |
+| logic_reset: gate netlist from unknown state, outputs after reset | 0 unknowns of 4,560 checks | `tclsh rtl/logic.tcl`, 2cccf77 |
+| flow_violations: routed by the kit's stock OpenROAD flow at 4.17 ns, 5% derate | 0 | `tclsh flow/flow.tcl`, d959274 |
+| flow_slack_slow / flow_slack_fast: worst setup or hold slack | 0.321 ns / 0.101 ns (hold at both) | `tclsh flow/flow.tcl`, d959274 |
+
+The routed sequencer is 98 um square, most of it kept free for the stock power grid's straps.
+
+## Layout
+
+The double cell is drawn by `layout/huitra_dcell.tcl` in Magic: 158 x 107 um, 106 transistors (25 of them dummies) and 12 MIM capacitors, kit DRC clean and LVS matched (whole run ddbbc54). Substrate ties lie within 5.75 um of every N+ area. Its extraction misses the memory error by far (-8.85% tt to -21.28% ss_cold), because each cell alone errs by 4 to 8% and the drawn wiring shifts the balance of the two; each cell's own error has to come down before a drawing can meet 0.25% (signoff/pending).
+
+![Layout of the double cell](huitra_dcell_layout.png)
 
 ## Simulation cost
 
-The CPU time of every bench at tt and of the whole run is in the README (Simulation cost), from the CI run named there. Each bench prints its analysis CPU time and its time points at the end of its log (`rusage`).
+Each bench prints its analysis CPU time and its time points at the end of its log. At tt in the whole run ddbbc54: `thd` 2,367 s, `wakeup` 605 s, `pdcycle` 448 s, `func` 422 s, `memerr` 319 s, `memerr80` 193 s, `pdown` 60 s, `single` 37 s and `loop` 1 s of CPU, on a machine running eight simulations at once. The whole CI run takes about an hour on 8 cores. The model bench costs two double-cell runs a corner, the logic bench under a second and the flow about a minute.

@@ -205,3 +205,29 @@ So each cell's own error moves by points with tens of femtofarads of wire that a
 **The memory error moves with the simulator's charge tolerance.** `memerr` at tt (copies of signoff's deck on 49ca40f, full window) reads 0.432%, 0.441% and 0.503% with `chgtol` 1e-15, 1e-14 (ngspice's default, used in every run) and 1e-13: the time step, and so the figure, is set by the charge tolerance on the devices' small charges, and a change of 0.06 points for a tenfold looser tolerance is far larger than the 0.005 points within which a cost lever must leave the figure. The figures in this project are at the default; the default's own error is not known, so the memory error at 0.25% is resolved to a few hundredths of a point at best. Open.
 
 **pd source without the launching flop's clock load.** Replacing the bench's kit flop on `pd` by a source timed as it (a0cab1e) also took the flop's clock pin off `clk`, so the first macro's clock ran ahead of before: at tt the `wakeup` ring skew read 0.102 in place of 0.085 ns, its worst sample after ready 0.124 in place of 0.131%, and the power-down current 1.473 in place of 1.459 uA (`signoff sim`, a0cab1e against 8cc6e13 and 05a3c72). Fix: 3 fF on `clk` (the flop's clock pin, 2.8 to 3.0 fF in the kit's typical Liberty) in the fixture; with it the skew reads 0.0866 ns, the worst sample 0.130% and the current 1.460 uA (`signoff sim`, tt, 4273c30).
+
+## Model, logic and flow
+
+**Core samples read before it had settled.** The first model bench read each level's third sample after the start and its fresh 50 uA run the third sample too, as `dcell` does. At tt the fit's 25 uA level read -0.53% as sample 3 against -0.23% once settled, and a 50 uA run read 0.161% as sample 3, 0.400% as sample 5 and 0.455% from sample 8 on (scratch copies of the model deck at tt, d959274). The core settles from power-down over about eight periods, by about half each period; a 167 ns bias wait before the first slot, as the sequencer gives, moves that by only two periods. The 0.455% it settles to is the macro's own 50 uA figure (`memerr`, 0.454% at tt in the whole run ddbbc54, which reads the ninth sample after the ring starts), so the `dcell` figures quoted until now (0.162% at tt on the schematic) were not settled. Fix: the model deck runs eight periods at 50 uA before its levels and reads samples 10, 13, 16 and 19, its fresh run reads sample 10, and `dcell` reads nothing before sample 10.
+
+**Model bench's runs in parallel.** Tcl's `open "|ngspice ... >& log" r` refuses a pipeline whose output is redirected. The bench opens each run for writing instead, and `close` waits for it and reports its exit status.
+
+**Planted capacitor fault that cannot be caught yet.** The PMOS memory capacitor drawn at the NMOS cell's size moves the model's 50 uA error past 0.25% at ss_cold, ff_hot and sf_hot, but model_error already fails without it at tt and fs_cold, and signoff's fault check only counts a row that passes without the fault (a run of the model bench, its row and the fault alone, d959274). The fault stays, listed as open, until the core meets the row.
+
+**Icarus 12 leaves every flop unknown.** With Debian's Icarus 12 (/usr/bin) ahead of Icarus 13 on the path, the kit cells' timing-check signals are left undriven, so every flop and the clock gate stay X (reset_unknowns read 4,560 of 4,560) and the logic bench does not compile. `rtl/logic.tcl` now checks for version 13 or later.
+
+**Reset bench syntax.** Icarus 13 accepts no unpacked-array localparam, and `release` is a SystemVerilog keyword. A function gives the launch delays, and the variable has another name.
+
+**Stock power grid too wide for the sequencer.** At 30% utilisation the core was 44 um wide, too narrow for the grid's TopMetal1 straps (PDN-0185). A utilisation of 15% gives a 63 um core in a 98 um square die.
+
+**No slack at one corner from the flow's metrics.** This OpenROAD has no `report_worst_slack -corner`, and the flow's final metrics give only the worst of both corners (STA-0562). `flow/final.tcl` writes the worst setup and hold path ends of each corner itself.
+
+**pd's launching flop counted without its clock-to-Q.** With pd's driving cell set to the kit flop, OpenSTA added only the load's share of its delay (14 ps). The flop's clock-to-Q is now part of pd's input delay.
+
+**.noise without an AC source.** The noise analysis aborts unless its input source has an AC value; the current sources carry `ac 1`.
+
+**ngspice's per-device noise totals.** In the noise2 plot the totals of the kit's OSDI devices are mislabelled (a resistor read 9.48 mV where its own sources sum to 288 uV). The noise bench integrates the noise1 spectra itself and checks their sum against ngspice's total.
+
+**Gate noise counted into the THz.** v(gate) converges only near 1 THz (410 against 356 uV at tt), because series resistances inside the held node move it through small capacitances without putting charge on it. The estimate counts v(gate) to 10 GHz and channel noise to 1 THz.
+
+**Control-language traps in the noise bench.** A string comparison in `if` is silently false, `$&v[i]` prints nothing, and a vector name ending in `_1overf` is cut short. The bench uses numeric flags, copies to a scalar before printing, and reads resistor thermal noise only.
