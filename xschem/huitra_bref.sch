@@ -72,6 +72,19 @@ C {lab_pin.sym} 520 110 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 80 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {parks vr
 in power-down} 490 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 230 0 0 {name=MR7 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 200 0 1 {name=l60 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 180 230 0 0 {name=l61 sig_type=std_logic lab=pd33}
+C {lab_pin.sym} 220 260 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 230 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {parks nd: unparked, MR4
+kept pushing tens of uA into
+vr for microseconds after a
+power-down entered while
+running, as nd discharged
+through MR2 and MR3 in weak
+inversion; 1u/0.6u as MR6,
+10 uA of MR1 is off then} 240 210 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 620 40 0 0 {name=CR model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l17 sig_type=std_logic lab=vss}
 T {0.94 pF: a turn-on
