@@ -220,6 +220,7 @@ lappend rows [list bref 3 [list [region n vss {
     dev xref.MR4  nmos 6   2   1 vr xref.nd vdd ;# vr follower, beside the diode it copies
     dev xref.MR5  nmos 2   2   1 vr vbn vss    ;# its bias
     dev xref.MR6  nmos 1   0.6 1 vr pd33 vss   ;# its parking
+    dev xref.MR7  nmos 1   0.6 1 vss pd33 xref.nd ;# nd's parking, so MR4 stops at once in power-down
     dev xref.ML2  nmos 3.2 2   1 xref.na xref.na vl ;# vl diode
     dev xref.ML3  nmos 2   2   1 vl vbn vss    ;# its bias
     dev xref.ML4  nmos 1   0.6 1 vl pd33 vss   ;# its parking
