@@ -157,6 +157,15 @@ Fix (524d649): `vp`'s replica diode MP1 and its sink MP2 four times wider (19.2u
 
 **Symbol pins of the wrong direction.** The reference block's symbol gave `in` and `out` pins against `iopin` ports, and xschem exited with status 10 although it wrote the netlist, so make stopped. The pins are `inout` as in the other blocks.
 
+**The boot drives break the stress rule at every corner.** `boot_stress` (`signoff sim benches/blocks/blocks.toml boot_stress`, schematic, commit 8cece90) finds 22 devices over the rule at tt, 22 at ff_hot and 21 at ss_cold, with the worst pair 0.272 V (tt), 0.282 V (ff_hot) and 0.290 V (ss_cold) above VDD; only MB1 and MB2 of the NMOS drive, MT1, MG1, MT2, MD1, MD2 and MB2 of the PMOS drive, the NMOS cell's switch and dummy, and at ss_cold the PMOS cell's switch keep within it. Causes, from probes on copies of the bench's decks (cells of f8ddaec):
+- As `ph` falls, the boot's bottom plate, top plate and `gx` drop together by about 0.4 V (tt) with the turn-off of MB2 and MG3, and CK carries the step of `gx` onto `phb`, which the 0.5 um NMOS of the `ph` inverter does not hold: `phb` reaches -0.27 V (tt), so MI1 sees 3.572 V from drain to source and MDL1 from gate to source (3.912 V at ff_hot); `sdb` and `sd` follow by 0.1 to 0.15 V.
+- At ss_cold, as `pae` rises, the NMOS drive's top plate rises 0.2 to 0.3 V above vdd before MT2 joins it to `nsg`, which falls 0.07 V below vss as `gx` falls: MG1, MT1 and MT2 see 3.260 V.
+- As `sdb` rises, the dummy drive's output `psd` is lifted through the gate-drain capacitance of MDL3 and MDL4 before MDL4 pulls it down, and the PMOS cell's dummy sees 3.772 V from gate to body with no channel under it (ff_hot; 3.393 V at tt).
+- The PMOS cell's switch falls at each opening through the band between VDD and the edge of its channel (pio plus its threshold): 3.685 V from gate to body without a channel at ff_hot, 3.316 V at tt (V24's case).
+- At ff_hot the NMOS drive's top plate sits 0.4 to 0.5 V below vdd while `pae` is high and falls 0.83 V below it as `pae` falls, so the source junction of MT1 (on vdd) is forward-biased into its well by up to 0.834 V (0.574 V at tt), and MT1 conducts about 1 uA into the top plate while the switch is closed.
+
+The fix is open; no circuit was changed with the bench. What the causes point to: a stiffer hold on `phb` and `sdb` (a wider inverter pull-down, or CK driven apart from the gates of the delay chain), a level of the NMOS drive's top plate never below vdd, and a PMOS-cell switch gate that is within VDD of its body by the time its channel has gone.
+
 ## Layout
 
 **Generator vias and contacts under minimum area.** The kit's MOS generator with its default source, drain and gate vias left Metal2 pads under 0.144 um2 (M2.d), and its bottom gate contact on 0.5 um PMOS gates a Metal1 pad under 0.09 um2 (M1.d). The double cell asks for no generator vias (`viasrc 0 viadrn 0 viagate 0`), one gate contact per device, and draws its own pads.
