@@ -115,6 +115,8 @@ Fix (524d649): `vp`'s replica diode MP1 and its sink MP2 four times wider (19.2u
 
 **Power-up edges taken for events.** Powering up from zero makes `ready`, `pd` and `pae` cross half their supply for a moment near t = 0 at some corners. At fs_cold the post scripts took that blip for the rise of `ready` and opened every window at 0 ns. They now take the last rise of `ready` and the last fall of `pd` (each must hold to the end of the run), and estimate the sample period from the median spacing of the falls of `pae`.
 
+**Memory gate step read while the switch still turns off.** `dcell` reads each held gate's step from where its io is let go of the sampled level (`pa` falls for the NMOS cell, `pb` for the PMOS cell) to 1 ns before the held current is used. That is the io coupling alone only if the switch gate and the dummy drive have settled by the first instant. On the extraction they have not: the switch gates lag the early phase by 0.73 and 0.85 ns (0.21 and 0.28 ns on the schematic), so the NMOS switch opens as `pa` falls, the PMOS switch about 0.3 ns after `pb` falls, and both dummies switch about 1 ns later (scratch copies of the deck at tt, commit f8ddaec, with a switch taken as off below 0.9 V and 1.05 V of gate-source voltage). The extracted steps at tt, +3.09 mV (NMOS) and -7.21 mV (PMOS), are therefore mostly the late turn-off. With the extracted io-to-gate couplings deleted (ngate to nio 83 aF, ngate to pio 2 aF, pgate to pio 100 aF) a scratch copy read +2.26 and -6.18 mV, and the 50 uA error moved from -8.80 to -9.52%. io's own part at tt is thus +0.82 mV (0.33% of 50 uA) in the NMOS cell and -1.04 mV (0.39%) in the PMOS cell, 0.72% together. On the schematic the kit model gives an off switch no io-to-gate capacitance, the NMOS step (+0.22 mV at tt) comes from the cascode source moving with nio through the memory device's gate-drain capacitance, and most of the PMOS step (-0.61 mV) is `psg` still settling by -0.12 V through the switch's 0.35 fF from gate to memory gate. The bench keeps its instants, which are the right ones once each switch has settled before io is let go. The late turn-off belongs to the drawn cell (its cause was not traced here), and until it is mended io's part is read from a scratch copy as above.
+
 **Held gate drifted in the loop bench.** With 1 TOhm holding the memory gate, picoamperes of leakage moved the held current by 2.4% and tripped the 2% check. 1 GOhm still leaves the gate open above a few kHz.
 
 **Deck errors met on the first runs.** The `loop` deck set its failure count in the operating-point plot and read it after `.ac`, where a new plot hides it; it now reads it from the operating-point plot by name. The `func` deck used `td=` after a current source's PWL, which this ngspice refuses; the times are now absolute. The `pdown` deck used `{vdd}` inside `.control`, where parameters are not known; it now measures the supply node.
