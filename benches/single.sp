@@ -16,6 +16,57 @@ Huitra single cells: memory error of the NMOS cell alone and of the PMOS cell al
 * direction (the figure the budget of the double cell bounds).
 * 1e15 Ohm from every node to ground (2 fA at 2 V, 0.03 aC in a period) lets the
 * operating point converge at every corner and supply
+*
+* Figures of the matched-by-construction budgets (architecture.md, "Error
+* budget of the double cell"), for both cells, from the same runs:
+* - gm_ncell_us, gm_pcell_us: gm of each memory device (M1) at its tracked
+*   50 uA, the kit PSP model's own small-signal gm (its OSDI operating-point
+*   output @n.xn.xmem.xm1.nsg13_hv_nmos[gm], @n.xp.xmem.xm1.nsg13_hv_pmos[gm])
+*   at the tracked instant (67.5 ns NMOS, 58.95 ns PMOS, where itn and itp
+*   are read). Checked by hand at tt, 50 uA: an .ac run of a copy of the
+*   memory half with every port held at the tracked levels gave the same gm
+*   within 0.001% (200.616 and 193.851 uS, against 200.616 and 193.850).
+* - cgate_ncell_ff, cgate_pcell_ff (and _25ua_ff, _75ua_ff): all the
+*   capacitance on each memory gate at its held level (switch open, dummy at
+*   its held drive): MIM, the gate wire estimate, M1's gate, the switch's and
+*   the dummy's terminals, each as the kit models give it at that bias. It is
+*   read from a live copy of each memory half (xrn, xrp: the cell's own
+*   huitra_nmem and huitra_pmem) whose ports copy the cell's nodes through
+*   ideal sources and so do not load them; from 72 to 74 ns, in the held
+*   window, the copy's gate alone is raised 1 mV above the cell's (a
+*   raised cosine, no breakpoint), and the charge that this takes, the
+*   integral of the current of Brngate or Brpgate, over 1 mV is the gate's
+*   capacitance with every other terminal held: the small-signal value at the
+*   held level. Checked by hand at tt, 50 uA: an .ac run of the copy at the
+*   held levels of 75.5 ns gave 109.332 and 79.396 fF against 109.335 and
+*   79.387 fF here. It does not count the Miller part of M1's gate-drain
+*   capacitance through the regulated drain: in the cell the drain moves by
+*   about -0.3 times the gate step, which makes the gate look about 1 fF
+*   larger in both cells (110.34 and 80.42 fF from a 1 fC injection, tt).
+* - gmc_ncell_per_ns, gmc_pcell_per_ns: gm/C of each cell in 1/ns (gm at the
+*   tracked 50 uA over the gate capacitance at the held 50 uA level);
+*   gmc_diff_pct = 100 (gmc_p / gmc_n - 1), the PMOS cell's against the NMOS
+*   cell's.
+* - ovd_nswitch_25ua_v ... ovd_pswitch_75ua_v: each sampling switch's
+*   overdrive at the tracked instant, just before its early phase falls:
+*   switch gate less the higher of its io and memory-gate terminals less its
+*   threshold, the PSP model's own threshold output [vth] of that switch at
+*   that instant (at its own source-body voltage, with its body on vss, and
+*   its drain bias of a fraction of a millivolt). vov_*switch_* below are
+*   the least of the same overdrive over the track, taken against the memory
+*   gate alone.
+* - qnet_ncell_25ua_fc ... qnet_diff_75ua_fc: each cell's net gate charge
+*   after its dummy, cgate at that current times the held gate level less the
+*   tracked one (gn2 - gn0, the sum of gate_step_before and gate_step_after).
+*   Sign: the charge added to the memory gate, in both cells alike, so that
+*   the NMOS switch's electrons read negative in both and the two compare
+*   directly; in the double cell they cancel when the two are equal (with
+*   equal gm/C). qnet_diff = qnet_pcell - qnet_ncell (budget: within 0.012 fC).
+*   The held level is read with io at the readout level, which sits below
+*   (NMOS) or above (PMOS) the tracked io by the readout switch's drop; the
+*   kit models give no io-to-gate capacitance across the open switch (an .ac
+*   run of the copy: below 1e-25 F), so io reaches the gate only through
+*   M1's drain, which the regulated cascode holds.
 .option reltol=1e-4 method=gear rshunt=1e15
 .include $ROOT/build/xschem/huitra_ncell.spice
 .include $ROOT/build/xschem/huitra_pcell.spice
@@ -77,11 +128,32 @@ XMRPN iop prp rdp 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 XMRPP rdp prpb iop vdd sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 Vrdp rdp 0 2.0
 
+* live copies of the two memory halves for the gate capacitance: every port
+* copies the cell's own node (no load on it); the copy's gate rises 1 mV
+* above the cell's gate from 72 to 74 ns, in both cells' held windows
+Ernio rnio 0 ion 0 1
+Ernsg rnsg 0 sgn 0 1
+Ernsd rnsd 0 sdn 0 1
+Ernxs rnxs 0 xsn 0 1
+Erncg rncg 0 cgn 0 1
+Brngate rngate 0 v = v(gaten) + 1m*((time < 72n) ? 0 : ((time > 74n) ? 1 : (1 - cos(pi*(time - 72n)/2n))/2))
+xrn rnio rnsg rnsd rngate rnxs rncg 0 huitra_nmem
+Erpio rpio 0 iop 0 1
+Erpsg rpsg 0 sgp 0 1
+Erpsd rpsd 0 sdp 0 1
+Erpxs rpxs 0 xsp 0 1
+Erpcg rpcg 0 cgp 0 1
+Erpvdd rpvdd 0 vdd 0 1
+Brpgate rpgate 0 v = v(gatep) + 1m*((time < 72n) ? 0 : ((time > 74n) ? 1 : (1 - cos(pi*(time - 72n)/2n))/2))
+xrp rpio rpsg rpsd rpgate rpxs rpcg rpvdd 0 huitra_pmem
+
 .control
 set noaskquit
 save i(vmin) i(vrdn) i(vmip) i(vrdp) v(ion) v(iop) v(sgn) v(sgp) v(vr) v(vl)
 + v(gaten) v(gatep)
 + @n.xn.xmem.xms.nsg13_hv_nmos[vth] @n.xp.xmem.xms.nsg13_hv_nmos[vth]
++ @n.xn.xmem.xm1.nsg13_hv_nmos[gm] @n.xp.xmem.xm1.nsg13_hv_pmos[gm]
++ i(brngate) i(brpgate)
 let fails = 0
 foreach cur 50 25 75
   let ival = $cur * 1e-6
@@ -177,7 +249,49 @@ foreach cur 50 25 75
     echo "Error: dip or overdrive not measured at $cur uA"
     let fails = fails + 1
   end
+  * switch overdrive at the tracked instant: gate less the higher of io and
+  * the memory gate, less the switch's own threshold
+  let ovdnw = v(sgn) - (v(ion) + gn + abs(v(ion) - gn))/2 - @n.xn.xmem.xms.nsg13_hv_nmos[vth]
+  let ovdpw = v(sgp) - (v(iop) + gp + abs(v(iop) - gp))/2 - @n.xp.xmem.xms.nsg13_hv_nmos[vth]
+  let ovdn = -9
+  let ovdp = -9
+  meas tran ovdn find ovdnw at=67.5n
+  meas tran ovdp find ovdpw at=58.95n
+  * gate capacitance at the held level: charge into the copy's gate over its
+  * 1 mV rise (ngspice counts a source's current from its + node through the
+  * source, so the charge it gives the gate integrates negative)
+  let qcn = 1
+  let qcp = 1
+  meas tran qcn integ i(brngate) from=71.9n to=74.1n
+  meas tran qcp integ i(brpgate) from=71.9n to=74.1n
+  if ovdn < -8 | ovdp < -8 | qcn >= 0 | qcp >= 0
+    echo "Error: switch overdrive or gate capacitance not measured at $cur uA"
+    let fails = fails + 1
+  end
+  let cgn_ff = -1e15*qcn/1m
+  let cgp_ff = -1e15*qcp/1m
+  * net gate charge, the charge added to the memory gate, in fC
+  let qnetn = cgn_ff*(gn2 - gn0)
+  let qnetp = cgp_ff*(gp2 - gp0)
+  let qnetd = qnetp - qnetn
   if $cur = 50
+    * gm of each memory device at the tracked instant
+    let gmnw = @n.xn.xmem.xm1.nsg13_hv_nmos[gm]
+    let gmpw = @n.xp.xmem.xm1.nsg13_hv_pmos[gm]
+    let gmn = -1
+    let gmp = -1
+    meas tran gmn find gmnw at=67.5n
+    meas tran gmp find gmpw at=58.95n
+    if gmn <= 0 | gmp <= 0
+      echo "Error: memory device gm not measured at $cur uA"
+      let fails = fails + 1
+    end
+    let gmn_us = 1e6*gmn
+    let gmp_us = 1e6*gmp
+    * gm/C in 1/ns: uS over fF is 1e9 per second
+    let gmcn = gmn_us/cgn_ff
+    let gmcp = gmp_us/cgp_ff
+    let gmcd = 100*(gmcp/gmcn - 1)
     let error_pct = abs(en)
     let iin_ua = itn*1e6
     let ihold_ua = ihn*1e6
@@ -195,14 +309,28 @@ foreach cur 50 25 75
     echo "gate_step_after_ncell_mv = $&stepn_after"
     echo "gate_step_before_pcell_mv = $&stepp_before"
     echo "gate_step_after_pcell_mv = $&stepp_after"
+    echo "gm_ncell_us = $&gmn_us"
+    echo "gm_pcell_us = $&gmp_us"
+    echo "cgate_ncell_ff = $&cgn_ff"
+    echo "cgate_pcell_ff = $&cgp_ff"
+    echo "gmc_ncell_per_ns = $&gmcn"
+    echo "gmc_pcell_per_ns = $&gmcp"
+    echo "gmc_diff_pct = $&gmcd"
   else
     echo "error_ncell_{$cur}u_pct = $&en"
     echo "error_pcell_{$cur}u_pct = $&ep"
+    echo "cgate_ncell_{$cur}ua_ff = $&cgn_ff"
+    echo "cgate_pcell_{$cur}ua_ff = $&cgp_ff"
   end
   echo "dip_ncell_{$cur}u_mv = $&dipn"
   echo "dip_pcell_{$cur}u_mv = $&dipp"
   echo "vov_nswitch_{$cur}u_v = $&vovn"
   echo "vov_pswitch_{$cur}u_v = $&vovp"
+  echo "ovd_nswitch_{$cur}ua_v = $&ovdn"
+  echo "ovd_pswitch_{$cur}ua_v = $&ovdp"
+  echo "qnet_ncell_{$cur}ua_fc = $&qnetn"
+  echo "qnet_pcell_{$cur}ua_fc = $&qnetp"
+  echo "qnet_diff_{$cur}ua_fc = $&qnetd"
 end
 if fails > 0
   echo "Error: $&fails measures failed"
