@@ -41,8 +41,9 @@ Huitra single cells: memory error of the NMOS cell alone and of the PMOS cell al
 *   held levels of 75.5 ns gave 109.332 and 79.396 fF against 109.335 and
 *   79.387 fF here. It does not count the Miller part of M1's gate-drain
 *   capacitance through the regulated drain: in the cell the drain moves by
-*   about -0.3 times the gate step, which makes the gate look about 1 fF
-*   larger in both cells (110.34 and 80.42 fF from a 1 fC injection, tt).
+*   about -0.3 (NMOS) and -0.37 (PMOS) times the gate step, which makes the
+*   gate look about 1 fF larger in both cells (110.34 and 80.42 fF from a
+*   1 fC injection into the held gates, tt, 50 uA).
 * - gmc_ncell_per_ns, gmc_pcell_per_ns: gm/C of each cell in 1/ns (gm at the
 *   tracked 50 uA over the gate capacitance at the held 50 uA level);
 *   gmc_diff_pct = 100 (gmc_p / gmc_n - 1), the PMOS cell's against the NMOS
@@ -62,6 +63,15 @@ Huitra single cells: memory error of the NMOS cell alone and of the PMOS cell al
 *   the NMOS switch's electrons read negative in both and the two compare
 *   directly; in the double cell they cancel when the two are equal (with
 *   equal gm/C). qnet_diff = qnet_pcell - qnet_ncell (budget: within 0.012 fC).
+*   The tracked level is read where the error's tracked current is; the
+*   PMOS cell's 7 ns track has not settled there (its gate still moves by
+*   about 0.5 to 2.6 mV/ns, 3.7 at ss_cold and 75 uA), so part of its qnet is
+*   settling: qsettle_ncell_25ua_fc ... qsettle_pcell_75ua_fc is that part,
+*   estimated as cgate times the gate's slope over the 0.5 ns before the
+*   tracked instant times the time from there to the opening (ton, top).
+*   The settling slows as it goes and as the switch's resistance rises over
+*   its last 0.3 ns, so this bounds its size from above. qnet less qsettle
+*   estimates the charge of the switch and its dummy alone.
 *   The held level is read with io at the readout level, which sits below
 *   (NMOS) or above (PMOS) the tracked io by the readout switch's drop; the
 *   kit models give no io-to-gate capacitance across the open switch (an .ac
@@ -159,13 +169,17 @@ foreach cur 50 25 75
   let ival = $cur * 1e-6
   alter iinn dc = $&ival
   alter iinp dc = $&ival
-  * tracked io levels for the readout: the NMOS cell's at the end of its
-  * first track, the PMOS cell's at the end of its second (its first track
-  * starts from the operating point and may not settle)
-  tran 10p 34.1n
+  * tracked io levels for the readout: each cell's at the end of its second
+  * track. The first starts from the operating point, where the gates float
+  * behind open switches: at some corners and currents it leaves the NMOS
+  * cell's gate near 0.1 V, its amplifier off and its cascode gate at vdd,
+  * and that cell is still leaving this state at the end of its first track
+  * (io up to 0.32 V low at every corner but tt, and at tt with 2.97 V;
+  * doc/failures.md)
+  tran 10p 42.6n
   let lvn = -1
   let lvp = -1
-  meas tran lvn find v(ion) at=17.5n
+  meas tran lvn find v(ion) at=42.5n
   meas tran lvp find v(iop) at=33.95n
   if lvn < 0 | lvp < 0
     echo "Error: tracked level not measured at $cur uA"
@@ -181,6 +195,16 @@ foreach cur 50 25 75
   let gp = v(gatep)
   let ovn = v(sgn) - gn - @n.xn.xmem.xms.nsg13_hv_nmos[vth]
   let ovp = v(sgp) - gp - @n.xp.xmem.xms.nsg13_hv_nmos[vth]
+  * the readout level must be the tracked io of the measured period (the
+  * PMOS cell's differs by up to 7 mV, its track being short)
+  let tion = -1
+  let tiop = -1
+  meas tran tion find v(ion) at=67.5n
+  meas tran tiop find v(iop) at=58.95n
+  if abs(tion - $lvn_s) > 20m | abs(tiop - $lvp_s) > 20m
+    echo "Error: readout level not the tracked io level at $cur uA"
+    let fails = fails + 1
+  end
   let itn = -1
   let itp = -1
   let ihn = 1
@@ -274,6 +298,18 @@ foreach cur 50 25 75
   let qnetn = cgn_ff*(gn2 - gn0)
   let qnetp = cgp_ff*(gp2 - gp0)
   let qnetd = qnetp - qnetn
+  * the part of it that is the track still settling: the gate's slope over
+  * the last 0.5 ns before the tracked instant, carried on to the opening
+  let gna = 9
+  let gpa = 9
+  meas tran gna find v(gaten) at=67n
+  meas tran gpa find v(gatep) at=58.45n
+  if gna > 8 | gpa > 8
+    echo "Error: track slope not measured at $cur uA"
+    let fails = fails + 1
+  end
+  let qsetn = cgn_ff*(gn0 - gna)*(ton - 67.5n)/0.5n
+  let qsetp = cgp_ff*(gp0 - gpa)*(top - 58.95n)/0.5n
   if $cur = 50
     * gm of each memory device at the tracked instant
     let gmnw = @n.xn.xmem.xm1.nsg13_hv_nmos[gm]
@@ -331,6 +367,8 @@ foreach cur 50 25 75
   echo "qnet_ncell_{$cur}ua_fc = $&qnetn"
   echo "qnet_pcell_{$cur}ua_fc = $&qnetp"
   echo "qnet_diff_{$cur}ua_fc = $&qnetd"
+  echo "qsettle_ncell_{$cur}ua_fc = $&qsetn"
+  echo "qsettle_pcell_{$cur}ua_fc = $&qsetp"
 end
 if fails > 0
   echo "Error: $&fails measures failed"
