@@ -14,6 +14,8 @@ iin 0 src pwl(0 50u 289.582n 50u 289.682n 50u 314.582n 50u 314.682n 25u 339.582n
 + 639.681n 65u 664.581n 65u 664.681n 35u)
 .option reltol=1e-4 method=gear
 .control
+* one thread a run (ngspice with OpenMP takes two unless told)
+set num_threads=1
 save vimeas#branch vomeas#branch xdut.pae lpae ready
 tran 0.1n 718n
 set wr_singlescale

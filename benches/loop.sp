@@ -50,6 +50,8 @@ Vgp vgp 0 dc 2.2
 Rgp vgp gp 1G
 
 .control
+* one thread a run (ngspice with OpenMP takes two unless told)
+set num_threads=1
 set noaskquit
 * Results are kept in shell variables, which outlive the plots that op and ac make.
 * Cases: cur in uA; st 0 samples, 1 holds (sampling first, so that the hold

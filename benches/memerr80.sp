@@ -7,6 +7,8 @@
 iin 0 src dc {iin}
 .option reltol=1e-4 method=gear
 .control
+* one thread a run (ngspice with OpenMP takes two unless told)
+set num_threads=1
 save vimeas#branch vomeas#branch vdd33#branch xdut.pae lpae ready
 tran 0.05n 217n
 set wr_singlescale

@@ -10,6 +10,8 @@
 iin 0 src dc {iin}
 .option reltol=1e-4 method=gear
 .control
+* one thread a run (ngspice with OpenMP takes two unless told)
+set num_threads=1
 save vdd33#branch vdd12#branch vimeas#branch vomeas#branch xdut.pae lpae ready pd in xdut.xcore.ngate xdut.xcore.pgate xdut.xcore.nio xdut.xcore.pio
 tran 0.1n 970n
 * pd starts to rise at 327.34 ns (the first clk edge after tenter plus 0.26 ns,

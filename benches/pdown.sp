@@ -5,6 +5,8 @@
 iin 0 src dc {iin}
 .option reltol=1e-4 method=gear
 .control
+* one thread a run (ngspice with OpenMP takes two unless told)
+set num_threads=1
 save vdd33#branch vdd12#branch in vdd33
 tran 0.1n 220n
 meas tran i33 avg vdd33#branch from=20n to=220n

@@ -158,6 +158,8 @@ Brpgate rpgate 0 v = v(gatep) + 1m*((time < 72n) ? 0 : ((time > 74n) ? 1 : (1 - 
 xrp rpio rpsg rpsd rpgate rpxs rpcg rpvdd 0 huitra_pmem
 
 .control
+* one thread a run (ngspice with OpenMP takes two unless told)
+set num_threads=1
 set noaskquit
 save i(vmin) i(vrdn) i(vmip) i(vrdp) v(ion) v(iop) v(sgn) v(sgp) v(vr) v(vl)
 + v(gaten) v(gatep)

@@ -8,6 +8,8 @@
 iin 0 src sin(50u 20u 0.9375meg)
 .option reltol=1e-4 method=gear
 .control
+* one thread a run (ngspice with OpenMP takes two unless told)
+set num_threads=1
 save vimeas#branch vomeas#branch xdut.pae lpae ready
 tran 0.1n 3.58u
 set wr_singlescale

@@ -20,6 +20,8 @@ xls3_2 s3_2 h3_2 h3b_2 vdd12b vdd33b 0 huitra_ls
 
 .option reltol=1e-4 method=gear
 .control
+* one thread a run (ngspice with OpenMP takes two unless told)
+set num_threads=1
 save vimeas#branch vomeas#branch xdut.pae lpae ready pd in xdut.s3 s3_2
 tran 0.1n 550n
 set wr_singlescale

@@ -53,6 +53,8 @@ vsrn vdd_rn 0 1.5
 .tran 0.1n 1.2u
 
 .control
+* one thread a run (ngspice with OpenMP takes two unless told)
+set num_threads=1
 run
 meas tran vbp_pd avg v(vbp) from=150n to=190n
 meas tran vbn_pd avg v(vbn) from=150n to=190n

@@ -34,6 +34,8 @@ xd2 in2 out2 pa pab pae pb pbb pbe pd33 vbp vbn vdd 0 huitra_dcell
 Vout2 out2 0 1.1
 
 .control
+* one thread a run (ngspice with OpenMP takes two unless told)
+set num_threads=1
 set noaskquit
 save v(xd1.nsg) v(xd1.nio) v(xd1.psg) v(xd1.pio) @n.xd1.xn.xmem.xms.nsg13_hv_nmos[vth] @n.xd1.xp.xmem.xms.nsg13_hv_nmos[vth]
 tran 10p 200n

@@ -31,6 +31,8 @@ xd2 in2 out2 pa pab pae pb pbb pbe pd33 vbp vbn vdd 0 huitra_dcell
 Vout2 out2 0 1.1
 
 .control
+* one thread a run (ngspice with OpenMP takes two unless told)
+set num_threads=1
 set noaskquit
 save i(vmi) i(vmo) i(vdd) v(in) v(out) v(xd1.nio) v(xd1.pio) v(xd1.nsg) v(xd1.psg) v(xd1.ncg) v(xd1.nxs) v(xd1.pcg) v(xd1.pxs) v(xd1.ngate) v(xd1.pgate) @n.xd1.xn.xmem.xm1.nsg13_hv_nmos[ids] @n.xd1.xp.xmem.xm1.nsg13_hv_pmos[ids]
 tran 10p 225n

@@ -36,6 +36,8 @@ xloadsink outl outl 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 vready ready 0 {vdd12}
 
 .control
+* one thread a run (ngspice with OpenMP takes two unless told)
+set num_threads=1
 save vimeas#branch vomeas#branch xdut.pae xload.pae vdd33#branch ready
 tran 0.1n 3.45u uic
 set wr_singlescale

@@ -30,6 +30,8 @@ xwyb yb 0 cparasitic C=5f
 .meas tran idd12_low avg i(vdd12) from=40n to=44n
 .meas tran qdd integ i(vdd) from=4n to=44n
 .control
+* one thread a run (ngspice with OpenMP takes two unless told)
+set num_threads=1
 run
 .endc
 .end

@@ -31,6 +31,8 @@ Rg g gh 1G
 xh ioh sgh vdd gh xsh cgh vbn vdd 0 huitra_pcell
 
 .control
+* one thread a run (ngspice with OpenMP takes two unless told)
+set num_threads=1
 set noaskquit
 set fails = 0
 op

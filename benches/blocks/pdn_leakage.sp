@@ -39,6 +39,8 @@ xcbe pbe 0 cap_cmim w=3.65u l=3.65u m=1
 .tran 1n 300n
 
 .control
+* one thread a run (ngspice with OpenMP takes two unless told)
+set num_threads=1
 run
 meas tran ipdn33 avg i(vddp) from=200n to=300n
 meas tran ipdn12 avg i(v12p) from=200n to=300n

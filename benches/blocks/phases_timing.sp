@@ -30,6 +30,8 @@ xcbe pbe 0 cap_cmim w=3.65u l=3.65u m=1
 .tran 5p 85n
 
 .control
+* one thread a run (ngspice with OpenMP takes two unless told)
+set num_threads=1
 run
 let h = 0.5*v(vdd)[0]
 let lo = 0.1*v(vdd)[0]

@@ -35,6 +35,8 @@ xwr ready 0 cparasitic C=10f
 .tran 0.1n {t0+47*tclk}
 
 .control
+* one thread a run (ngspice with OpenMP takes two unless told)
+set num_threads=1
 run
 let tclk = 1/120e6
 let t0 = 2n

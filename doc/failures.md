@@ -133,7 +133,7 @@ Fix (524d649): `vp`'s replica diode MP1 and its sink MP2 four times wider (19.2u
 
 **Scratch deck at the wrong supply.** A scratch copy of the `dcell` deck was made from the tt run's `run.sp` with only its first lines (models, temperature, `.param vdd`) swapped for another corner's. signoff writes `.param vdd` and `.param vdd12` again after `.endc`, and the later definition wins, so those runs were at the other corner's models and temperature with 3.3 V and 1.2 V (ff_hot read -0.13% at 50 uA against -0.64%). A scratch deck takes every line of its corner's `run.sp`, or has the trailing `.param` lines removed; it is checked against one signoff run at that corner before its figures are used.
 
-**`single` read the NMOS cell's level before its loop had started.** `single` holds each cell's io at its tracked level, read in a first run, while it reads the held current. The NMOS level was read at the end of the cell's first track, which starts from the operating point, where the memory gates float behind open switches. When gmin stepping finds that operating point it leaves the NMOS gate near 0.1 V (0.07 V at sf_hot, 50 uA; 0.09 V at ff_hot, 25 uA), the regulating amplifier off and the cascode gate at vdd; 15.5 ns of track are too few for the cascode gate to come down, and io read 0.23 to 0.32 V below the cell's own level at 25 or 50 uA at every corner but tt and at tt with 2.97 V (up to 0.31 V at 75 uA). The held current was then read into that level: the NMOS cell's 50 uA error (the single_cell_error row) read -7.51% at sf_hot, -7.33% at fs_cold and -7.38% at tt with 2.97 V, its 25 uA error -16 to -19%, and its dips read up to 193 mV (45 to 53 mV at 50 uA once fixed). This is the cause of single_bench_level in signoff/pending. Fix: the NMOS level is read at the end of the cell's second track (the first run is 42.6 in place of 34.1 ns; the first hold's readout pulls io up and starts the amplifier), and the deck fails if a readout level lies more than 20 mV from the tracked io of the measured period (NMOS now within 0.12 mV at all seven runs, PMOS within 7 mV). Figures (`signoff sim`, before and after, single-prints branch): 50 uA NMOS error -4.20% at sf_hot, -5.11% at fs_cold, -5.07% at tt with 2.97 V; tt, ss_cold and tt with 3.63 V unchanged to the printed digit, ff_hot -4.1789 -> -4.1774% (its tracked level was right; the run's operating point moved); 25 uA NMOS errors -6.4 to -8.4%.
+**`single` read the NMOS cell's level before its loop had started.** `single` holds each cell's io at its tracked level, read in a first run, while it reads the held current. The NMOS level was read at the end of the cell's first track, which starts from the operating point, where the memory gates float behind open switches. When gmin stepping finds that operating point it leaves the NMOS gate near 0.1 V (0.07 V at sf_hot, 50 uA; 0.09 V at ff_hot, 25 uA), the regulating amplifier off and the cascode gate at vdd; 15.5 ns of track are too few for the cascode gate to come down, and io read 0.23 to 0.32 V below the cell's own level at 25 or 50 uA at every corner but tt and at tt with 2.97 V (up to 0.31 V at 75 uA). The held current was then read into that level: the NMOS cell's 50 uA error (the single_cell_error row) read -7.51% at sf_hot, -7.33% at fs_cold and -7.38% at tt with 2.97 V, its 25 uA error -16 to -19%, and its dips read up to 193 mV (45 to 53 mV at 50 uA once fixed). This is the cause of single_bench_level in signoff/pending. Fix: the NMOS level is read at the end of the cell's second track (the first run is 42.6 in place of 34.1 ns; the first hold's readout pulls io up and starts the amplifier), and the deck fails if a readout level lies more than 20 mV from the tracked io of the measured period (NMOS now within 0.12 mV at all seven runs, PMOS within 7 mV). Figures (`signoff sim` of the deck before and after this fix, at the five corners and at tt with 2.97 and 3.63 V): 50 uA NMOS error -4.20% at sf_hot, -5.11% at fs_cold, -5.07% at tt with 2.97 V; tt, ss_cold and tt with 3.63 V unchanged to the printed digit, ff_hot -4.1789 -> -4.1774% (its tracked level was right; the run's operating point moved); 25 uA NMOS errors -6.4 to -8.4%.
 
 **`single`'s PMOS cell: a clamp out of current and a track that does not settle (open).** The bench's PMOS-side input clamp (`XMCSP` 4u/0.5u, gate on `pap`) cannot carry 75 uA at 2.97 V: at ss_cold the source node falls to -0.55 V while the series switch is open, the closing switch pulls io to 0.1 V, the memory gate dips 0.88 V (0.33 V at tt with 2.97 V) and is still rising 3.7 mV/ns at the tracked instant. Even without this the PMOS cell's 7 ns track has not settled where `single` reads it (0.5 to 2.6 mV/ns at 58.95 ns at every corner and current), so its error and net charge carry a settling part that depends on the bench's source network: with the clamp 16 um wide the dip at ss_cold and 75 uA is 213 mV and that cell's net charge -1.077 in place of -0.933 fC, but at tt and 50 uA its error moves from 4.763 to 4.642% and its net charge from -0.982 to -1.055 fC. Not changed here, since it moves the present PMOS figures at every corner; `single` prints the settling part of each net charge (qsettle_*, up to 0.13 fC, against the 0.012 fC budget of the two charges' difference).
 
