@@ -9,5 +9,7 @@ set grid
 set key top right
 set xrange [0:20]
 set yrange [-160:10]
-plot records.'/spectrum.txt' using 1:2 with impulses lc rgb 'gray60' title 'model, 4,096 samples', \
+# the model's bins as lines from the plot's floor (bins below it, the
+# arithmetic's own floor, are left out)
+plot records.'/spectrum.txt' using 1:(-160):(0):($2 > -160 ? $2 + 160 : 1/0) with vectors nohead lc rgb 'gray50' title 'model, 4,096 samples', \
      records.'/spectrum_transistors.txt' using 1:2 with points pt 7 ps 0.8 lc rgb 'red' title 'transistors, 128 samples'

@@ -9,6 +9,6 @@ The records that are too long for the transistors run on the model (`rtl/huitra_
 
 ![Memory error against input, model and transistors](model_linearity.png)
 
-The linearity record misses for the same reason as the macro's memory error: the double cell's error at tt rises from -0.16% at 25 uA to 0.59% at 75 uA (the five transistor points on the plot), and the model follows them within 0.04% of the input. The model's THD is 14 dB better than the transistors' at tt (-58.9 dBc, `thd`, whole run ddbbc54), because the model holds only the static error of each level: its parabola gives a second harmonic alone, while the transistors' record also carries each sample's dependence on the one before and the error's bend beyond a parabola. The model's spectrum is therefore a floor, not a prediction of the macro's THD; the plot below sets the transistors' 128-sample spectrum (`thd` at tt, `signoff sim`, commit 418f529) beside it.
+The linearity record misses for the same reason as the macro's memory error: the double cell's error at tt rises from -0.16% at 25 uA to 0.59% at 75 uA (the five transistor points on the plot), and the model follows them within 0.04% of the input. The model's THD is 14 dB better than the transistors' at tt (-58.9 dBc, `thd`, whole run ddbbc54), because the model holds only the static error of each level: its parabola gives a second harmonic alone, while the transistors' record also carries each sample's dependence on the one before and the error's bend beyond a parabola. The model's spectrum is therefore a floor, not a prediction of the macro's THD; the plot below sets the transistors' 128-sample spectrum (`thd` at tt in the whole run on f8ddaec, -58.89 dBc, drawn by `tclsh doc/plots/thd_spectrum.tcl RUN_FOLDER 3.3 1.2 build/records/spectrum_transistors.txt` and `doc/plots/spectrum.gp`) beside the model's 4,096 (make fft on 563b244; the model's bins below -160 dBc, its arithmetic's floor, are left out).
 
 ![THD spectrum, transistors and model](thd_spectrum.png)
