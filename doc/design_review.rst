@@ -234,3 +234,91 @@ Found while building
      - Park those nodes with ``pd33``; every deck starts from the operating point in power-down.
      - Every macro deck (with KLU and the 10 TOhm shunt); ``pdown`` and ``pdcycle`` from that state at five corners (whole run 49988fa).
      - shown at five corners (whole run 386743d; the ``wakeup`` deck at sf_hot since d2b500f, V5)
+
+Review of the second cut
+------------------------
+
+The findings V15 to V26 of the review of the second cut (design-review.md, "Review of the second cut" and "Power-down entered from operation"). Only V26 is mended; for the others the benches now print the figures that their budgets are judged on, and the table gives today's cell's figures. ``single`` is ``signoff sim signoff/huitra.toml single`` with the deck of 3acf1e6 (the cells of f8ddaec); ``dcell`` is ``signoff sim signoff/huitra_dcell.toml dcell`` with the deck of 39fac86, on the schematic (``--schematic``) unless marked extracted; ``boot_stress`` and ``pcell_rout`` are block benches (``signoff sim benches/blocks/blocks.toml``) on e84f1f7 and 4672e2d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - State
+   * - V15
+     - The paper's cancellation condition (same gm, same memory capacitance, same switch) holds only by dummy trims at tt.
+     - certain
+     - Equal MIM in both cells, gm/C within 2% at tt and 8% at every corner, one switch and one dummy in both cells, each switch's overdrive set from its own cell's level.
+     - ``single``: gm/C of the PMOS cell 33.1% above the NMOS cell's at tt (1.835 against 2.442 per ns; gate capacitance 109.3 and 79.4 fF, gm 200.6 and 193.9 uS), 31.4 to 35.8% over the corners and 33.1 and 33.3% at 2.97 and 3.63 V.
+     - failing
+   * - V16
+     - The drawn cell couples io and switching nets into both memory gates (83 to 115 aF).
+     - certain
+     - Memory-gate wires shielded, io terminals facing away; at most 5 aF of wiring onto either gate.
+     - Not yet shown: the couplings are not yet read from the extraction by a report of the project's own; the drawing is that of the second cut.
+     - not yet shown
+   * - V17
+     - The drawn io nodes (44.3 and 43.3 fF of wire, about 143 fF in all) are too large for the PMOS cell to settle in slot 2.
+     - certain
+     - nio plus pio at most 40 fF in the extraction.
+     - Not yet shown (second-cut drawing). ``dcell`` extracted at tt: the PMOS gate still falls about 35 mV over the last 2 ns of slot 2.
+     - not yet shown
+   * - V18
+     - THD at ff_hot comes from the 25 uA end of the PMOS cell; the error's second difference was 0.71 uA.
+     - likely
+     - A switch overdrive independent of the stored current, and the io capacitance of V17.
+     - ``dcell``: second difference -0.194 uA tt, -0.165 ss_cold, 0.251 ff_hot, 0.283 sf_hot, -0.267 fs_cold on the schematic (budget 0.4 uA); -4.156 uA extracted at tt.
+     - shown on the schematic; failing extracted
+   * - V19
+     - The PMOS cell's dummy forms a channel between 25 and 50 uA.
+     - likely
+     - Both dummies alike, never or always with a channel.
+     - ``single``: the PMOS gate's capacitance rises by about 3 fF from 25 to 75 uA at every corner (76.0 to 79.1 fF at 25 uA, 79.4 to 81.8 fF at 75 uA), the dummy's channel forming.
+     - failing
+   * - V20
+     - The macro's figures come from a schematic whose wire estimates are not the drawing's.
+     - certain
+     - Wire estimates taken from the extraction or set as the next drawing's budget; the macro judged on the drawn core once it meets its own row.
+     - The schematic still carries the estimates of the second cut (5 fF on each io node, 3 fF on each memory gate).
+     - open
+   * - V21
+     - A switch's own terminals couple the io swing after the sample into its memory gate, and the two cells' terms add.
+     - certain
+     - The memory gate kept from the io swing after the sample (for example a T-switch); at most 0.05% of 50 uA in either cell.
+     - ``dcell``: each gate's move from the release of its io to the use of its current, 0.084 to 0.105% (NMOS cell) and 0.163 to 0.388% (PMOS cell) on the schematic over the corners; extracted at tt 1.23% and 2.71%, most of it the switch still turning off, of which 0.33% and 0.39% is io's own coupling (a copy of the extracted deck without the io-to-gate capacitors). On the schematic the kit models give the open switch no io-to-gate capacitance: the NMOS step comes through the memory device's gate-drain capacitance, most of the PMOS one from ``psg`` still settling.
+     - failing
+   * - V22
+     - Two switch charges within 10% leave 0.26%; the budget is on the net gate charge after the dummies, within 0.012 fC.
+     - certain
+     - Net charges matched within 0.012 fC, each cell's own error at most 0.5%.
+     - ``single``: net charges -1.263 (NMOS) and -0.982 fC (PMOS) at tt and 50 uA, 0.157 to 0.570 fC apart over the corners, currents and supplies; each cell's own error 4.02 to 5.78%.
+     - failing
+   * - V23
+     - A drive referenced to fixed levels moves the two overdrives in opposite directions with the signal.
+     - certain
+     - Each switch gate follows its own cell's io while it conducts.
+     - ``single`` at tt: NMOS switch overdrive 1.391, 1.218 and 1.091 V at 25, 50 and 75 uA, PMOS switch 0.729, 0.898 and 1.027 V.
+     - failing
+   * - V24
+     - The PMOS cell's bootstrapped gate must rise above VDD; the stress rule per terminal pair.
+     - certain
+     - At most VDD across gate-source, gate-drain and drain-source; gate above VDD against the body only with a channel; checked on a block bench.
+     - ``boot_stress``: 22 devices over the rule at tt and ff_hot, 21 at ss_cold, the worst pair 0.27 to 0.29 V over VDD (``phb`` undershoot through CK, the NMOS drive's top plate above vdd at ss_cold, ``psd`` lifted, the PMOS switch gate 3.685 V against its body without a channel at ff_hot); doc/failures.md.
+     - failing
+   * - V25
+     - A PMOS memory device widened to match gm/C leaves its cascode no headroom while it samples 25 uA.
+     - likely
+     - Memory Vsg less amplifier Vsg at least the cascode's Vdsat plus 0.1 V at 25 uA, every corner.
+     - ``pcell_rout``: the present cell's cascode keeps 0.104 (fs_cold) to 0.129 V (sf_hot) over its Vdsat while sampling 25 uA; its memory device is not yet widened.
+     - shown for the present cell only
+   * - V26
+     - After ``pd`` rises while running, the follower MR4 of ``huitra_bref`` kept tens of uA flowing for microseconds (50 uA 40 ns after the entry, 18 uA after 1.1 us at tt).
+     - certain
+     - ``pd33`` parks MR4's gate ``nd`` (MR7, drawn in the layout too); ``pdcycle`` holds power-down 200 ns and prints both supplies averaged from 100 to 200 ns after ``pd`` rises (row pdcycle_entry_current, at most 10 uA).
+     - ``pdcycle``: 2.42 uA at tt (0.96 uA from 3.3 V) and 2.97 uA at ff_hot (``signoff sim``, 4c27db0); every corner in the README's whole run.
+     - shown
