@@ -296,7 +296,7 @@ The findings V15 to V26 of the review of the second cut (design-review.md, "Revi
      - Two switch charges within 10% leave 0.26%; the budget is on the net gate charge after the dummies, within 0.012 fC.
      - certain
      - Net charges matched within 0.012 fC, each cell's own error at most 0.5%.
-     - ``single``: net charges -1.263 (NMOS) and -0.982 fC (PMOS) at tt and 50 uA, 0.157 to 0.570 fC apart over the corners, currents and supplies; each cell's own error 4.02 to 5.78%.
+     - ``single``: net charges -1.263 (NMOS) and -0.982 fC (PMOS) at tt and 50 uA, 0.114 to 0.570 fC apart over the corners, currents and supplies; each cell's own error 4.01 to 5.78%.
      - failing
    * - V23
      - A drive referenced to fixed levels moves the two overdrives in opposite directions with the signal.
