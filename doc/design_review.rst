@@ -238,7 +238,7 @@ Found while building
 Review of the second cut
 ------------------------
 
-The findings V15 to V26 of the review of the second cut (design-review.md, "Review of the second cut" and "Power-down entered from operation"). Only V26 is mended; for the others the benches now print the figures that their budgets are judged on, and the table gives today's cell's figures. ``single`` is ``signoff sim signoff/huitra.toml single`` with the deck of 3acf1e6 (the cells of f8ddaec); ``dcell`` is ``signoff sim signoff/huitra_dcell.toml dcell`` with the deck of 39fac86, on the schematic (``--schematic``) unless marked extracted; ``boot_stress`` and ``pcell_rout`` are block benches (``signoff sim benches/blocks/blocks.toml``) on e84f1f7 and 4672e2d.
+The findings V15 to V26 of the review of the second cut (design-review.md, "Review of the second cut" and "Power-down entered from operation"). Only V26 is mended; for the others the benches now print the figures that their budgets are judged on, and the table gives today's cell's figures. ``single`` is ``signoff sim signoff/huitra.toml single`` with the deck of 3acf1e6 (the cells of f8ddaec); ``dcell`` is ``signoff sim signoff/huitra_dcell.toml dcell`` with the deck of 39fac86, on the schematic less its 15 wire-load estimates (``--schematic``, the netlist that LVS compares) unless marked extracted; ``boot_stress`` and ``pcell_rout`` are block benches (``signoff sim benches/blocks/blocks.toml``) on e84f1f7 and 4672e2d.
 
 .. list-table::
    :header-rows: 1

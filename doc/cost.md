@@ -2,6 +2,12 @@
 
 Where the CPU time of the sign-off run goes, and the levers measured on it. The README's cost table gives the figures of the latest whole run.
 
+## One thread a run (2718bbd)
+
+Until d3b4216 only `dcell`, `model` and the noise bench set `num_threads`; ngspice built with OpenMP takes two threads a run when the variable is unset (its circuit setup sets two by default), so each of the other decks ran on two threads, up to 16 threads on 8 cores in a whole run. Every deck now sets one. The whole run on 2718bbd (one thread a run, nothing else running) took 58:29 wall and 25,598 CPU-seconds; the whole run just before on f8ddaec (two threads a run for most decks) took 70:36 and 24,618 CPU-seconds, but other simulations ran beside it for most of its time, so the two are not a measurement of the lever. At tt the CPU time a time point of `thd` was 2,115 s for 147,407 points (2718bbd) against 2,741 s for 147,377 (f8ddaec, loaded) and 2,367 s for 147,377 (ddbbc54, two threads, nothing else running); the 50 uA error moved by less than 0.001 points at tt (0.454% in all three) and by 0.012 points at fs_cold (0.777 to 0.789%, with `huitra_bref`'s MR7 added in the same run). The README's cost table is that of 2718bbd.
+
+## The whole run on ddbbc54
+
 Each bench's CPU time at tt in the whole run on ddbbc54 (`.ci/run` on a clean clone, SIGNOFF OPEN for both configurations), as ngspice reports its analysis time (each deck prints it with `rusage`); the whole run ran the benches at five corners and `memerr` 24 more times for mismatch, eight runs of huitra.toml at a time on 8 cores, and for its first minutes the five `dcell` runs of huitra_dcell.toml beside them:
 
 | Bench at tt | Analysis CPU, s | Time points | Simulated, us | CPU per simulated us, s |

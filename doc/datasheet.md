@@ -42,21 +42,21 @@ The logic bench releases and raises `pd` at launch delays of 0.3 ns and 0.1 to 0
 
 ## Electrical figures
 
-The rows of the specification at every corner are in the README's results table. The table below gives the main figures, each with its source and run. "Whole run ddbbc54" is `.ci/run` (both sign-off configurations in full) on a clean clone of commit ddbbc54; the circuits of the macro have not changed since.
+The rows of the specification at every corner are in the README's results table. The table below gives the main figures, each with its source and run. "Whole run 2718bbd" is `.ci/run` (both sign-off configurations in full) on a clean clone of commit 2718bbd, the latest.
 
 | Quantity | Value | Source and run |
 |---|---|---|
-| Memory error, 50 uA dc, 40 MS/s | 0.454% tt, 0.201% ss_cold, 0.186% ff_hot, 0.179% sf_hot, 0.777% fs_cold (limit 0.25%, missed at tt and fs_cold) | schematic, `memerr`, whole run ddbbc54 |
-| Memory error at 80 MS/s (stretch) | 7.1 to 16.7% | schematic, `memerr80`, whole run ddbbc54 |
-| THD, 0.9375 MHz, 20 uA on 50 uA, 128 samples | -58.9 dBc tt, -61.8 ss_cold, -46.5 ff_hot, -47.8 sf_hot, -55.0 fs_cold (limit -50 dBc, missed at ff_hot and sf_hot) | schematic, `thd`, whole run ddbbc54 |
-| 16-sample pattern from 25 to 75 uA, worst sample | 0.60 to 0.89% over the corners (limit 1%) | schematic, `func`, whole run ddbbc54 |
-| Sigma of the 50 uA error, 24 fixed-seed mismatch draws | 0.117% (limit 0.2%) | schematic, `memerr`, whole run ddbbc54 |
-| Phase margin of the regulating loops, 25 to 75 uA | at least 61.2 deg (NMOS cell), 73.1 deg (PMOS cell) | schematic, `loop`, whole run ddbbc54 |
-| 3.3 V supply current at 40 MS/s | 296 uA at tt | schematic, `memerr`, whole run ddbbc54 |
-| Double cell alone, 50 uA | 0.455% at tt once settled (0.161% as the third sample after power-down) | schematic, scratch copies of the model deck at tt, d959274 |
-| Double cell alone, extracted, 50 uA | -8.85% tt to -21.28% ss_cold | extracted layout, `dcell`, whole run ddbbc54 |
+| Memory error, 50 uA dc, 40 MS/s | 0.454% tt, 0.201% ss_cold, 0.186% ff_hot, 0.176% sf_hot, 0.789% fs_cold (limit 0.25%, missed at tt and fs_cold) | schematic, `memerr`, whole run 2718bbd |
+| Memory error at 80 MS/s (stretch) | 7.1 to 16.7% | schematic, `memerr80`, whole run 2718bbd |
+| THD, 0.9375 MHz, 20 uA on 50 uA, 128 samples | -58.9 dBc tt, -61.9 ss_cold, -46.5 ff_hot, -47.8 sf_hot, -55.0 fs_cold (limit -50 dBc, missed at ff_hot and sf_hot) | schematic, `thd`, whole run 2718bbd |
+| 16-sample pattern from 25 to 75 uA, worst sample | 0.60 to 0.89% over the corners (limit 1%) | schematic, `func`, whole run 2718bbd |
+| Sigma of the 50 uA error, 24 fixed-seed mismatch draws | 0.115% (limit 0.2%) | schematic, `memerr`, whole run 2718bbd |
+| Phase margin of the regulating loops, 25 to 75 uA | at least 61.2 deg (NMOS cell), 73.1 deg (PMOS cell) | schematic, `loop`, whole run 2718bbd |
+| 3.3 V supply current at 40 MS/s | 296 uA at tt | schematic, `memerr`, whole run 2718bbd |
+| Double cell alone, 50 uA | 0.595% tt, 0.244% ss_cold, 0.259% ff_hot, -0.055% sf_hot, 1.024% fs_cold, read once settled | schematic less its 15 wire-load estimates (the netlist that LVS compares), `dcell --schematic` with the deck of 39fac86 at each corner; with the estimates the model bench's fresh run reads 0.454% at tt (whole run 2718bbd) |
+| Double cell alone, extracted, 50 uA | -8.80% tt to -21.63% ss_cold | extracted layout, `dcell`, whole run 2718bbd |
 | Model against transistors, 50 uA error | see "Model" below | model and schematic, `model` |
-| One cell alone, 50 uA | NMOS cell -4.74%, PMOS cell +4.76% at tt | schematic, `single`, whole run 49988fa |
+| One cell alone, 50 uA | NMOS cell -4.74%, PMOS cell +4.76% at tt; -4.18 to -5.78% and +4.01 to +5.52% over the corners | schematic, `single`, whole run 2718bbd |
 
 ## Power-down and wake-up
 
@@ -64,13 +64,14 @@ With `pd` high the sequencer's clock is gated off, the level shifter of `huitra_
 
 | Quantity | Value | Source and run |
 |---|---|---|
-| Power-down current, both supplies, ff_hot (3.63 V, 1.32 V, 85 C) | 1.97 uA (limit 10 uA) | schematic, `pdown`, whole run ddbbc54 |
-| `in` below `vdd33` in power-down, 50 uA driven in | at least 1.70 V to spare | schematic, `pdown`, whole run ddbbc54 |
-| Wake-up, `pd` falling to the output within 0.25% of its final value | 250 to 268 ns over the corners (limit 500 ns) | schematic, `wakeup`, whole run ddbbc54 |
-| Every sample after `ready` within 0.25% of the final value | at most 0.201% (sf_hot) | schematic, `wakeup`, whole run ddbbc54 |
-| Ring start of two macros on clocks 100 ps apart | same edge, 0.077 to 0.092 ns apart | schematic, `wakeup`, whole run ddbbc54 |
-| `ready` falling after `pd` rises while running | within 0.31 to 0.64 ns | schematic, `pdcycle`, whole run ddbbc54 |
-| Wake-up after a power-down entered while running | 250 to 268 ns | schematic, `pdcycle`, whole run ddbbc54 |
+| Power-down current, both supplies, ff_hot (3.63 V, 1.32 V, 85 C) | 1.97 uA (limit 10 uA) | schematic, `pdown`, whole run 2718bbd |
+| `in` below `vdd33` in power-down, 50 uA driven in | at least 1.70 V to spare | schematic, `pdown`, whole run 2718bbd |
+| Wake-up, `pd` falling to the output within 0.25% of its final value | 250 to 268 ns over the corners (limit 500 ns) | schematic, `wakeup`, whole run 2718bbd |
+| Every sample after `ready` within 0.25% of the final value | at most 0.200% (sf_hot) | schematic, `wakeup`, whole run 2718bbd |
+| Ring start of two macros on clocks 100 ps apart | same edge, 0.077 to 0.092 ns apart | schematic, `wakeup`, whole run 2718bbd |
+| `ready` falling after `pd` rises while running | within 0.31 to 0.64 ns | schematic, `pdcycle`, whole run 2718bbd |
+| Both supplies from 100 to 200 ns after `pd` rises while running | 2.21 to 2.97 uA over the corners (limit 10 uA, row pdcycle_entry_current) | schematic, `pdcycle`, whole run 2718bbd |
+| Wake-up after a power-down entered while running | 250 to 268 ns | schematic, `pdcycle`, whole run 2718bbd |
 
 ![Wake-up at tt](wakeup.png)
 
@@ -84,11 +85,11 @@ The plot shows the `wakeup` bench at tt (`signoff sim signoff/huitra.toml wakeup
 
 and zero in slot 2, in power-down and before `ready`. The `model` bench (`benches/model.tcl`, run by the sign-off at every corner) simulates the double cell with its own phases and bias on the schematic, holds 25, 37.5, 62.5 and 75 uA for three periods each after eight settling periods, fits e0, g and f by least squares, plays the model itself in Icarus at the input of a fresh 50 uA transistor run, and prints the two errors and their difference.
 
-| At tt (model bench, `make model-params`, commit 563b244) | Value |
+| At tt (model bench, whole run 2718bbd; the same to three digits with `make model-params` on 563b244) | Value |
 |---|---|
 | e0 | 0.222 uA |
 | g | 0.975% |
-| f | -21.7 /A (-2.17e-5 per uA) |
+| f | -21.8 /A (-2.18e-5 per uA) |
 | Largest residual of the fit | 0.039% of the input |
 | Model against the fresh transistor run, 50 uA (row model_agreement, limit 0.05%) | 0.023% (model 0.431%, transistors 0.454%, both at 48.82 uA) |
 | The model's 50 uA error (row model_error, limit 0.25%) | 0.431% (missed) |
@@ -127,10 +128,10 @@ The routed sequencer is 98 um square, most of it kept free for the stock power g
 
 ## Layout
 
-The double cell is drawn by `layout/huitra_dcell.tcl` in Magic: 158 x 107 um, 106 transistors (25 of them dummies) and 12 MIM capacitors, kit DRC clean and LVS matched (whole run ddbbc54). Substrate ties lie within 5.75 um of every N+ area. Its extraction misses the memory error by far (-8.85% tt to -21.28% ss_cold), because each cell alone errs by 4 to 8% and the drawn wiring shifts the balance of the two; each cell's own error has to come down before a drawing can meet 0.25% (signoff/pending).
+The double cell is drawn by `layout/huitra_dcell.tcl` in Magic: 158 x 107 um, 107 transistors (25 of them dummies) and 12 MIM capacitors, kit DRC clean and LVS matched (whole run 2718bbd). Substrate ties lie within 5.75 um of every N+ area. Its extraction misses the memory error by far (-8.80% tt to -21.63% ss_cold, whole run 2718bbd), because each cell alone errs by 4 to 6% and the drawn wiring shifts the balance of the two; each cell's own error has to come down before a drawing can meet 0.25% (signoff/pending).
 
 ![Layout of the double cell](huitra_dcell_layout.png)
 
 ## Simulation cost
 
-Each bench prints its analysis CPU time and its time points at the end of its log. At tt in the whole run ddbbc54: `thd` 2,367 s, `wakeup` 605 s, `pdcycle` 448 s, `func` 422 s, `memerr` 319 s, `memerr80` 193 s, `pdown` 60 s, `single` 37 s and `loop` 1 s of CPU, on a machine running eight simulations at once. The whole CI run takes about an hour on 8 cores. The model bench costs two double-cell runs a corner, the logic bench under a second and the flow about a minute.
+Each bench prints its analysis CPU time and its time points at the end of its log. At tt in the whole run 2718bbd: `thd` 2,115 s, `wakeup` 527 s, `pdcycle` 410 s, `func` 349 s, `memerr` 347 s, `memerr80` 166 s, `single` 48 s, `pdown` 39 s and `loop` 1 s of CPU, one thread a run, on a machine running eight simulations at once; `dcell` on the extraction 291 s. The whole CI run took 58 minutes on 8 cores. The model bench costs two double-cell runs a corner, the logic bench under a second and the flow about a minute.
