@@ -58,6 +58,6 @@ Each lever below is its own commit, measured with `signoff sim signoff/huitra.to
 
 All levers together (4273c30) against 05a3c72, at tt: `memerr` 318.7 -> 199.9 s side by side (18,602 -> 14,148 points; error 0.4423 -> 0.4476%, idd33 265.71 -> 265.61 uA); `memerr80` 298.2 -> 148.9 s (error -13.326 -> -13.181%); `wakeup` 714.1 -> 484.4 s (wake-up 267.23 -> 267.17 ns, after ready 0.1278 -> 0.1298%, ring skew 0.0864 -> 0.0866 ns, headroom 2.1048 -> 2.1048 V); `pdcycle` 457.7 -> 380.4 s (wake-up 267.24 -> 267.17 ns, after ready 0.1268 -> 0.1264%, ready fall 0.446 -> 0.409 ns, parked levels within 0.003 points of before); `func` 462.8 -> 365.8 s (worst 0.6018 -> 0.6109%); `pdown` 53.2 -> 45.1 s side by side; `thd` 2,433.1 -> 2,068.3 s (149,757 -> 147,170 points; -60.220 -> -60.054 dBc, a move of 0.17 dB, of which 0.03 dB comes from the shorter warm-up; the other levers were not run on `thd` one by one). At tt every figure that was met is still met, and every row that failed still fails by about as much.
 
-What moved a figure and why. The new sequencer has two flops fewer on the gated clock and less load on `s2`, so its slot edges come 20 to 50 ps earlier against `clk` (`seq_wake` block bench at tt, 05a3c72 against 08065c2; both pass, `ready` on the 30th edge in both, the worst slot overlap 6.6 -> -8.5 ps, the running 1.2 V current 43.6 -> 38.3 uA) and `make seq-sim` passes unchanged on the RTL and the gate netlist (151 checks, 0 errors); the core's phases move with the slots, which moves the 50 uA error by 0.004 points, the pattern's samples by up to 0.009 points and, at 80 MS/s where each slot is 4.2 ns and the error 13%, `memerr80` by 0.15 points. These are the new circuit's figures, not the simulator's. In all, the 50 uA error moved by 0.0053 points (0.0041 from the sequencer, 0.0002 from the pd source, 0.0010 from the 3 fF on `clk`), about the 0.005 points within which a simulation lever must leave it (doc/failures.md, the charge tolerance). The shorter `memerr`, `memerr80` and `func` runs leave the figures that they read unchanged to the last digit (the step cap is 0.1 ns however long the run), and `idd33` moves by 0.05 to 0.3% since it is now taken over the four periods before the read sample. The pd source alone left `clk` without the launching flop's clock pin; the first macro's clock then came earlier, the ring skew read 0.102 ns in place of 0.085 and the power-down current 1% higher, so the fixture keeps that pin as 3 fF on `clk`, which brought both back (0.0866 ns, 1.4600 uA).
+What moved a figure and why. The new sequencer has two flops fewer on the gated clock and less load on `s2`, so its slot edges come 20 to 50 ps earlier against `clk` (`seq_wake` block bench at tt, 05a3c72 against 08065c2; both pass, `ready` on the 30th edge in both, the worst slot overlap 6.6 -> -8.5 ps, the running 1.2 V current 43.6 -> 38.3 uA) and `make seq-sim` (the sequencer's bench then, replaced by `make logic` since) passes unchanged on the RTL and the gate netlist (151 checks, 0 errors); the core's phases move with the slots, which moves the 50 uA error by 0.004 points, the pattern's samples by up to 0.009 points and, at 80 MS/s where each slot is 4.2 ns and the error 13%, `memerr80` by 0.15 points. These are the new circuit's figures, not the simulator's. In all, the 50 uA error moved by 0.0053 points (0.0041 from the sequencer, 0.0002 from the pd source, 0.0010 from the 3 fF on `clk`), about the 0.005 points within which a simulation lever must leave it (doc/failures.md, the charge tolerance). The shorter `memerr`, `memerr80` and `func` runs leave the figures that they read unchanged to the last digit (the step cap is 0.1 ns however long the run), and `idd33` moves by 0.05 to 0.3% since it is now taken over the four periods before the read sample. The pd source alone left `clk` without the launching flop's clock pin; the first macro's clock then came earlier, the ring skew read 0.102 ns in place of 0.085 and the power-down current 1% higher, so the fixture keeps that pin as 3 fF on `clk`, which brought both back (0.0866 ns, 1.4600 uA).
 
 Estimate of the whole run after these levers, from the tt runs only, made before the whole run on ddbbc54 (which took 60 minutes, so the estimate did not hold; see above): taking each bench's share of the run on 386743d (about 10,950 CPU-seconds of `thd`, 7,250 of `memerr` with its mismatch draws, 3,425 `wakeup`, 2,225 `pdcycle`, 2,140 `func`, 1,340 `memerr80`, 275 `pdown`, 225 `single`; 464 CPU-minutes in all) and scaling it by the ratio at tt of all levers to 05a3c72 (`thd` 0.85, `memerr` 0.63, `wakeup` 0.68, `pdcycle` 0.83, `func` 0.79, `memerr80` 0.50, `pdown` 0.85, `single` 1), the run needs about 347 CPU-minutes, 25% less (117 CPU-minutes); at the old run's 62 minutes of wall time for `huitra.toml`, that is about 46 minutes. This is an estimate from single tt runs on a shared machine, not a measurement of the whole run; `huitra_dcell.toml` (about 10 CPU-minutes) now runs beside `huitra.toml` (`make signoff`, 64ae4b8, each configuration's output in build/logs/signoff-NAME.log, printed whole when both have ended), so its 4 minutes no longer add to the wall time. Not measured: the levers at the other four corners and on the mismatch draws, and the whole CI time.
