@@ -32,7 +32,7 @@ What a user works with: the macro's netlist (`spice/huitra.spice`), the real-num
 
 ## Results
 
-Every figure of the macro's table below comes from the schematic, simulated as transistors with the kit's models (the sequencer as kit standard cells), except model_agreement and model_error, which come from the real-number model fitted to the double cell, and the logic and flow rows, which come from Icarus and the stock OpenROAD flow. The double cell's own row (second table) comes from the extraction of its layout. All of them were made by one whole sign-off run, `.ci/run` (which calls `make test`) on a clean clone of commit 2718bbd with an empty HOME on 2026-12-25, verdict SIGNOFF OPEN for both configurations, exit 0; the tables were printed from that run's report and logs by `tclsh doc/results.tcl build/signoff/huitra signoff/huitra.limits.toml signoff/huitra.toml` and the same for huitra_dcell (generated text, not edited by hand). "pass" and "fail" are signoff's verdicts on the row at all its corners; "listed" means the row stands in signoff/pending; mismatch_sigma is taken over 24 fixed-seed draws at tt.
+The macro's rows come from the schematic as transistors with the kit's models (the sequencer as kit cells), model_agreement and model_error from the real-number model fitted to the double cell, the logic and flow rows from Icarus and the stock OpenROAD flow; the double cell's own row (second table) from the extraction of its layout. All come from one whole sign-off run, `.ci/run` on a clean clone of 2718bbd with an empty HOME (2026-12-25, SIGNOFF OPEN for both configurations, exit 0), printed by `tclsh doc/results.tcl build/signoff/huitra signoff/huitra.limits.toml signoff/huitra.toml` and the same for huitra_dcell (generated text, not edited by hand). "pass" and "fail" are signoff's verdicts on the row at all its corners; "listed" means the row stands in signoff/pending; mismatch_sigma is taken over 24 fixed-seed draws at tt.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | State |
 |---|---|---|---|---|---|---|---|
@@ -75,13 +75,13 @@ The double cell's own configuration (`signoff run signoff/huitra_dcell.toml`, sa
 |---|---|---|---|---|---|---|---|
 | dcell_memory_error (dcell) | at most 0.25 % | 8.8 | 21.63 | 15.11 | 19.89 | 9.301 | fail, listed |
 
-Planted faults (`tests/faults/`, each a patch that signoff applies to a copy): the input clamp on `pb` (caught by input_headroom_powerdown), `ready` one period early in the sequencer (caught by logic_bench) and the PMOS cell's sampling switch gated by the NMOS cell's boot drive in the layout script (caught by LVS) are caught in the same run. The PMOS memory capacitor drawn at the NMOS cell's size moves the model's 50 uA error past 0.25% at the corners where the clean core meets it, but cannot be counted as caught while model_error fails without it (signoff/pending, huitra:faults:pmem_cap_as_nmem).
+Planted faults (`tests/faults/`, patches that signoff applies to a copy), caught in the same run: the input clamp on `pb` (input_headroom_powerdown), `ready` one period early (logic_bench), the PMOS switch gated by the NMOS boot drive in the layout (LVS). The PMOS memory capacitor at the NMOS cell's size moves the model's error past 0.25% where the clean core meets it, but cannot count as caught while model_error fails without it (signoff/pending).
 
-Open items, each with its reason and best figure in signoff/pending: the memory error at 50 uA (tt and fs_cold), THD (ff_hot and sf_hot), the model's 50 uA error (which follows the double cell's), the extracted double cell's memory error, the CI time, and the faults found in the design that are not mended yet (each cell's own error of 4 to 6%, the hand-over dips, the boot drives' stress). The review of the second cut (doc/design_review.rst, V15 to V26) gives the rebuild of the double cell that these need, with today's figures.
+Open items, with reasons and best figures in signoff/pending: memory error (tt, fs_cold), THD (ff_hot, sf_hot), the model's error, the extracted double cell, the CI time, and design faults not mended yet (each cell's own error of 4 to 6%, hand-over dips, boot stress); doc/design_review.rst (V15 to V26) gives the rebuild that they need.
 
 ## Simulation cost
 
-CPU time of each bench at tt in the same run, as ngspice reports its analysis time (every deck prints it with `rusage`, one thread a run); the run ran every bench at five corners and `memerr` 24 more times for mismatch, up to eight runs at a time on 8 cores beside the five `dcell` runs of huitra_dcell.toml:
+CPU time of each bench at tt in the same run (ngspice's analysis time, one thread a run, eight runs at a time on 8 cores):
 
 | Bench at tt | Analysis CPU, s | Time points | Simulated, us | CPU per simulated us, s |
 |---|---|---|---|---|
@@ -99,7 +99,7 @@ CPU time of each bench at tt in the same run, as ngspice reports its analysis ti
 | wakeup | 527 | 22061 | 0.55 | 958 |
 | dcell (huitra_dcell.toml, extracted) | 291 | 27215 | 0.498 | 583 |
 
-This run took 58 minutes on 8 cores (58:29 wall and 25,598 CPU-seconds, 427 CPU-minutes, by /usr/bin/time around `.ci/run` on 2718bbd, nothing else running), against 50 at most and 30 aimed, so ci_time stays listed in signoff/pending. `thd` is the long pole: five runs of 1,705 to 2,115 CPU-seconds, set by its 128-sample record. The model bench takes two double-cell runs a corner, the logic bench seconds and the flow about a minute. Where the time goes and the levers measured so far: doc/cost.md.
+This run took 58 minutes on 8 cores (58:29 wall and 25,598 CPU-seconds, 427 CPU-minutes, by /usr/bin/time around `.ci/run` on 2718bbd, nothing else running), against 50 at most and 30 aimed, so ci_time stays listed in signoff/pending. `thd` is the long pole: five runs of 1,705 to 2,115 CPU-seconds, set by its 128-sample record. History and levers: doc/cost.md.
 
 ## Getting started
 
