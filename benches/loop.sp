@@ -13,6 +13,9 @@ Huitra regulated-cascode loop margins, sampling and holding
 .include $ROOT/build/xschem/huitra_bias.spice
 
 Vdd vdd 0 {vdd}
+* the corner's 1.2 V supply: nothing here runs from it, but a corner that
+* does not set it stops the deck
+Vdd12 vdd12 0 {vdd12}
 
 * NMOS cell
 Irefn vdd irefn 20u

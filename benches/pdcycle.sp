@@ -16,8 +16,16 @@ save vdd33#branch vdd12#branch vimeas#branch vomeas#branch xdut.pae lpae ready p
 tran 0.1n 970n
 * pd starts to rise at 327.34 ns (the first clk edge after tenter plus 0.26 ns,
 * fixture.spice); the window runs from 100 to 200 ns after that
+* preset far outside any supply current, so that a measure that finds
+* nothing stops the figure instead of leaving an old value
+let i33e = 1
+let i12e = 1
 meas tran i33e avg vdd33#branch from=427.34n to=527.34n
 meas tran i12e avg vdd12#branch from=427.34n to=527.34n
+if abs(i33e) > 0.5 | abs(i12e) > 0.5
+  echo "Error: supply currents after the power-down entry not measured"
+  quit 1
+end
 let ient = (abs(i33e) + abs(i12e)) * 1e6
 let i33eu = abs(i33e) * 1e6
 let i12eu = abs(i12e) * 1e6

@@ -9,8 +9,16 @@ iin 0 src dc {iin}
 set num_threads=1
 save vdd33#branch vdd12#branch in vdd33
 tran 0.1n 220n
+* preset far outside any supply current, so that a measure that finds
+* nothing stops the figure instead of leaving an old value
+let i33 = 1
+let i12 = 1
 meas tran i33 avg vdd33#branch from=20n to=220n
 meas tran i12 avg vdd12#branch from=20n to=220n
+if abs(i33) > 0.5 | abs(i12) > 0.5
+  echo "Error: power-down supply currents not measured"
+  quit 1
+end
 meas tran vinmax max v(in) from=0 to=220n
 let ipd = (abs(i33) + abs(i12)) * 1e6
 meas tran vsupply avg v(vdd33) from=0 to=220n

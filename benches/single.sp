@@ -85,6 +85,9 @@ Huitra single cells: memory error of the NMOS cell alone and of the PMOS cell al
 .include $ROOT/build/xschem/huitra_bias.spice
 
 Vdd vdd 0 {vdd}
+* the corner's 1.2 V supply: nothing here runs from it, but a corner that
+* does not set it stops the deck
+Vdd12 vdd12 0 {vdd12}
 
 * bias from the real mirror tree, and the boot references fed by it
 Iref vdd iref 20u

@@ -6,6 +6,9 @@ Huitra sampling switches: least overdrive under the bootstrapped drive
 .include $ROOT/build/xschem/huitra_dcell.spice
 
 Vdd vdd 0 {vdd}
+* the corner's 1.2 V supply: nothing here runs from it, but a corner that
+* does not set it stops the deck
+Vdd12 vdd12 0 {vdd12}
 
 * reference
 Ibp vbp 0 20u

@@ -20,6 +20,9 @@ Huitra double cell: sampled noise, an estimate from .noise
 .include $ROOT/build/xschem/huitra_bias.spice
 
 Vdd vdd 0 {vdd}
+* the corner's 1.2 V supply: nothing here runs from it, but a corner that
+* does not set it stops the deck
+Vdd12 vdd12 0 {vdd12}
 * temperature in kelvin, for kT/C
 Btemp tk 0 v = temper + 273.15
 

@@ -12,6 +12,9 @@ Huitra PMOS cell: output resistance, headroom and sampling window
 .include $ROOT/build/xschem/huitra_bias.spice
 
 Vdd vdd 0 {vdd}
+* the corner's 1.2 V supply: nothing here runs from it, but a corner that
+* does not set it stops the deck
+Vdd12 vdd12 0 {vdd12}
 Iref vdd iref 20u
 xb iref 0 vdd vbp vbn vdd 0 huitra_bias
 

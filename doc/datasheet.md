@@ -94,7 +94,7 @@ and zero in slot 2, in power-down and before `ready`. The `model` bench (`benche
 | Model against the fresh transistor run, 50 uA (row model_agreement, limit 0.05%) | 0.023% (model 0.431%, transistors 0.454%, both at 48.82 uA) |
 | The model's 50 uA error (row model_error, limit 0.25%) | 0.431% (missed) |
 
-The quadratic is a fair description of the schematic at tt and ss_cold; at the other corners the error bends with the current more than a parabola can follow, so the model's difference from the transistors grew to 0.05 to 0.1% there in the first version of the bench, which read unsettled samples (model bench at every corner, d959274; the specification compares model and transistors at tt only). The README gives the figures of every corner from the sign-off run.
+The quadratic is a fair description of the schematic at tt and ss_cold; at the other corners the error bends with the current more than a parabola can follow: the model's difference from the fresh transistor run is 0.023% at tt, 0.004% at ss_cold, 0.061% at ff_hot, 0.041% at sf_hot and 0.016% at fs_cold (model bench, whole run 2718bbd; the specification compares model and transistors at tt only, where model_agreement holds it to 0.05%). The README gives the figures of every corner from the sign-off run.
 
 Records too long for the transistors run on the model, as make targets outside CI (results in doc/model_records.md):
 

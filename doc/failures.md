@@ -223,6 +223,14 @@ So each cell's own error moves by points with tens of femtofarads of wire that a
 
 ## Model, logic and flow
 
+**Reference follower left on after a power-down entered while running.** `huitra_bref`'s follower MR4 (vdd to `vr`) had its gate `nd` unparked: with `pd33` high, `nd` discharged only through the replica diodes MR2 and MR3 in weak inversion, and MR4 kept pushing current into `vr`, which MR6 holds at vss (50 uA 40 ns after the entry and 18 uA after 1.1 us at tt; design-review.md V26). `pdown` starts from the parked operating point, where `nd` rests low, so it never saw this. Fix: MR7 (1u/0.6u, as MR6) parks `nd` at vss with `pd33`, drawn in the layout too; `pdcycle` now holds power-down for 200 ns and its row pdcycle_entry_current reads both supplies from 100 to 200 ns after `pd` rises: 2.21 to 2.97 uA over the corners (whole run 2718bbd).
+
+**Decks on two threads.** Only `dcell`, `model` and the noise bench set `num_threads`; ngspice built with OpenMP takes two threads when it is unset, so the other decks each ran two threads and a whole run put up to 16 on 8 cores. Fix: every deck sets one (d3b4216); the 50 uA error at tt read 0.454% both ways (whole runs f8ddaec and 2718bbd).
+
+**Decks without the corner's 1.2 V supply.** `loop`, `single` and five block decks (noise, pcell_rout, ncell_rout, dcell_mem, boot_overdrive) hold no 1.2 V circuit and never read `{vdd12}`, so a corner that lost that supply would still have run them. Fix: each holds the corner's 1.2 V source, unconnected; figures unchanged (loop, single, pdown and pdcycle at tt, signoff sim).
+
+**Supply measures that could keep an old value.** `pdown` and `pdcycle` read their supply currents with `meas avg` and did not check that the measure ran. Fix: both preset the values far outside any current and stop the deck if a measure leaves them there.
+
 **Core samples read before it had settled.** The first model bench read each level's third sample after the start and its fresh 50 uA run the third sample too, as `dcell` does. At tt the fit's 25 uA level read -0.53% as sample 3 against -0.23% once settled, and a 50 uA run read 0.161% as sample 3, 0.400% as sample 5 and 0.455% from sample 8 on (scratch copies of the model deck at tt, d959274). The core settles from power-down over about eight periods, by about half each period; a 167 ns bias wait before the first slot, as the sequencer gives, moves that by only two periods. The 0.455% it settles to is the macro's own 50 uA figure (`memerr`, 0.454% at tt in the whole run ddbbc54, which reads the ninth sample after the ring starts), so the `dcell` figures quoted until now (0.162% at tt on the schematic) were not settled. Fix: the model deck runs eight periods at 50 uA before its levels and reads samples 10, 13, 16 and 19, its fresh run reads sample 10, and `dcell` reads nothing before sample 10.
 
 **Model bench's runs in parallel.** Tcl's `open "|ngspice ... >& log" r` refuses a pipeline whose output is redirected. The bench opens each run for writing instead, and `close` waits for it and reports its exit status.
