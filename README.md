@@ -32,7 +32,7 @@ What a user works with: the macro's netlist (`spice/huitra.spice`), the real-num
 
 ## Results
 
-The macro's rows come from the schematic as transistors with the kit's models (the sequencer as kit cells), model_agreement and model_error from the real-number model fitted to the double cell, the logic and flow rows from Icarus and the stock OpenROAD flow; the double cell's own row (second table) from the extraction of its layout. All come from one whole sign-off run, `.ci/run` on a clean clone of 2718bbd with an empty HOME (2026-12-25, SIGNOFF OPEN for both configurations, exit 0), printed by `tclsh doc/results.tcl build/signoff/huitra signoff/huitra.limits.toml signoff/huitra.toml` and the same for huitra_dcell (generated text, not edited by hand). "pass" and "fail" are signoff's verdicts on the row at all its corners; "listed" means the row stands in signoff/pending; mismatch_sigma is taken over 24 fixed-seed draws at tt.
+The macro's rows come from the schematic as transistors with the kit's models (the sequencer as kit cells), model_agreement and model_error from the real-number model fitted to the double cell, the logic and flow rows from Icarus and the stock OpenROAD flow; the double cell's own row (second table) from the extraction of its layout. All come from one whole sign-off run, `.ci/run` on a clean clone of abfa167 with an empty HOME (2026-12-25, SIGNOFF OPEN for both configurations, exit 0), printed by `tclsh doc/results.tcl build/signoff/huitra signoff/huitra.limits.toml signoff/huitra.toml` and the same for huitra_dcell (generated text, not edited by hand). "pass" and "fail" are signoff's verdicts on the row at all its corners; "listed" means the row stands in signoff/pending; mismatch_sigma is taken over 24 fixed-seed draws at tt.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | State |
 |---|---|---|---|---|---|---|---|
@@ -86,20 +86,20 @@ CPU time of each bench at tt in the same run (ngspice's analysis time, one threa
 | Bench at tt | Analysis CPU, s | Time points | Simulated, us | CPU per simulated us, s |
 |---|---|---|---|---|
 | flow | no ngspice run | | | |
-| func | 349 | 27323 | 0.718 | 487 |
+| func | 327 | 27323 | 0.718 | 456 |
 | logic | no ngspice run | | | |
 | loop | 1 | 0 |  |  |
-| memerr | 347 | 14195 | 0.418 | 829 |
-| memerr80 | 166 | 12627 | 0.217 | 765 |
-| model | 203 | 47133 |  |  |
-| pdcycle | 410 | 29754 | 0.97 | 423 |
-| pdown | 39 | 3946 | 0.22 | 178 |
-| single | 48 | 37309 | 0.119 | 407 |
-| thd | 2115 | 147407 | 3.58 | 591 |
-| wakeup | 527 | 22061 | 0.55 | 958 |
-| dcell (huitra_dcell.toml, extracted) | 291 | 27215 | 0.498 | 583 |
+| memerr | 338 | 14195 | 0.418 | 809 |
+| memerr80 | 156 | 12627 | 0.217 | 720 |
+| model | 184 | 47133 |  |  |
+| pdcycle | 381 | 29754 | 0.97 | 392 |
+| pdown | 39 | 3946 | 0.22 | 177 |
+| single | 43 | 37309 | 0.119 | 361 |
+| thd | 2147 | 147407 | 3.58 | 600 |
+| wakeup | 455 | 22061 | 0.55 | 828 |
+| dcell (huitra_dcell.toml, extracted) | 349 | 27215 | 0.498 | 700 |
 
-This run took 58 minutes on 8 cores (58:29 wall and 25,598 CPU-seconds, 427 CPU-minutes, by /usr/bin/time around `.ci/run` on 2718bbd, nothing else running), against 50 at most and 30 aimed, so ci_time stays listed in signoff/pending. `thd` is the long pole: five runs of 1,705 to 2,115 CPU-seconds, set by its 128-sample record. History and levers: doc/cost.md.
+This run took 57 minutes on 8 cores (56:43 wall and 24,842 CPU-seconds, 414 CPU-minutes, by /usr/bin/time around `.ci/run` on abfa167, nothing else running), against 50 at most and 30 aimed, so ci_time stays listed in signoff/pending. `thd` is the long pole: five runs of 1,684 to 2,147 CPU-seconds, set by its 128-sample record. The run on 2718bbd gave the same figures. History: doc/cost.md.
 
 ## Getting started
 
