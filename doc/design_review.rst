@@ -207,7 +207,7 @@ Second review
      - likely
      - ``wakeup`` reports the later of ``ready`` and the first valid sample, and every sample after ``ready`` must lie within 0.25% of the final one.
      - Row wakeup_every_sample: 0.022 to 0.201% at five corners, and pdcycle_every_sample 0.021 to 0.197% (whole run ddbbc54); 0.467% and 0.409% at sf_hot before the faster ``vp`` reference (whole run 386743d; 524d649, doc/failures.md).
-     - shown
+     - shown on the schematic core (B3)
 
 Found while building
 --------------------
@@ -234,6 +234,12 @@ Found while building
      - Park those nodes with ``pd33``; every deck starts from the operating point in power-down.
      - Every macro deck (with KLU and the 10 TOhm shunt); ``pdown`` and ``pdcycle`` from that state at five corners (whole run 49988fa).
      - shown at five corners (whole run 386743d; the ``wakeup`` deck at sf_hot since d2b500f, V5)
+   * - B3
+     - Rows called met only on the schematic core; ``ready`` called a valid output; ``iref`` flowing in power-down and ``pd`` the only reset, unstated.
+     - certain
+     - The README, datasheet and pending say each.
+     - Their text.
+     - mended
 
 Review of the second cut
 ------------------------

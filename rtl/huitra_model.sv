@@ -3,7 +3,8 @@
 // as the macro does. At the end of each slot 1 the core takes the input x; the sample is handed
 // to the output cell at the end of slot 2 and returned through slots 3 and 1 of the next period
 // as x + e0 + g (x - 50 uA) + f (x - 50 uA)^2. Nothing flows out in slot 2, in power-down and
-// before ready. e0, g and f are fitted per corner from simulations of the double cell
+// before ready (the macro's own out carries the core's start-up current before ready; the model
+// leaves it out). e0, g and f are fitted per corner from simulations of the double cell
 // (benches/model.tcl); the reference current iref is assumed to be its nominal 20 uA.
 module huitra_model #(
     parameter real E0 = 0.0,  // error at 50 uA, A

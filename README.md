@@ -2,7 +2,7 @@
 
 Huitra is a switched-current sample-memory hard macro for IHP SG13G2. It stores an input current of 25 to 75 uA and returns it one clock period later (25 ns at 40 MS/s), as the unit delay of a switched-current FIR filter. The memory is a double cell: an NMOS regulated-cascode cell samples the input and hands the sample to a PMOS regulated-cascode cell, which drives the output. Both cells sample through identical bootstrapped NMOS switches, so the clock feedthrough of the first cell lowers the stored current and that of the second raises it, and the two errors cancel (A High-Performance SI Memory Cell, Sections II and III).
 
-What a user works with: the macro's netlist (`spice/huitra.spice`), the real-number model `rtl/huitra_model.sv` for building and simulating a FIR, the sequencer's RTL and its routed gate netlist, and the datasheet (doc/datasheet.md). Every block exists on transistors and the double cell is drawn (kit DRC and LVS clean). The function rows, the wake-up and power-down rows, the model's agreement with the transistors and the sequencer's logic and flow rows are met; the memory error at 50 uA is still above the specification's 0.25% at two corners, because each cell alone errs by 4 to 8% and the two errors do not cancel closely enough everywhere, and the extracted double cell misses it by far. The results table says which rows are met; signoff/pending lists every row that is not, with its reason.
+What a user works with: the macro's netlist (`spice/huitra.spice`), the real-number model `rtl/huitra_model.sv` for building and simulating a FIR, the sequencer's RTL and its routed gate netlist, and the datasheet (doc/datasheet.md). Every block exists on transistors and the double cell is drawn (kit DRC and LVS clean). On the schematic core the function rows, the model's agreement with the transistors, the wake-up and power-down rows and the sequencer's logic and flow rows are met, and the memory error at 50 uA misses the specification's 0.25% at two corners: each cell alone errs by 4 to 6%, and the two errors do not cancel closely enough. With the extracted double cell, which the specification judges, the memory error, the function rows and the model's agreement are missed by far.
 
 ## Block diagram
 
@@ -32,7 +32,7 @@ What a user works with: the macro's netlist (`spice/huitra.spice`), the real-num
 
 ## Results
 
-The macro's rows come from the schematic as transistors with the kit's models (the sequencer as kit cells), model_agreement and model_error from the real-number model fitted to the double cell, the logic and flow rows from Icarus and the stock OpenROAD flow; the double cell's own row (second table) from the extraction of its layout. All come from one whole sign-off run, `.ci/run` on a clean clone of abfa167 with an empty HOME (2026-12-25, SIGNOFF OPEN for both configurations, exit 0), printed by `tclsh doc/results.tcl build/signoff/huitra signoff/huitra.limits.toml signoff/huitra.toml` and the same for huitra_dcell (generated text, not edited by hand). "pass" and "fail" are signoff's verdicts on the row at all its corners; "listed" means the row stands in signoff/pending; mismatch_sigma is taken over 24 fixed-seed draws at tt.
+The macro's rows come from the schematic core as transistors with the kit's models (the sequencer as kit cells), model_agreement and model_error from the real-number model fitted to that core, the logic and flow rows from Icarus and the stock OpenROAD flow; the second table from the extraction of the double cell's layout. All come from one whole sign-off run, `.ci/run` on a clean clone of abfa167 with an empty HOME (2026-12-25, SIGNOFF OPEN for both configurations, exit 0), printed by `tclsh doc/results.tcl build/signoff/huitra signoff/huitra.limits.toml signoff/huitra.toml` and the same for huitra_dcell (generated text, not edited by hand). "pass" and "fail" are signoff's verdicts on the row at all its corners; "listed" means the row stands in signoff/pending; mismatch_sigma is taken over 24 fixed-seed draws at tt.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | State |
 |---|---|---|---|---|---|---|---|
@@ -69,15 +69,17 @@ The macro's rows come from the schematic as transistors with the kit's models (t
 | pdcycle_entry_current (pdcycle) | at most 10 uA | 2.421 | 2.205 | 2.966 | 2.529 | 2.427 | pass |
 | model_error (model) | at most 0.25 % | 0.431 | 0.222 | 0.246 | 0.127 | 0.807 | fail, listed |
 
+These rows are the schematic core's. With the extracted double cell in the macro, which the specification judges, memory_error, model_agreement, function_typical and function are missed: that cell alone errs by -8.80 to -21.63% at 50 uA (second table), and the model, fitted to the schematic, by +0.431% at tt (signoff/pending, dcell_layout).
+
 The double cell's own configuration (`signoff run signoff/huitra_dcell.toml`, same run), judged on the extraction of its layout (kit DRC and LVS pass in the same run):
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | State |
 |---|---|---|---|---|---|---|---|
 | dcell_memory_error (dcell) | at most 0.25 % | 8.8 | 21.63 | 15.11 | 19.89 | 9.301 | fail, listed |
 
-Planted faults (`tests/faults/`, patches that signoff applies to a copy), caught in the same run: the input clamp on `pb` (input_headroom_powerdown), `ready` one period early (logic_bench), the PMOS switch gated by the NMOS boot drive in the layout (LVS). The PMOS memory capacitor at the NMOS cell's size moves the model's error past 0.25% where the clean core meets it, but cannot count as caught while model_error fails without it (signoff/pending).
+Planted faults (`tests/faults/`, patches that signoff applies to a copy), caught in the same run: the input clamp on `pb` (input_headroom_powerdown), `ready` one period early (logic_bench), the PMOS switch gated by the NMOS boot drive in the layout (LVS). The PMOS memory capacitor at the NMOS cell's size cannot count as caught while model_error fails without it (signoff/pending).
 
-Open items, with reasons and best figures in signoff/pending: memory error (tt, fs_cold), THD (ff_hot, sf_hot), the model's error, the extracted double cell, the CI time, and design faults not mended yet (each cell's own error of 4 to 6%, hand-over dips, boot stress); doc/design_review.rst (V15 to V26) gives the rebuild that they need.
+Open items (signoff/pending, with reasons and figures): memory error (tt, fs_cold), THD (ff_hot, sf_hot), the model's error, the extracted double cell, the CI time, and design faults not mended yet (each cell's own error, hand-over dips, boot stress); doc/design_review.rst (V15 to V26) gives the rebuild that they need.
 
 ## Simulation cost
 
@@ -99,7 +101,7 @@ CPU time of each bench at tt in the same run (ngspice's analysis time, one threa
 | wakeup | 455 | 22061 | 0.55 | 828 |
 | dcell (huitra_dcell.toml, extracted) | 349 | 27215 | 0.498 | 700 |
 
-This run took 57 minutes on 8 cores (56:43 wall and 24,842 CPU-seconds, 414 CPU-minutes, by /usr/bin/time around `.ci/run` on abfa167, nothing else running), against 50 at most and 30 aimed, so ci_time stays listed in signoff/pending. `thd` is the long pole: five runs of 1,684 to 2,147 CPU-seconds, set by its 128-sample record. The run on 2718bbd gave the same figures. History: doc/cost.md.
+This run took 57 minutes on 8 cores (56:43 wall, 414 CPU-minutes, /usr/bin/time around `.ci/run` on abfa167, nothing else running), against 50 at most and 30 aimed (ci_time, signoff/pending). `thd` is the long pole: five runs of 1,684 to 2,147 CPU-seconds, set by its 128-sample record. History: doc/cost.md.
 
 ## Getting started
 
@@ -109,7 +111,7 @@ The main job, the macro storing and returning its 16-sample pattern at typical (
 
     make func
 
-The tests: the measurement scripts' own tests, the layout rules that signoff does not run (tie distance, the kit's antenna deck), then the whole sign-off run of both configurations at the same time (`make signoff`, each into build/logs/signoff-NAME.log, both printed whole at the end; fails if either fails):
+The tests: the measurement scripts' own tests, the layout rules that signoff does not run (tie distance, the kit's antenna deck), then the whole sign-off run of both configurations at the same time (`make signoff`, logs in build/logs/signoff-NAME.log, printed at the end; fails if either fails):
 
     make test
 
@@ -126,7 +128,7 @@ Other targets:
 | `make linearity`, `make fft` | records of the model outside CI: 25 to 75 uA in 0.5 uA steps; 4,096 samples of the THD tone (doc/model_records.md) |
 | `make gds`, `make layout-check`, `make layout-png` | the double cell's layout from Magic; its rules and signoff's drc and lvs alone; its picture |
 
-The block benches run through signoff with their own configuration: `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER` (the noise estimate is the block bench `noise`, doc/noise.md).
+Block benches: `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER` (the noise estimate is the bench `noise`, doc/noise.md).
 
 ## Layout of the repository
 
@@ -136,8 +138,8 @@ The block benches run through signoff with their own configuration: `signoff sim
 | `spice/` | `huitra.spice`, the macro |
 | `rtl/` | `huitra_seq.sv` and its synthesis, `huitra_model.sv`, the logic benches and `logic.tcl` |
 | `flow/` | the sequencer's run through the stock OpenROAD flow (`flow.tcl`, its configuration and constraints) |
-| `layout/` | `huitra_dcell.tcl`, the Magic script that draws the double cell, and the layout checks and picture scripts |
+| `layout/` | `huitra_dcell.tcl`, the Magic script that draws the double cell, its checks and picture scripts |
 | `benches/` | the sign-off decks and command benches, their post scripts (`post/`), the shared measurements (`lib/`), the block benches (`blocks/`) |
 | `signoff/` | `huitra.toml`, `huitra_dcell.toml`, the locked limits files and `pending` |
-| `doc/` | datasheet, design review, design failures, noise estimate, model records, simulation cost, plots with their generators (`plots/`), and `results.tcl`, which prints the results tables from a sign-off run |
+| `doc/` | the datasheet and the other documents, plots with their generators (`plots/`), and `results.tcl`, which prints the results tables from a sign-off run |
 | `tests/` | tests of the measurement scripts (inputs in `cases/`) and the planted faults (`faults/`) |

@@ -1,8 +1,8 @@
 # Huitra datasheet
 
-Huitra is a switched-current sample memory for IHP SG13G2. It takes a current of 25 to 75 uA into `in`, stores it at the end of each sample period and pushes it out of `out`, into the next stage's `in`, through the next period. At 40 MS/s that is a delay of exactly one period (25 ns), which makes the macro the unit delay of a switched-current FIR filter. The memory is a double cell: an NMOS regulated-cascode cell samples the input and hands it to a PMOS regulated-cascode cell, which drives the output. Both cells sample through the same kind of bootstrapped NMOS switch, so the clock feedthrough of the first lowers the stored current and that of the second raises it, and the two errors cancel (A High-Performance SI Memory Cell, Sections II and III). A sequencer of kit standard cells wakes the macro from power-down and raises `ready` once the output is valid.
+Huitra is a switched-current sample memory for IHP SG13G2. It takes a current of 25 to 75 uA into `in`, stores it at the end of each sample period and pushes it out of `out`, into the next stage's `in`, through the next period. At 40 MS/s that is a delay of exactly one period (25 ns), which makes the macro the unit delay of a switched-current FIR filter. The memory is a double cell: an NMOS regulated-cascode cell samples the input and hands it to a PMOS regulated-cascode cell, which drives the output. Both cells sample through the same kind of bootstrapped NMOS switch, so the clock feedthrough of the first lowers the stored current and that of the second raises it, and the two errors cancel (A High-Performance SI Memory Cell, Sections II and III). A sequencer of kit standard cells wakes the macro from power-down and raises `ready` a fixed 30 `clk` edges after the release of `pd`.
 
-Every figure below says where it comes from: the schematic (simulated as transistors with the kit's models, the sequencer as kit cells, 15 estimated wire loads in the double cell), the extracted layout of the double cell, or the real-number model. The macro's sign-off (signoff/huitra.toml) still simulates the schematic, because the extracted double cell misses its own memory error by far (signoff/pending, dcell_layout).
+Every figure below says where it comes from: the schematic (simulated as transistors with the kit's models, the sequencer as kit cells, 15 estimated wire loads in the double cell), the extracted layout of the double cell, or the real-number model. The macro's sign-off (signoff/huitra.toml) still simulates the schematic, because the extracted double cell misses its own memory error by far (signoff/pending, dcell_layout); with that cell in the macro, which the specification judges, the memory error, the function rows and the model's agreement are missed.
 
 ## Pins
 
@@ -10,10 +10,10 @@ Every figure below says where it comes from: the schematic (simulated as transis
 |---|---|---|---|
 | `in` | input | 3.3 V | current into the macro, 25 to 75 uA; the node sits near 1.1 to 1.3 V |
 | `out` | output | 3.3 V | stored current, pushed into the next stage's `in` in slots 3 and 1 |
-| `iref` | input | 3.3 V | 20 uA reference current into the macro |
+| `iref` | input | 3.3 V | 20 uA reference current into the macro; it keeps flowing with `pd` high (the bias block's input diode is not switched), so turn the reference off together with `pd`; the power-down current counts `vdd33` and `vdd12` alone |
 | `clk` | input | 1.2 V | three times the sample rate (120 MHz for 40 MS/s) |
-| `pd` | input | 1.2 V | power-down, high active, launched by a flop on the rising edge of `clk` |
-| `ready` | output | 1.2 V | high while `out` is valid |
+| `pd` | input | 1.2 V | power-down, high active, launched by a flop on the rising edge of `clk`; the sequencer's only reset, so hold it high while the supplies come up (or raise it once before the first release) |
+| `ready` | output | 1.2 V | rises on the 30th `clk` edge after `pd` falls, a fixed count, and falls when `pd` rises; from that edge `out` lies within 0.25% of its final value on the schematic core, but not yet with the extracted core at sf_hot and ss_cold |
 | `vdd33`, `vdd12`, `vss` | supply | | 2.97 to 3.63 V, 1.08 to 1.32 V, one ground for both |
 
 The source that drives `in` must accept the input clamp's level in slot 2 and in power-down: the clamp, a diode-connected copy of the NMOS memory device, takes the current then, so a real source never charges its own capacitance. The benches drive `in` from a current source with 1 MOhm and 200 fF in parallel and load `out` with the input of a second double cell.
@@ -60,14 +60,14 @@ The rows of the specification at every corner are in the README's results table.
 
 ## Power-down and wake-up
 
-With `pd` high the sequencer's clock is gated off, the level shifter of `huitra_pdn` drives `pd33`, and the bias tree, the references and both cells are off, with the memory gates, boot capacitors and io nodes parked near a rail. `in` is then held by the input clamp, so a source upstream may keep driving its current.
+With `pd` high the sequencer's clock is gated off, the level shifter of `huitra_pdn` drives `pd33`, and everything is off except the bias block's input diode, which still sinks the `iref` current: the bias mirrors, the references and both cells are off, with the memory gates, boot capacitors and io nodes parked near a rail. `in` is then held by the input clamp, so a source upstream may keep driving its current.
 
 | Quantity | Value | Source and run |
 |---|---|---|
-| Power-down current, both supplies, ff_hot (3.63 V, 1.32 V, 85 C) | 1.97 uA (limit 10 uA) | schematic, `pdown`, whole run 2718bbd |
+| Power-down current, `vdd33` and `vdd12`, ff_hot (3.63 V, 1.32 V, 85 C) | 1.97 uA (limit 10 uA) | schematic, `pdown`, whole run 2718bbd |
 | `in` below `vdd33` in power-down, 50 uA driven in | at least 1.70 V to spare | schematic, `pdown`, whole run 2718bbd |
-| Wake-up, `pd` falling to the output within 0.25% of its final value | 250 to 268 ns over the corners (limit 500 ns) | schematic, `wakeup`, whole run 2718bbd |
-| Every sample after `ready` within 0.25% of the final value | at most 0.200% (sf_hot) | schematic, `wakeup`, whole run 2718bbd |
+| Wake-up, `pd` falling to the output within 0.25% of its final value, schematic core | 250 to 268 ns over the corners (limit 500 ns); with the extracted core the output settles later, after `ready`, at sf_hot and ss_cold | schematic, `wakeup`, whole run 2718bbd |
+| Every sample after `ready` within 0.25% of the final value, schematic core | at most 0.200% (sf_hot) | schematic, `wakeup`, whole run 2718bbd |
 | Ring start of two macros on clocks 100 ps apart | same edge, 0.077 to 0.092 ns apart | schematic, `wakeup`, whole run 2718bbd |
 | `ready` falling after `pd` rises while running | within 0.31 to 0.64 ns | schematic, `pdcycle`, whole run 2718bbd |
 | Both supplies from 100 to 200 ns after `pd` rises while running | 2.21 to 2.97 uA over the corners (limit 10 uA, row pdcycle_entry_current) | schematic, `pdcycle`, whole run 2718bbd |
@@ -75,7 +75,7 @@ With `pd` high the sequencer's clock is gated off, the level shifter of `huitra_
 
 ![Wake-up at tt](wakeup.png)
 
-The plot shows the `wakeup` bench at tt (`signoff sim signoff/huitra.toml wakeup --corner tt` on commit 418f529, drawn by `doc/plots/wakeup.gp`): the output stays at zero through the bias wait and the first periods of the ring, and `ready` rises once the third sample is delivered.
+The plot shows the `wakeup` bench at tt (`signoff sim signoff/huitra.toml wakeup --corner tt` on commit 418f529, drawn by `doc/plots/wakeup.gp`): the output is zero through the bias wait, carries the core's start-up current through the first two sample periods of the ring (up to about 120 uA against 50 uA in, read off the plot), and `ready` rises on the 30th edge, with the third sample.
 
 ## Model
 
@@ -83,7 +83,7 @@ The plot shows the `wakeup` bench at tt (`signoff sim signoff/huitra.toml wakeup
 
     out = x + e0 + g (x - 50 uA) + f (x - 50 uA)^2
 
-and zero in slot 2, in power-down and before `ready`. The `model` bench (`benches/model.tcl`, run by the sign-off at every corner) simulates the double cell with its own phases and bias on the schematic, holds 25, 37.5, 62.5 and 75 uA for three periods each after eight settling periods, fits e0, g and f by least squares, plays the model itself in Icarus at the input of a fresh 50 uA transistor run, and prints the two errors and their difference.
+and zero in slot 2, in power-down and before `ready`. The macro's own `out` is not zero before `ready`: from the start of the ring it carries the core's start-up current (the wake-up plot above), which the model leaves out. The `model` bench (`benches/model.tcl`, run by the sign-off at every corner) simulates the double cell with its own phases and bias on the schematic, holds 25, 37.5, 62.5 and 75 uA for three periods each after eight settling periods, fits e0, g and f by least squares, plays the model itself in Icarus at the input of a fresh 50 uA transistor run, and prints the two errors and their difference.
 
 | At tt (model bench, whole run 2718bbd; the same to three digits with `make model-params` on 563b244) | Value |
 |---|---|
@@ -91,7 +91,7 @@ and zero in slot 2, in power-down and before `ready`. The `model` bench (`benche
 | g | 0.975% |
 | f | -21.8 /A (-2.18e-5 per uA) |
 | Largest residual of the fit | 0.039% of the input |
-| Model against the fresh transistor run, 50 uA (row model_agreement, limit 0.05%) | 0.023% (model 0.431%, transistors 0.454%, both at 48.82 uA) |
+| Model against the fresh transistor run, 50 uA (row model_agreement, limit 0.05%) | 0.023% (model 0.431%, transistors 0.454%, both at 48.82 uA); schematic core; missed against the extracted core, which alone errs by -8.80% at tt (`dcell`, whole run 2718bbd) |
 | The model's 50 uA error (row model_error, limit 0.25%) | 0.431% (missed) |
 
 The quadratic is a fair description of the schematic at tt and ss_cold; at the other corners the error bends with the current more than a parabola can follow: the model's difference from the fresh transistor run is 0.023% at tt, 0.004% at ss_cold, 0.061% at ff_hot, 0.041% at sf_hot and 0.016% at fs_cold (model bench, whole run 2718bbd; the specification compares model and transistors at tt only, where model_agreement holds it to 0.05%). The README gives the figures of every corner from the sign-off run.
@@ -111,7 +111,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 ## Building a FIR
 
-Macros are chained `out` to `in` on one `clk`, one `pd` and one `iref` each (a mirror copy per macro). Each stage's `out` drives only the next stage's `in`: the input clamp of the next stage holds `out` in slot 2, and no other load may take current from it. All stages start their rings on the same edge, so `ready` of the last stage marks the whole chain valid. The macro has one output, so a tap weight needs a scaled copy of that stage's current: a weighted mirror between two stages must present the clamp's level (1.1 to 1.3 V) to the stage before it, and the sum of the taps is taken by joining the weighted currents at one node. Each stage adds its own memory error and noise to the sample that passes through it, so the last tap carries the sum of every stage before it.
+Macros are chained `out` to `in` on one `clk`, one `pd` and one `iref` each (a mirror copy per macro, turned off with `pd`). Each stage's `out` drives only the next stage's `in`: the input clamp of the next stage holds `out` in slot 2, and no other load may take current from it. All stages start their rings and raise `ready` on the same edge, and each hands its predecessor's output on one period later, so the last of N stages carries the first stage's start-up current for N-1 sample periods after its `ready`: take the chain's output no earlier than that (3(N-1) `clk` periods after `ready`). The macro has one output, so a tap weight needs a scaled copy of that stage's current: a weighted mirror between two stages must present the clamp's level (1.1 to 1.3 V) to the stage before it, and the sum of the taps is taken by joining the weighted currents at one node. Each stage adds its own memory error and noise to the sample that passes through it, so the last tap carries the sum of every stage before it.
 
 ## Logic
 
