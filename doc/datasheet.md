@@ -66,7 +66,7 @@ With `pd` high the sequencer's clock is gated off, the level shifter of `huitra_
 |---|---|---|
 | Power-down current, `vdd33` and `vdd12`, ff_hot (3.63 V, 1.32 V, 85 C) | 1.97 uA (limit 10 uA) | schematic, `pdown`, whole run 2718bbd |
 | `in` below `vdd33` in power-down, 50 uA driven in | at least 1.70 V to spare | schematic, `pdown`, whole run 2718bbd |
-| Wake-up, `pd` falling to the output within 0.25% of its final value, schematic core | 250 to 268 ns over the corners (limit 500 ns); with the extracted core the output settles later, after `ready`, at sf_hot and ss_cold | schematic, `wakeup`, whole run 2718bbd |
+| Wake-up, `pd` falling to the output within 0.25% of its final value, schematic core | 250 to 268 ns over the corners (limit 500 ns); with the extracted core the output settles later, after `ready`, at sf_hot and ss_cold (no bench of the project runs the macro with the extracted core yet, so no figure is given) | schematic, `wakeup`, whole run 2718bbd |
 | Every sample after `ready` within 0.25% of the final value, schematic core | at most 0.200% (sf_hot) | schematic, `wakeup`, whole run 2718bbd |
 | Ring start of two macros on clocks 100 ps apart | same edge, 0.077 to 0.092 ns apart | schematic, `wakeup`, whole run 2718bbd |
 | `ready` falling after `pd` rises while running | within 0.31 to 0.64 ns | schematic, `pdcycle`, whole run 2718bbd |
